@@ -1,0 +1,5 @@
+* lumped inductor with a Q of 10 at 2.44 GHz, loss as a series resistor
+.subckt inductor a b l=1n
+l1 a mid {l}
+r1 mid b {2*3.14159265*2.44e9*l/10}
+.ends inductor
