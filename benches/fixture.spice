@@ -1,0 +1,26 @@
+* testbench network around the lna macro
+.subckt fixture supply reference drive en rfin rfout
+
+* supply lead, so the macro works from its own decoupling
+lsupply supply lead 1n
+rsupply lead vdd 0.2
+
+* reference current, counted in the supply that feeds it
+ireference reference iref 300u
+rreference reference iref 1meg
+creference reference iref 1p
+
+* enable drive
+renable drive en 1k
+
+* pad capacitance
+cpad_in rfin 0 100f
+cpad_out rfout 0 100f
+
+* matching inductors
+xlg rfin lg inductor l={lg_value}
+xls ls 0 inductor l={ls_value}
+xlt ld vdd inductor l={lt_value}
+
+xlna rfin lg ls ld rfout en iref vdd 0 lna
+.ends fixture

@@ -1,0 +1,319 @@
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+TONE_HZ = 2.44e9
+BAND_HZ = (2.40e9, 2.48e9)
+MU_SPAN_HZ = (10e6, 20e9)
+
+# peak voltage that a -40 dBm tone gives a matched 50 ohm load
+REFERENCE_AMPLITUDE = 3.162e-3
+
+REFERENCE_POWER_MW = 0.54
+MINIMUM_WAKE_GAIN_DB = 10.0
+MINIMUM_OFF_ISOLATION_DB = 20.0
+MAXIMUM_SETTLED_DRIFT_DB = 0.1
+WAKE_BAND_DB = 1.0
+
+POINTS_PER_CYCLE = 64
+HARMONICS = 5
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# waveform files
+
+def read_waveforms(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale.
+
+    A vector that fills two columns under one name is complex.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name}: no such waveform file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path.name}: no rows of data")
+
+    header = lines[0]
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise MeasurementError(f"{path.name}: no header of vector names (set wr_vecnames)")
+    if any(len(line) != len(header) for line in lines[1:]):
+        raise MeasurementError(
+            f"{path.name}: {len(header)} names in the header but rows of another width")
+    try:
+        rows = np.array([[float(token) for token in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path.name}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path.name}: a value is not finite")
+
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index].lower()
+        if name in columns:
+            raise MeasurementError(f"{path.name}: {name} appears twice")
+        if index + 1 < len(header) and header[index + 1].lower() == name:
+            columns[name] = rows[:, index] + 1j * rows[:, index + 1]
+            index += 2
+        else:
+            columns[name] = rows[:, index]
+            index += 1
+
+    scale = rows[:, 0]
+    if not np.all(np.diff(scale) > 0):
+        raise MeasurementError(f"{path.name}: {header[0]} does not rise monotonically")
+    return columns
+
+
+def column(waveforms, name, source="waveforms"):
+    try:
+        return waveforms[name.lower()]
+    except KeyError:
+        raise MeasurementError(f"{source}: no vector {name}") from None
+
+
+# s-parameters
+
+def db(value):
+    magnitude = np.abs(value)
+    if np.any(magnitude <= 0):
+        raise MeasurementError("magnitude of zero has no value in dB")
+    return 20 * np.log10(magnitude)
+
+
+def edwards_sinsky_mu(s11, s12, s21, s22):
+    """Geometric stability factor seen from the load (mu), element by element."""
+    s11, s12, s21, s22 = (np.asarray(s, dtype=np.complex128) for s in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def least_mu(frequency, s11, s12, s21, s22, span=MU_SPAN_HZ):
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= span[0] * (1 - 1e-9)) & (frequency <= span[1] * (1 + 1e-9))
+    if frequency.min() > span[0] * (1 + 1e-9) or frequency.max() < span[1] * (1 - 1e-9):
+        raise MeasurementError(
+            f"the sweep covers {frequency.min():.4g} to {frequency.max():.4g} Hz, "
+            f"not {span[0]:.4g} to {span[1]:.4g} Hz")
+    mu = edwards_sinsky_mu(s11[inside], s12[inside], s21[inside], s22[inside])
+    if not np.all(np.isfinite(mu)):
+        raise MeasurementError("mu is not finite at some frequency")
+    return float(mu.min())
+
+
+def value_at(frequency, values, target):
+    frequency = np.asarray(frequency, dtype=float)
+    match = np.flatnonzero(np.abs(frequency - target) <= 1e-9 * target)
+    if match.size != 1:
+        raise MeasurementError(f"the sweep has no point at {target:.6g} Hz")
+    return values[match[0]]
+
+
+def worst_in_band(frequency, values, band=BAND_HZ):
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = band
+    if frequency.min() > low * (1 + 1e-9) or frequency.max() < high * (1 - 1e-9):
+        raise MeasurementError(f"the sweep does not cover {low:.4g} to {high:.4g} Hz")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("fewer than three points in the band")
+    return float(np.max(db(values[inside])))
+
+
+# transient windows
+
+def covers(time, start, stop, what):
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasurementError(
+            f"{what}: the run spans {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns, "
+            f"not {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+
+
+def window_mean(time, values, start, stop, what):
+    """Time average by the trapezoid rule, with both ends interpolated."""
+    covers(time, start, stop, what)
+    if stop <= start:
+        raise MeasurementError(f"{what}: empty window")
+    inner = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inner], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inner],
+                        [np.interp(stop, time, values)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def supply_power_mw(time, voltage, current, start, stop):
+    """Power delivered by a source whose current ngspice reports into its + terminal."""
+    power = 1e3 * window_mean(time, -voltage * current, start, stop, "supply power")
+    if not power > 0:
+        raise MeasurementError(f"supply power of {power:.4g} mW: the source delivers none")
+    if power < REFERENCE_POWER_MW:
+        raise MeasurementError(
+            f"supply power of {power:.4g} mW is below the reference's own "
+            f"{REFERENCE_POWER_MW} mW")
+    return power
+
+
+def supply_current_ua(time, current, start, stop):
+    """Mean current delivered by the source, negative where the circuit drives it back."""
+    return 1e6 * window_mean(time, -current, start, stop, "supply current")
+
+
+# tone amplitude
+
+def _uniform(time, values, start, cycles, frequency):
+    """Cubic-spline resampling on a grid of whole cycles, end point excluded."""
+    count = cycles * POINTS_PER_CYCLE
+    grid = start + np.arange(count) / (POINTS_PER_CYCLE * frequency)
+    covers(time, grid[0], start + cycles / frequency, "tone")
+    first = max(np.searchsorted(time, grid[0]) - 3, 0)
+    last = min(np.searchsorted(time, grid[-1]) + 4, time.size)
+    spline = CubicSpline(time[first:last], values[first:last])
+    return grid, spline(grid)
+
+
+def _fit_amplitude(grid, samples, frequency):
+    """Peak of the tone from a least-squares fit of a line, the tone and its harmonics."""
+    phase = 2 * np.pi * frequency * (grid - grid[0])
+    basis = [np.ones_like(grid), (grid - grid.mean()) * frequency]
+    for harmonic in range(1, HARMONICS + 1):
+        basis += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(basis), samples, rcond=None)
+    return float(math.hypot(solution[2], solution[3]))
+
+
+def whole_cycles(start, stop, frequency):
+    cycles = math.floor((stop - start) * frequency + 1e-6)
+    if cycles < 1:
+        raise MeasurementError(
+            f"the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns holds no whole cycle")
+    return cycles
+
+
+def tone_amplitude(time, values, stop, duration, frequency=TONE_HZ):
+    """Peak amplitude over the whole cycles that end at stop and fit in duration."""
+    cycles = whole_cycles(stop - duration, stop, frequency)
+    start = stop - cycles / frequency
+    grid, samples = _uniform(time, values, start, cycles, frequency)
+    return _fit_amplitude(grid, samples, frequency)
+
+
+def gain_db(amplitude):
+    if not amplitude > 0:
+        raise MeasurementError("the output holds no tone")
+    return 20 * math.log10(amplitude / REFERENCE_AMPLITUDE)
+
+
+# wake-up
+
+def rising_crossing(time, values, level):
+    above = values >= level
+    if above[0]:
+        raise MeasurementError("enable is high when the run starts")
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        raise MeasurementError("enable never crosses vdd/2")
+    i = rises[0]
+    return float(time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i]))
+
+
+def cycle_amplitudes(time, values, start, stop, frequency=TONE_HZ):
+    """Amplitude of each whole cycle between start and stop, on a grid aligned to start."""
+    cycles = whole_cycles(start, stop, frequency)
+    grid, samples = _uniform(time, values, start, cycles, frequency)
+    grid = grid.reshape(cycles, POINTS_PER_CYCLE)
+    samples = samples.reshape(cycles, POINTS_PER_CYCLE)
+    ends = start + np.arange(1, cycles + 1) / frequency
+    amplitudes = np.array([_fit_amplitude(g, s, frequency) for g, s in zip(grid, samples)])
+    return ends, amplitudes
+
+
+def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-9,
+            frequency=TONE_HZ):
+    """Time from enable crossing vdd/2 to the end of the last cycle outside 1 dB of settled.
+
+    Returns (wake time in seconds, settled gain in dB, whether the output settled). An output
+    that has not settled to an amplified tone by the end of the run gives the whole time from
+    enable to the end of the run, a lower bound, so that the wake row fails instead of going
+    unmeasured.
+    """
+    enabled = rising_crossing(time, enable, vdd / 2)
+    settled_start, settled_stop = settled
+    if enabled >= settled_start:
+        raise MeasurementError("enable rises inside the settled window")
+    covers(time, quiet_from, settled_stop, "wake")
+
+    half = (settled_stop - settled_start) / 2
+    final = tone_amplitude(time, output, settled_stop, settled_stop - settled_start, frequency)
+    early = tone_amplitude(time, output, settled_start + half, half, frequency)
+    late = tone_amplitude(time, output, settled_stop, half, frequency)
+    gain = gain_db(final)
+    drift = abs(db(early) - db(late))
+    if gain < MINIMUM_WAKE_GAIN_DB or drift > MAXIMUM_SETTLED_DRIFT_DB:
+        return float(settled_stop - enabled), gain, False
+
+    quiet = tone_amplitude(time, output, enabled, enabled - quiet_from, frequency)
+    isolation = db(final) - db(quiet) if quiet > 0 else math.inf
+    if isolation < MINIMUM_OFF_ISOLATION_DB:
+        raise MeasurementError(
+            f"the output before enable rises is only {isolation:.3g} dB below settled")
+
+    ends, amplitudes = cycle_amplitudes(time, output, quiet_from, settled_stop, frequency)
+    with np.errstate(divide="ignore"):
+        deviation = np.abs(20 * np.log10(amplitudes / final))
+    outside = np.flatnonzero(deviation > WAKE_BAND_DB)
+    if outside.size == 0:
+        raise MeasurementError("no cycle lies outside the band, so enable had no effect")
+    return float(ends[outside[-1]] - enabled), gain, True
+
+
+# two-tone intercept
+
+def two_tone_iip3(time, output, low_hz, high_hz, stop, duration, input_dbm,
+                  floor_span=(2.6e9, 2.7e9)):
+    """Input intercept in dBm from the lower of the two third-order sides."""
+    beat = high_hz - low_hz
+    if beat <= 0:
+        raise MeasurementError("the upper tone must lie above the lower one")
+    beats = whole_cycles(stop - duration, stop, beat)
+    start = stop - beats / beat
+    covers(time, start, stop, "two-tone window")
+
+    bins = {}
+    for name, hz in (("low", low_hz), ("high", high_hz)):
+        ratio = hz / beat
+        if abs(ratio - round(ratio)) > 1e-6:
+            raise MeasurementError(f"{hz:.6g} Hz is not a whole multiple of the beat")
+        bins[name] = round(ratio) * beats
+    bins["lower_product"] = 2 * bins["low"] - bins["high"]
+    bins["upper_product"] = 2 * bins["high"] - bins["low"]
+
+    # a grid far above the harmonics keeps them from folding onto the products
+    count = 1 << math.ceil(math.log2(16 * 3 * high_hz * beats / beat))
+    grid = start + np.arange(count) * (beats / beat) / count
+    first = max(np.searchsorted(time, grid[0]) - 3, 0)
+    samples = CubicSpline(time[first:], output[first:])(grid)
+    spectrum = np.abs(np.fft.rfft(samples)) * 2 / count
+    if max(bins.values()) >= spectrum.size:
+        raise MeasurementError("the resampled grid is too coarse for the products")
+
+    floor_bins = np.arange(math.ceil(floor_span[0] / beat * beats),
+                           math.floor(floor_span[1] / beat * beats))
+    floor = float(np.median(spectrum[floor_bins]))
+    amplitude = {name: float(spectrum[index]) for name, index in bins.items()}
+    for name in ("lower_product", "upper_product"):
+        if not amplitude[name] > 10 * floor:
+            raise MeasurementError(
+                f"the {name.replace('_', ' ')} lies within 20 dB of the numerical floor")
+    lower = input_dbm + 10 * math.log10(amplitude["low"] / amplitude["lower_product"])
+    upper = input_dbm + 10 * math.log10(amplitude["high"] / amplitude["upper_product"])
+    return min(lower, upper), amplitude

@@ -1,0 +1,127 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lna import measure
+from lna.measure import MeasurementError
+
+TRAN_STOP = 60e-9
+TRAN_WINDOW = 20e-9
+PD_STOP = 1e-6
+PD_WINDOW = 100e-9
+WAKE_STOP = 0.8e-6
+IIP3_STOP = 250e-9
+IIP3_WINDOW = 200e-9
+IIP3_TONES_HZ = (2.440e9, 2.445e9)
+IIP3_INPUT_DBM = -30.0
+
+
+def waveforms(folder, name):
+    """Read a file that this run's deck wrote, never one left by an earlier run."""
+    path = folder / name
+    deck = folder / "run.sp"
+    if not path.is_file():
+        raise MeasurementError(f"{name}: the deck wrote no such file in {folder}")
+    if not deck.is_file():
+        raise MeasurementError(f"{folder} holds no run.sp, so {name} can't be tied to a run")
+    if path.stat().st_mtime < deck.stat().st_mtime:
+        raise MeasurementError(f"{name} is older than run.sp and comes from an earlier run")
+    return measure.read_waveforms(path)
+
+
+def sp(folder):
+    names = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+    sweeps = {name: waveforms(folder, name) for name in ("sp_sweep.txt", "sp_edge.txt",
+                                                         "sp_band.txt")}
+    band = sweeps["sp_band.txt"]
+    frequency = measure.column(band, "frequency", "sp_band.txt").real
+    s11, s12, s21, s22 = (measure.column(band, n, "sp_band.txt") for n in names)
+
+    # the decade sweep stops short of 20 GHz, so a point of its own closes the span
+    every_frequency = np.concatenate([measure.column(data, "frequency", name).real
+                                      for name, data in sweeps.items()])
+    every_s = [np.concatenate([measure.column(data, n, name) for name, data in sweeps.items()])
+               for n in names]
+    mu = measure.least_mu(every_frequency, *every_s)
+
+    at_tone = {n: measure.value_at(frequency, s, measure.TONE_HZ)
+               for n, s in zip(names, (s11, s12, s21, s22))}
+    return [
+        ("s21_db", float(measure.db(at_tone["s_2_1"]))),
+        ("s11_max_db", measure.worst_in_band(frequency, s11)),
+        ("s22_db", float(measure.db(at_tone["s_2_2"]))),
+        ("s12_db", float(measure.db(at_tone["s_1_2"]))),
+        ("mu_min", mu),
+    ]
+
+
+def tran(folder):
+    data = waveforms(folder, "tran.txt")
+    time = measure.column(data, "time", "tran.txt")
+    output = measure.column(data, "v(rfout)", "tran.txt")
+    supply = measure.column(data, "v(supply)", "tran.txt")
+    current = measure.column(data, "i(vdd)", "tran.txt")
+    amplitude = measure.tone_amplitude(time, output, TRAN_STOP, TRAN_WINDOW)
+    return [
+        ("gain_db", measure.gain_db(amplitude)),
+        ("power_mw", measure.supply_power_mw(time, supply, current,
+                                             TRAN_STOP - TRAN_WINDOW, TRAN_STOP)),
+    ]
+
+
+def pd(folder):
+    data = waveforms(folder, "pd.txt")
+    time = measure.column(data, "time", "pd.txt")
+    current = measure.column(data, "i(vdd)", "pd.txt")
+    return [("ipd_ua", measure.supply_current_ua(time, current, PD_STOP - PD_WINDOW, PD_STOP))]
+
+
+def wake(folder):
+    data = waveforms(folder, "wake.txt")
+    time = measure.column(data, "time", "wake.txt")
+    output = measure.column(data, "v(rfout)", "wake.txt")
+    enable = measure.column(data, "v(enable)", "wake.txt")
+    supply = measure.column(data, "v(supply)", "wake.txt")
+    measure.covers(time, 0, WAKE_STOP, "wake")
+    seconds, gain, settled = measure.wake_up(time, enable, output, float(np.median(supply)))
+    if not settled:
+        print(f"post wake: the output has not settled at {gain:.3g} dB of gain by the end of the "
+              "run, so wake_ns is the time from enable to the end of the run", file=sys.stderr)
+    return [("wake_ns", seconds * 1e9), ("gain_db", gain)]
+
+
+def iip3(folder):
+    data = waveforms(folder, "iip3.txt")
+    time = measure.column(data, "time", "iip3.txt")
+    output = measure.column(data, "v(rfout)", "iip3.txt")
+    intercept, _ = measure.two_tone_iip3(time, output, *IIP3_TONES_HZ, IIP3_STOP, IIP3_WINDOW,
+                                         IIP3_INPUT_DBM)
+    return [("iip3_dbm", intercept)]
+
+
+BENCHES = {"sp": sp, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m lna.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[bench](Path(folder))
+    except MeasurementError as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

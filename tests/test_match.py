@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from lna import clamp_fit, match
+from lna.clamp_fit import FitError
+
+OMEGA = 2 * np.pi * 2.44e9
+# lumped inductor with a Q of 10 at 2.44 GHz, per henry
+PER_HENRY = OMEGA / 10 + 1j * OMEGA
+
+
+def test_target_of_a_400_ff_shunt():
+    # 50 ohm across 400 fF at 2.44 GHz is 45.70 - j14.01 ohm, so Lg and the gate must show its conjugate
+    target = match.target_impedance(2.44e9, 1j * OMEGA * 400e-15)
+    assert target.real == pytest.approx(45.70, abs=0.01)
+    assert target.imag == pytest.approx(14.01, abs=0.01)
+
+
+def test_target_follows_shunt_conductance():
+    # 1 mS across the pad leaves 1 / (20 mS - 1 mS) = 52.63 ohm
+    assert match.target_impedance(2.44e9, 1e-3) == pytest.approx(52.63, abs=0.01)
+
+
+def test_tank_inductance_with_its_own_loss():
+    # 0.5 pF resonated by an inductor of Q = 10: L = 1 / (1.01 w^2 C) = 8.425 nH
+    tank = 1e-3 + 1j * OMEGA * 0.5e-12
+    assert match.tank_inductance(tank, PER_HENRY) == pytest.approx(8.425e-9, rel=1e-3)
+
+
+def test_tank_inductance_of_a_lossless_inductor():
+    # 0.2 pF and an ideal inductor: L = 1 / (w^2 C) = 21.27 nH
+    assert match.tank_inductance(1j * OMEGA * 0.2e-12, 1j * OMEGA) == pytest.approx(21.27e-9, rel=1e-3)
+
+
+def test_tank_inductance_fails_on_an_inductive_node():
+    with pytest.raises(FitError):
+        match.tank_inductance(1e-3 - 1e-3j, PER_HENRY)
+
+
+def test_solve_input_on_a_linear_gate():
+    """Gate of 10 ohm + wT Ls - j / (w 0.6 pF) + j w Ls with fT = 15 GHz, behind 50 ohm across 400 fF.
+
+    By hand: Lg = (14.01 + 108.71) / w - Ls and 10 + wT Ls + w Lg / 10 = 45.70,
+    so Ls = 0.2527 nH and Lg = 7.753 nH.
+    """
+    omega_t = 2 * np.pi * 15e9
+    ls_values = np.array([0.1e-9, 0.3e-9, 0.5e-9])
+    gates = 10 + omega_t * ls_values + 1j * (OMEGA * ls_values - 1 / (OMEGA * 0.6e-12))
+    target = match.target_impedance(2.44e9, 1j * OMEGA * 400e-15)
+    lg, ls = match.solve_input(target, PER_HENRY, ls_values, gates)
+    assert ls == pytest.approx(0.2527e-9, rel=1e-3)
+    assert lg == pytest.approx(7.753e-9, rel=1e-3)
+
+
+def test_solve_input_fails_outside_the_grid():
+    omega_t = 2 * np.pi * 15e9
+    ls_values = np.array([1.0e-9, 1.2e-9, 1.4e-9])
+    gates = 10 + omega_t * ls_values + 1j * (OMEGA * ls_values - 1 / (OMEGA * 0.6e-12))
+    with pytest.raises(FitError):
+        match.solve_input(match.target_impedance(2.44e9, 1j * OMEGA * 400e-15), PER_HENRY, ls_values, gates)
+
+
+def test_series_rlc_recovers_a_resonator():
+    frequency = np.linspace(2.34e9, 2.54e9, 51)
+    omega = 2 * np.pi * frequency
+    impedance = 35 + 1j * (omega * 0.4e-9 - 1 / (omega * 0.5e-12))
+    resistance, inductance, capacitance = match.series_rlc(frequency, impedance)
+    assert resistance == pytest.approx(35)
+    assert inductance == pytest.approx(0.4e-9, rel=1e-6)
+    assert capacitance == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_series_rlc_never_gives_a_negative_inductance():
+    frequency = np.linspace(2.34e9, 2.54e9, 51)
+    omega = 2 * np.pi * frequency
+    impedance = 35 + 1j * (-omega * 0.2e-9 - 1 / (omega * 0.5e-12))
+    _, inductance, capacitance = match.series_rlc(frequency, impedance)
+    assert inductance == 0
+    assert capacitance > 0
+
+
+def test_round_henry_keeps_picohenries():
+    assert match.round_henry(10.43749e-9) == pytest.approx(10.437e-9, abs=1e-16)
+    assert match.round_henry(0.3526e-9) == pytest.approx(0.353e-9, abs=1e-16)
+
+
+def test_match_file_reads_back():
+    result = {"lg": 10.437e-9, "ls": 0.353e-9, "lt": 7.125e-9, "load": (35.123, 0.36e-9, 521.46e-15)}
+    text = match.match_file(result)
+    assert text.splitlines()[0] == match.FIRST_LINE
+    assert "python3 -m lna.match" in text.splitlines()[0]
+    assert ".param lg_value=10.437n" in text
+    assert ".param lt_value=7.125n" in text
+
+
+def test_match_file_parses_for_the_clamp_bench(tmp_path):
+    result = {"lg": 8.423e-9, "ls": 0.674e-9, "lt": 5.907e-9, "load": (35.12, 0.36e-9, 521.5e-15)}
+    path = tmp_path / "match.spice"
+    path.write_text(match.match_file(result))
+    parameters = clamp_fit.match_parameters(path)
+    assert parameters["ls_value"] == pytest.approx(0.674e-9)
+    assert parameters["lg_load_c"] == pytest.approx(521.5e-15)
+
+
+def test_committed_match_file_says_how_it_is_made():
+    lines = (clamp_fit.ROOT / "spice" / "match.spice").read_text().splitlines()
+    assert lines[0] == match.FIRST_LINE

@@ -1,0 +1,492 @@
+import math
+import os
+import shutil
+import time as clock
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lna import measure, post
+from lna.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+TONE = measure.TONE_HZ
+
+
+def write_waveforms(path, names, columns):
+    """Write columns as wrdata does with wr_vecnames and wr_singlescale."""
+    rows = np.column_stack(columns)
+    lines = [" " + " ".join(f"{name:<24}" for name in names)]
+    lines += [" " + " ".join(f"{value: .16e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_folder(tmp_path):
+    (tmp_path / "run.sp").write_text("deck copy\n")
+    past = clock.time() - 60
+    os.utime(tmp_path / "run.sp", (past, past))
+    return tmp_path
+
+
+def uneven_time(stop, step, seed=1):
+    """Time points with the uneven spacing of a variable-step transient."""
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.3, 1.0, int(2 * stop / step))
+    points = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(points[points < stop], stop)
+
+
+def run_post(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main([bench])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, err
+
+
+# stability factor
+
+ATTENUATOR = dict(s11=2 / 7, s12=4 / 7, s21=4 / 7, s22=1 / 7)
+
+
+def test_mu_of_attenuator_by_hand():
+    # series 50 ohm then 200 ohm shunt: mu = (45/49) / (27/49) from the output side
+    mu = measure.edwards_sinsky_mu(**ATTENUATOR)
+    assert mu == pytest.approx(5 / 3, rel=1e-12)
+
+
+def test_mu_of_reversed_attenuator_by_hand():
+    reversed_ports = dict(s11=1 / 7, s12=4 / 7, s21=4 / 7, s22=2 / 7)
+    assert measure.edwards_sinsky_mu(**reversed_ports) == pytest.approx(3 / 2, rel=1e-12)
+
+
+def test_mu_of_matched_pad():
+    # a matched 6 dB pad: mu = 1 / |S12 S21| = 4
+    assert measure.edwards_sinsky_mu(0, 0.5, 0.5, 0) == pytest.approx(4.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_mu_takes_the_smaller_in_either_order(order):
+    forward = [2 / 7, 4 / 7, 4 / 7, 1 / 7]
+    backward = [1 / 7, 4 / 7, 4 / 7, 2 / 7]
+    pairs = [forward, backward]
+    s = [np.array([pairs[order[0]][k], pairs[order[1]][k]], dtype=complex) for k in range(4)]
+    frequency = np.array([1e7, 2e10])
+    assert measure.least_mu(frequency, *s) == pytest.approx(3 / 2, rel=1e-12)
+
+
+def test_least_mu_keeps_double_precision_near_one():
+    # a lossless output port and a reverse gain of 1e-7 put mu 1e-7 above 1, below float32's step
+    s22 = 1 - 2e-7
+    mu = measure.least_mu(np.array([1e7, 2e10]), np.zeros(2), np.full(2, 1e-8),
+                          np.full(2, 10.0), np.full(2, s22))
+    assert mu == pytest.approx(1 / (1 - 1e-7), rel=1e-13)
+    assert mu - 1 == pytest.approx(1e-7, rel=1e-6)
+
+
+def test_least_mu_fails_short_of_20_ghz():
+    with pytest.raises(MeasurementError, match="covers"):
+        measure.least_mu(np.array([1e7, 1e10]), *[np.full(2, v) for v in (0.2, 0.5, 0.5, 0.1)])
+
+
+def test_least_mu_ignores_points_outside_the_span():
+    frequency = np.array([1e6, 1e7, 2e10, 3e10])
+    s11 = np.array([0.99, 2 / 7, 2 / 7, 0.99])
+    s12 = np.full(4, 4 / 7)
+    s22 = np.array([0.99, 1 / 7, 1 / 7, 0.99])
+    assert measure.least_mu(frequency, s11, s12, s12, s22) == pytest.approx(5 / 3)
+
+
+def test_sp_post_on_ngspice_attenuator(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    for name in ("sp_sweep.txt", "sp_edge.txt", "sp_band.txt"):
+        shutil.copy(CASES / "attenuator" / name, folder / name)
+    status, figures, err = run_post("sp", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(4 / 7), abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(2 / 7), abs=1e-6)
+    assert figures["s22_db"] == pytest.approx(20 * math.log10(1 / 7), abs=1e-6)
+    assert figures["s12_db"] == pytest.approx(20 * math.log10(4 / 7), abs=1e-6)
+    assert figures["mu_min"] == pytest.approx(5 / 3, rel=1e-8)
+
+
+@pytest.mark.parametrize("values", [(0.1, 0.3), (0.3, 0.1)])
+def test_s11_worst_in_band_either_order(values):
+    frequency = np.array([2.3e9, 2.40e9, 2.44e9, 2.48e9, 2.6e9])
+    s11 = np.array([0.9, values[0], 0.05, values[1], 0.9])
+    assert measure.worst_in_band(frequency, s11) == pytest.approx(20 * math.log10(0.3))
+
+
+def test_value_at_needs_the_exact_point():
+    with pytest.raises(MeasurementError, match="no point"):
+        measure.value_at(np.array([2.43e9, 2.45e9]), np.array([1.0, 2.0]), TONE)
+
+
+# waveform files
+
+def test_missing_sweep_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    for name in ("sp_sweep.txt", "sp_band.txt"):
+        shutil.copy(CASES / "attenuator" / name, folder / name)
+    status, figures, err = run_post("sp", folder, monkeypatch, capsys)
+    assert status != 0 and figures == {}
+    assert "sp_edge.txt" in err
+
+
+@pytest.mark.parametrize("damage", ["letter", "short_row", "nan", "no_header", "header_only",
+                                    "one_row", "time_backwards"])
+def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys, damage):
+    folder = run_folder(tmp_path)
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.full_like(time, -1e-6)
+    write_waveforms(folder / "pd.txt", ["time", "i(vdd)"], [time, current])
+    lines = (folder / "pd.txt").read_text().splitlines()
+    if damage == "letter":
+        lines[500] = lines[500].replace("e-", "x-", 1)
+    elif damage == "short_row":
+        lines[500] = lines[500].split()[0]
+    elif damage == "nan":
+        lines[500] = f" {time[499]:.16e} nan"
+    elif damage == "no_header":
+        lines = lines[1:]
+    elif damage == "header_only":
+        lines = lines[:1]
+    elif damage == "one_row":
+        lines = lines[:2]
+    elif damage == "time_backwards":
+        lines[500], lines[501] = lines[501], lines[500]
+    (folder / "pd.txt").write_text("\n".join(lines) + "\n")
+    status, figures, err = run_post("pd", folder, monkeypatch, capsys)
+    assert status != 0 and figures == {}
+    assert err.startswith("post pd: ")
+
+
+def test_waveform_from_an_earlier_run_fails(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 1e-6, 1001)
+    write_waveforms(tmp_path / "pd.txt", ["time", "i(vdd)"], [time, np.full_like(time, -1e-6)])
+    past = clock.time() - 120
+    os.utime(tmp_path / "pd.txt", (past, past))
+    (tmp_path / "run.sp").write_text("deck copy\n")
+    status, figures, err = run_post("pd", tmp_path, monkeypatch, capsys)
+    assert status != 0 and figures == {}
+    assert "earlier run" in err
+
+
+def test_wrong_vector_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    time = np.linspace(0, 1e-6, 1001)
+    write_waveforms(folder / "pd.txt", ["time", "i(vref)"], [time, np.full_like(time, -1e-6)])
+    status, figures, err = run_post("pd", folder, monkeypatch, capsys)
+    assert status != 0 and figures == {}
+    assert "i(vdd)" in err
+
+
+# supply power and current
+
+def resistor_load(stop, window, volts, ohms, sign):
+    """A source across a resistor: ngspice reports -V/R into the + terminal.
+
+    Before the window the load draws three times as much, to catch a wrong window.
+    """
+    time = np.union1d(uneven_time(stop, 0.2e-9), [stop - window])
+    current = np.where(time < stop - window, 3.0, 1.0) * sign * volts / ohms
+    return time, np.full_like(time, volts), current
+
+
+def test_power_of_resistor_load():
+    time, voltage, current = resistor_load(60e-9, 20e-9, 1.8, 1.8e3, -1)
+    power = measure.supply_power_mw(time, voltage, current, 40e-9, 60e-9)
+    assert power == pytest.approx(1.8, rel=1e-9)
+
+
+def test_power_of_absorbing_source_fails():
+    time, voltage, current = resistor_load(60e-9, 20e-9, 1.8, 1.8e3, +1)
+    with pytest.raises(MeasurementError, match="delivers none"):
+        measure.supply_power_mw(time, voltage, current, 40e-9, 60e-9)
+
+
+def test_power_below_reference_fails():
+    # 1.8 V into 7.2 kohm is 0.45 mW, less than the 300 uA reference alone
+    time, voltage, current = resistor_load(60e-9, 20e-9, 1.8, 7.2e3, -1)
+    with pytest.raises(MeasurementError, match="reference"):
+        measure.supply_power_mw(time, voltage, current, 40e-9, 60e-9)
+
+
+def test_power_needs_the_whole_window():
+    time, voltage, current = resistor_load(50e-9, 20e-9, 1.8, 1.8e3, -1)
+    with pytest.raises(MeasurementError, match="spans"):
+        measure.supply_power_mw(time, voltage, current, 40e-9, 60e-9)
+
+
+def test_power_down_current_of_resistor_load(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    time, _, current = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, -1)
+    write_waveforms(folder / "pd.txt", ["time", "i(vdd)"], [time, current])
+    status, figures, err = run_post("pd", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures == {"ipd_ua": pytest.approx(1.0, rel=1e-9)}
+
+
+def test_power_down_current_into_the_source_keeps_its_sign():
+    # a current driven back into the source reads negative, which fails a max row
+    time, _, current = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, +1)
+    assert measure.supply_current_ua(time, current, 0.9e-6, 1e-6) == pytest.approx(-1.0, rel=1e-9)
+
+
+# tone amplitude and gain
+
+def tone(time, amplitude, frequency=TONE, phase=0.7):
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def tran_case(folder, amplitude, stop=60e-9, ohms=500.0):
+    """A tone with a second harmonic on a resistor load, both larger before the last 20 ns."""
+    time = np.union1d(uneven_time(stop, 20e-12), [stop - 20e-9])
+    early = np.where(time < stop - 20e-9, 3.0, 1.0)
+    output = 0.05 + early * (tone(time, amplitude) + tone(time, 0.2 * amplitude, 2 * TONE, 0.3))
+    supply = np.full_like(time, 1.8)
+    current = -early * 1.8 / ohms
+    write_waveforms(folder / "tran.txt", ["time", "v(rfout)", "v(supply)", "i(vdd)"],
+                    [time, output, supply, current])
+
+
+@pytest.mark.parametrize("ratio, expected", [(10.0, 20.0), (20.0, 26.0206), (5.0, 13.9794)])
+def test_gain_of_known_tone(tmp_path, monkeypatch, capsys, ratio, expected):
+    folder = run_folder(tmp_path)
+    tran_case(folder, ratio * 3.162e-3)
+    status, figures, err = run_post("tran", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["gain_db"] == pytest.approx(expected, abs=0.005)
+    assert figures["power_mw"] == pytest.approx(1.8 * 1.8 / 500 * 1e3, rel=1e-9)
+
+
+def test_gain_uses_the_settled_end():
+    # the tone is ten times larger in the first 40 ns, which must not count
+    time = uneven_time(60e-9, 20e-12)
+    output = tone(time, 31.62e-3) * np.where(time < 40e-9, 10.0, 1.0)
+    amplitude = measure.tone_amplitude(time, output, 60e-9, 20e-9)
+    assert measure.gain_db(amplitude) == pytest.approx(20.0, abs=0.005)
+
+
+def test_tran_shorter_than_its_window_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    tran_case(folder, 31.62e-3, stop=50e-9)
+    status, figures, err = run_post("tran", folder, monkeypatch, capsys)
+    assert status != 0 and figures == {}
+
+
+def test_no_whole_cycle_fails():
+    time = uneven_time(1e-9, 20e-12)
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        measure.tone_amplitude(time, tone(time, 0.1), 1e-9, 0.3e-9)
+
+
+def test_gain_of_silent_output_fails():
+    with pytest.raises(MeasurementError, match="no tone"):
+        measure.gain_db(0.0)
+
+
+# wake-up
+
+def wake_case(envelope, enable_at=100e-9, stop=0.8e-6, vdd=1.8, step=20e-12):
+    time = uneven_time(stop, step)
+    enable = np.clip((time - enable_at) / 1e-9, 0, 1) * vdd
+    crossing = enable_at + 0.5e-9
+    output = envelope(time, crossing) * np.sin(2 * np.pi * TONE * time) + 0.9
+    return time, enable, output, crossing
+
+
+SETTLED = 31.62e-3
+OFF = 0.3e-3
+
+
+def exponential(tau, off=OFF, settled=SETTLED):
+    def envelope(time, crossing):
+        rise = settled * (1 - np.exp(-np.clip(time - crossing, 0, None) / tau))
+        return np.where(time < crossing, off, np.maximum(rise, off))
+    return envelope
+
+
+def test_wake_of_known_settling_time():
+    # 1 - exp(-t / tau) reaches 1 dB below settled at t = tau ln(1 / (1 - 10^(-1/20)))
+    tau = 50e-9
+    time, enable, output, crossing = wake_case(exponential(tau))
+    seconds, gain, settled = measure.wake_up(time, enable, output, 1.8)
+    assert settled
+    expected = tau * math.log(1 / (1 - 10 ** (-1 / 20)))
+    assert seconds == pytest.approx(expected, abs=0.5e-9)
+    assert gain == pytest.approx(20.0, abs=0.01)
+
+
+def test_wake_counts_from_enable_not_from_zero():
+    tau = 50e-9
+    early = wake_case(exponential(tau), enable_at=60e-9)
+    late = wake_case(exponential(tau), enable_at=200e-9)
+    first, _, _ = measure.wake_up(*early[:3], 1.8)
+    second, _, _ = measure.wake_up(*late[:3], 1.8)
+    assert first == pytest.approx(second, abs=0.5e-9)
+
+
+def test_wake_takes_the_last_cycle_outside_the_band():
+    # settles at about 111 ns, then dips by 3 dB for 20 ns at 300 ns after enable
+    settle = exponential(50e-9)
+
+    def envelope(time, crossing):
+        dip = (time > crossing + 300e-9) & (time < crossing + 320e-9)
+        return settle(time, crossing) * np.where(dip, 10 ** (-3 / 20), 1.0)
+
+    time, enable, output, _ = wake_case(envelope)
+    seconds, _, _ = measure.wake_up(time, enable, output, 1.8)
+    assert seconds == pytest.approx(320e-9, abs=0.5e-9)
+
+
+def test_wake_that_never_wakes_fails():
+    # Cblk entered in nF: tau of 30 us leaves the output near its off-state feedthrough, and
+    # the figure is the whole 699.5 ns from enable to the end, above the 500 ns limit
+    time, enable, output, crossing = wake_case(exponential(30e-6))
+    seconds, gain, settled = measure.wake_up(time, enable, output, 1.8)
+    assert not settled
+    assert seconds == pytest.approx(0.8e-6 - crossing, abs=1e-12)
+    assert gain < 10
+
+
+def test_wake_with_constant_feedthrough_fails():
+    time, enable, output, crossing = wake_case(lambda time, crossing: np.full_like(time, 1e-3))
+    seconds, gain, settled = measure.wake_up(time, enable, output, 1.8)
+    assert not settled
+    assert seconds == pytest.approx(0.8e-6 - crossing, abs=1e-12)
+    assert gain == pytest.approx(20 * math.log10(1e-3 / 3.162e-3), abs=0.01)
+
+
+def test_wake_still_rising_in_settled_window_fails():
+    # tau of 200 ns leaves 0.2 dB between the halves of the settled window
+    time, enable, output, crossing = wake_case(exponential(200e-9))
+    seconds, gain, settled = measure.wake_up(time, enable, output, 1.8)
+    assert not settled
+    assert seconds == pytest.approx(0.8e-6 - crossing, abs=1e-12)
+
+
+def test_wake_post_prints_a_failing_figure_for_an_amplifier_that_never_wakes(
+        tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    time, enable, output, crossing = wake_case(exponential(30e-6))
+    write_waveforms(folder / "wake.txt", ["time", "v(rfout)", "v(enable)", "v(supply)"],
+                    [time, output, enable, np.full_like(time, 1.8)])
+    status, figures, err = run_post("wake", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["wake_ns"] == pytest.approx((0.8e-6 - crossing) * 1e9, abs=1e-3)
+    assert figures["wake_ns"] > 500
+    assert "not settled" in err
+
+
+def test_wake_with_amplifier_already_on_fails():
+    time, enable, output, _ = wake_case(exponential(50e-9, off=SETTLED / 3))
+    with pytest.raises(MeasurementError, match="before enable"):
+        measure.wake_up(time, enable, output, 1.8)
+
+
+def test_wake_with_enable_never_rising_fails():
+    time, _, output, _ = wake_case(exponential(50e-9))
+    with pytest.raises(MeasurementError, match="never crosses"):
+        measure.wake_up(time, np.zeros_like(time), output, 1.8)
+
+
+def test_wake_run_too_short_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    time, enable, output, _ = wake_case(exponential(50e-9), stop=0.7e-6)
+    write_waveforms(folder / "wake.txt", ["time", "v(rfout)", "v(enable)", "v(supply)"],
+                    [time, output, enable, np.full_like(time, 1.8)])
+    status, figures, err = run_post("wake", folder, monkeypatch, capsys)
+    assert status != 0 and figures == {}
+
+
+def test_wake_post_prints_both_figures(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    time, enable, output, _ = wake_case(exponential(50e-9))
+    write_waveforms(folder / "wake.txt", ["time", "v(rfout)", "v(enable)", "v(supply)"],
+                    [time, output, enable, np.full_like(time, 1.8)])
+    status, figures, err = run_post("wake", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["wake_ns"] == pytest.approx(50 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=0.5)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+
+
+# two-tone intercept
+
+LOW, HIGH = post.IIP3_TONES_HZ
+
+
+def two_tones(fundamentals, products, stop=250e-9, step=10e-12):
+    time = uneven_time(stop, step)
+    low, high = fundamentals
+    lower, upper = products
+    output = (tone(time, low, LOW, 0.1) + tone(time, high, HIGH, 0.5)
+              + tone(time, lower, 2 * LOW - HIGH, 1.1) + tone(time, upper, 2 * HIGH - LOW, 2.0)
+              + tone(time, 0.01, 2 * LOW, 0.2) + 0.3)
+    return time, output
+
+
+@pytest.mark.parametrize("products", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_iip3_from_known_products_either_order(products):
+    # 40 dB below the fundamental on one side and 34 dB on the other: -30 + 34 / 2
+    time, output = two_tones((0.1, 0.1), products)
+    intercept, amplitude = measure.two_tone_iip3(time, output, LOW, HIGH, 250e-9, 200e-9, -30)
+    assert intercept == pytest.approx(-30 + 10 * math.log10(0.1 / 2e-3), abs=0.01)
+    assert amplitude["lower_product"] == pytest.approx(products[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("fundamentals", [(0.1, 0.05), (0.05, 0.1)])
+def test_iip3_pairs_each_product_with_its_own_tone(fundamentals):
+    time, output = two_tones(fundamentals, (1e-3, 1e-3))
+    intercept, _ = measure.two_tone_iip3(time, output, LOW, HIGH, 250e-9, 200e-9, -30)
+    assert intercept == pytest.approx(-30 + 10 * math.log10(0.05 / 1e-3), abs=0.01)
+
+
+def test_iip3_of_cubic_amplifier():
+    # y = 4 (x - 100 x^3) with 10 mV a tone (-30 dBm in 50 ohm): the products are
+    # 3/4 100 A^3 and the fundamentals compress to A (1 - 9/4 100 A^2)
+    amplitude = 10e-3
+    time = uneven_time(250e-9, 10e-12)
+    x = tone(time, amplitude, LOW, 0.0) + tone(time, amplitude, HIGH, 0.4)
+    y = 4 * (x - 100 * x ** 3)
+    intercept, _ = measure.two_tone_iip3(time, y, LOW, HIGH, 250e-9, 200e-9, -30)
+    ratio = (1 - 2.25 * 100 * amplitude ** 2) / (0.75 * 100 * amplitude ** 2)
+    assert intercept == pytest.approx(-30 + 10 * math.log10(ratio), abs=0.01)
+    assert intercept == pytest.approx(-8.85, abs=0.01)
+
+
+def test_iip3_without_products_fails():
+    time, output = two_tones((0.1, 0.1), (0.0, 0.0))
+    with pytest.raises(MeasurementError, match="floor"):
+        measure.two_tone_iip3(time, output, LOW, HIGH, 250e-9, 200e-9, -30)
+
+
+def test_iip3_off_the_beat_grid_fails():
+    time, output = two_tones((0.1, 0.1), (1e-3, 1e-3))
+    with pytest.raises(MeasurementError, match="whole multiple"):
+        measure.two_tone_iip3(time, output, LOW + 1e6, HIGH + 1e6, 250e-9, 200e-9, -30)
+
+
+def test_iip3_run_shorter_than_a_beat_fails():
+    time, output = two_tones((0.1, 0.1), (1e-3, 1e-3), stop=150e-9)
+    with pytest.raises(MeasurementError):
+        measure.two_tone_iip3(time, output, LOW, HIGH, 150e-9, 150e-9, -30)
+
+
+def test_iip3_post(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    time, output = two_tones((0.1, 0.1), (1e-3, 1e-3))
+    write_waveforms(folder / "iip3.txt", ["time", "v(rfout)"], [time, output])
+    status, figures, err = run_post("iip3", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures == {"iip3_dbm": pytest.approx(-10.0, abs=0.01)}
+
+
+def test_post_without_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["tran"]) != 0
+    assert capsys.readouterr().out == ""
