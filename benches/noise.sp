@@ -17,7 +17,8 @@ rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
 .control
-noise v(rfout) vsource lin 3 2.43g 2.45g
+* the trailing 1 keeps each device's contribution for the post script
+noise v(rfout) vsource lin 3 2.43g 2.45g 1
 setplot noise1
 
 * figures come from this run's vectors, with no meas that could keep an old value
@@ -30,6 +31,10 @@ if input_density > 0
   let source_density = 4 * 1.380649e-23 * 290 * 50
   let nf_db = 10 * log10(1 + input_density / source_density)
   echo "nf_db = $&nf_db"
+  set wr_vecnames
+  set wr_singlescale
+  set numdgt=12
+  wrdata noise_contributions.txt all
 else
   echo "error: the input-referred noise is not a positive number"
   quit 1

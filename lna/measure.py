@@ -276,6 +276,75 @@ def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-
     return float(ends[outside[-1]] - enabled), gain, True
 
 
+# noise contributions
+
+BOLTZMANN = 1.380649e-23
+NOISE_REFERENCE_K = 290.0
+OWN_CORE_DEVICES = {"m1": "m1", "m2": "m2", "mb": "mirror"}
+
+
+def noise_group(vector):
+    """Group of a device's output noise vector, or None for a partial or summary vector."""
+    if vector.startswith("onoise.m."):
+        path = vector[len("onoise.m."):]
+        device, _, model = path.rpartition(".")
+        if not model.startswith("msky130_fd_pr__"):
+            return None
+    elif vector.startswith("onoise_r."):
+        device = vector[len("onoise_r."):]
+        if device.endswith(("_1overf", "_thermal")):
+            return None
+        # kit resistors are a body and two heads inside a subcircuit of their own
+        for part in (".x0.rbody", ".x0.rhead"):
+            if device.endswith(part):
+                device = device[: -len(part)]
+    else:
+        return None
+
+    parts = device.split(".")
+    if parts[0] != "xfixture" or len(parts) < 2:
+        raise MeasurementError(f"noise vector {vector} is not inside the fixture")
+    parts = parts[1:]
+    if parts[0] != "xlna":
+        return "bench" if len(parts) == 1 else parts[0].removeprefix("x")
+    if len(parts) < 2:
+        raise MeasurementError(f"noise vector {vector} names the macro but no device")
+    if parts[1] == "xclamp":
+        return "clamp"
+    if parts[1] == "xcore":
+        return OWN_CORE_DEVICES.get(parts[2].removeprefix("x"), "switches")
+    return parts[1].removeprefix("x")
+
+
+def noise_contributions(columns, frequency, source_ohms=50.0):
+    """Each group's share of F - 1 at one frequency, with the source's own noise at 290 K.
+
+    Output noise vectors are densities in V/sqrt(Hz), which add in power.
+    """
+    scale = column(columns, "frequency", "noise").real
+    index = np.flatnonzero(np.isclose(scale, frequency, rtol=0, atol=1.0))
+    if index.size != 1:
+        raise MeasurementError(f"noise: no single point at {frequency:.6g} Hz")
+    index = index[0]
+    output = column(columns, "onoise_spectrum", "noise")[index].real
+    referred = column(columns, "inoise_spectrum", "noise")[index].real
+    if not (output > 0 and referred > 0):
+        raise MeasurementError("noise: the total noise is not a positive number")
+    excess = referred ** 2 / (4 * BOLTZMANN * NOISE_REFERENCE_K * source_ohms)
+
+    groups = {}
+    for name, values in columns.items():
+        group = noise_group(name)
+        if group is not None:
+            groups[group] = groups.get(group, 0.0) + float(values[index].real) ** 2
+    listed = sum(groups.values())
+    if not groups or abs(listed / output ** 2 - 1) > 1e-3:
+        raise MeasurementError(
+            f"noise: the devices add to {listed ** 0.5:.4g} V/rtHz against a total of "
+            f"{output:.4g} V/rtHz")
+    return excess, {group: excess * power / output ** 2 for group, power in groups.items()}
+
+
 # two-tone intercept
 
 def two_tone_iip3(time, output, low_hz, high_hz, stop, duration, input_dbm,

@@ -57,6 +57,15 @@ def sp(folder):
     ]
 
 
+def noise(folder):
+    columns = waveforms(folder, "noise_contributions.txt")
+    excess, contributions = measure.noise_contributions(columns, measure.TONE_HZ)
+    figures = [("excess_noise_factor", excess)]
+    figures += [(f"contribution_{group}", share)
+                for group, share in sorted(contributions.items(), key=lambda item: -item[1])]
+    return figures
+
+
 def tran(folder):
     data = waveforms(folder, "tran.txt")
     time = measure.column(data, "time", "tran.txt")
@@ -101,7 +110,7 @@ def iip3(folder):
     return [("iip3_dbm", intercept)]
 
 
-BENCHES = {"sp": sp, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3}
+BENCHES = {"sp": sp, "noise": noise, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3}
 
 
 def main(arguments):

@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+import subprocess
 import time as clock
 from pathlib import Path
 
@@ -101,10 +102,15 @@ def test_least_mu_ignores_points_outside_the_span():
     assert measure.least_mu(frequency, s11, s12, s12, s22) == pytest.approx(5 / 3)
 
 
+def simulate_attenuator(folder):
+    shutil.copy(CASES / "attenuator" / "attenuator.sp", folder / "attenuator.sp")
+    subprocess.run(["ngspice", "-b", "attenuator.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=60)
+
+
 def test_sp_post_on_ngspice_attenuator(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path)
-    for name in ("sp_sweep.txt", "sp_edge.txt", "sp_band.txt"):
-        shutil.copy(CASES / "attenuator" / name, folder / name)
+    simulate_attenuator(folder)
     status, figures, err = run_post("sp", folder, monkeypatch, capsys)
     assert status == 0, err
     assert figures["s21_db"] == pytest.approx(20 * math.log10(4 / 7), abs=1e-6)
@@ -130,8 +136,8 @@ def test_value_at_needs_the_exact_point():
 
 def test_missing_sweep_fails(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path)
-    for name in ("sp_sweep.txt", "sp_band.txt"):
-        shutil.copy(CASES / "attenuator" / name, folder / name)
+    simulate_attenuator(folder)
+    (folder / "sp_edge.txt").unlink()
     status, figures, err = run_post("sp", folder, monkeypatch, capsys)
     assert status != 0 and figures == {}
     assert "sp_edge.txt" in err
@@ -490,3 +496,66 @@ def test_post_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["tran"]) != 0
     assert capsys.readouterr().out == ""
+
+
+# noise contributions
+
+def noise_columns(devices, gain=10.0, frequency=(2.43e9, 2.44e9, 2.45e9), partials=()):
+    """Output noise vectors of named devices, in V/rtHz, flat over frequency."""
+    columns = {"frequency": np.array(frequency, dtype=complex)}
+    total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    columns["onoise_spectrum"] = np.full(len(frequency), total)
+    columns["inoise_spectrum"] = np.full(len(frequency), total / gain)
+    for name, value in devices.items():
+        columns[name] = np.full(len(frequency), value)
+    for name in partials:
+        columns[name] = np.full(len(frequency), 1.0)
+    return columns
+
+
+KT_50 = 4 * 1.380649e-23 * 290 * 50
+
+
+def test_noise_contributions_split_the_excess_by_power():
+    # lg gives three times m1's noise power, and the two add to F - 1 = 1
+    devices = {
+        "onoise_r.xfixture.xlg.r1": math.sqrt(0.75 * KT_50) * 10,
+        "onoise.m.xfixture.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8": math.sqrt(0.25 * KT_50) * 10,
+    }
+    partials = ("onoise_r.xfixture.xlg.r1_thermal",
+                "onoise.m.xfixture.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.id")
+    columns = noise_columns(devices, partials=partials)
+    excess, shares = measure.noise_contributions(columns, 2.44e9)
+    assert excess == pytest.approx(1.0, rel=1e-9)
+    assert shares == {"lg": pytest.approx(0.75, rel=1e-9), "m1": pytest.approx(0.25, rel=1e-9)}
+
+
+def test_noise_groups_of_the_macro():
+    group = measure.noise_group
+    assert group("onoise.m.xfixture.xlna.xclamp.xm7.msky130_fd_pr__nfet_01v8") == "clamp"
+    assert group("onoise.m.xfixture.xlna.xcore.xmb.msky130_fd_pr__nfet_01v8") == "mirror"
+    assert group("onoise.m.xfixture.xlna.xcore.xmdiv.msky130_fd_pr__nfet_01v8") == "switches"
+    assert group("onoise_r.xfixture.xlna.xrb.x0.rbody") == "rb"
+    assert group("onoise_r.xfixture.xlna.xrb.x0.rhead") == "rb"
+    assert group("onoise_r.xfixture.xlna.rgate_estimate") == "rgate_estimate"
+    assert group("onoise_r.xfixture.renable") == "bench"
+    assert group("onoise_r.xfixture.xlna.xrb.x0.rbody_thermal") is None
+    assert group("onoise_spectrum") is None
+
+
+def test_noise_contributions_fail_when_devices_miss_the_total():
+    columns = noise_columns({"onoise_r.xfixture.xlg.r1": 1e-9})
+    columns["onoise_spectrum"] = columns["onoise_spectrum"] * 2
+    with pytest.raises(MeasurementError, match="add to"):
+        measure.noise_contributions(columns, 2.44e9)
+
+
+def test_noise_contributions_fail_off_the_tone():
+    columns = noise_columns({"onoise_r.xfixture.xlg.r1": 1e-9}, frequency=(2.43e9, 2.45e9))
+    with pytest.raises(MeasurementError, match="no single point"):
+        measure.noise_contributions(columns, 2.44e9)
+
+
+def test_noise_vector_outside_the_fixture_fails():
+    with pytest.raises(MeasurementError, match="fixture"):
+        measure.noise_group("onoise_r.rstray")
