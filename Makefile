@@ -2,15 +2,24 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all table match build pytest signoff test clean
+.PHONY: all table pd-budget match build pytest signoff test clean
 
 all: table
 
 # sp, noise and tran at the typical corner on the schematic
+TABLE_BENCHES := sp noise tran
+
 table:
-	@for bench in sp noise tran; do \
-	  signoff sim signoff/lna.toml $$bench --corner tt --schematic || exit 1; \
+	@for bench in $(TABLE_BENCHES); do \
+	  signoff sim signoff/lna.toml $$bench --corner tt --schematic --samples 0 > /dev/null || exit 1; \
 	done
+	@for bench in $(TABLE_BENCHES); do \
+	  cat build/signoff/lna.sim.$$bench/spec/table.md; \
+	done | awk 'NR <= 2 || !/^\| Row|^\|---/'
+
+# power-down current device by device, on the schematic at ff_hot
+pd-budget:
+	signoff sim signoff/lna.toml pd_budget --corner ff_hot --schematic
 
 match:
 	$(PYTHON) -m lna.match --output spice/match.spice
