@@ -80,6 +80,6 @@ run that now covers it. No limit of the specification was eased.
      - With about 0.2 pF at ld, Lt's loss is about 1.1 kohm in parallel, so the gain depends on
        Lt's Q and a 12 dB worst-corner target left 0.4 dB of margin.
      - margin on s21
-     - Rd of 1.43 kohm, a tank of 350 to 600 ohm, and S21 targets of 14 dB at tt and 12 dB at
-       the worst corner.
+     - Rd of 1.43 kohm, which with Lt's loss gives a tank near 550 ohm, and S21 targets of
+       14 dB at tt and 12 dB at the worst corner.
      - row s21 at every corner, with its margin in README.md

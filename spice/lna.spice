@@ -15,7 +15,7 @@ rgate_estimate gext gate 1.67
 xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * output tank and match
-* rd: 1.4 kohm, in parallel with lt's own loss gives a tank near 600 ohm
+* rd: 1.4 kohm, in parallel with lt's own loss gives a tank near 550 ohm
 xrd ld vdd vss sky130_fd_pr__res_high_po_1p41 l=4.9
 * cout: 0.45 pF, series arm of the l-section from the tank to 50 ohm
 xcout rfout ld sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
