@@ -1,39 +1,63 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+CELLS := lna_clamp lna_core
+GDS := $(CELLS:%=build/gds/%.gds)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all table pd-budget match build pytest signoff test clean
+.PHONY: all table pd-budget match layout build pytest signoff test clean
 
 all: table
 
-# sp, noise and tran at the typical corner on the schematic
+# the post scripts need scipy, which the system python3 lacks
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# sp, noise and tran at the typical corner
 TABLE_BENCHES := sp noise tran
 
-table:
+table: $(VENV)/ready
+	@mkdir -p build
 	@for bench in $(TABLE_BENCHES); do \
-	  signoff sim signoff/lna.toml $$bench --corner tt --schematic --samples 0 > /dev/null || exit 1; \
+	  signoff sim signoff/lna.toml $$bench --corner tt --schematic --samples 0 > build/table.$$bench.log 2>&1 \
+	    || { cat build/table.$$bench.log; exit 1; }; \
 	done
 	@for bench in $(TABLE_BENCHES); do \
 	  cat build/signoff/lna.sim.$$bench/spec/table.md; \
 	done | awk 'NR <= 2 || !/^\| Row|^\|---/'
 
 # power-down current device by device, on the schematic at ff_hot
-pd-budget:
+pd-budget: $(VENV)/ready
 	signoff sim signoff/lna.toml pd_budget --corner ff_hot --schematic
 
-match:
+# drawn cells
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1 \
+	  || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "$< wrote no $@"; exit 1; }
+
+layout: $(GDS)
+
+match: $(VENV)/ready
 	$(PYTHON) -m lna.match --output spice/match.spice
 
-build/match.spice: spice/lna_clamp.spice spice/lna_core.spice spice/lna.spice spice/inductor.spice lna/match.py lna/clamp_fit.py
+build/match.spice: $(VENV)/ready spice/lna_clamp.spice spice/lna_core.spice spice/lna.spice spice/inductor.spice lna/match.py lna/clamp_fit.py
 	@mkdir -p build
 	$(PYTHON) -m lna.match --output $@
 
-build: build/match.spice
+build: layout build/match.spice
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	@status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
