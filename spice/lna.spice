@@ -2,17 +2,17 @@
 
 * leaf cells
 xclamp rfin vss lna_clamp
-xcore gate ls ld vcas bias iref en vdd vss lna_core
+xcore gate ls ld vcas iref en vdd vss lna_core
 
 * input coupling and gate bias
 * cblk: 3 pF keeps rb (cblk + cgs) near 35 ns and is a short at 2.44 GHz
 xcblk gext lg sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 * rb: 10 kohm, high against the 50 ohm source for noise, low enough for wake-up
-xrb bias gext vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xrb iref gext vss sky130_fd_pr__res_high_po_0p35 l=9.1
 * m1 gate poly, 48 ohm/sq x 5 um / (12 x 0.15 um) per finger over 80 fingers
 rgate_estimate gext gate 1.67
-* cbias: 3 pF holds the mirror voltage against rb's charging current
-xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* cbias: 3 pF on the mirror node decouples the reference line
+xcbias iref vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * output tank and match
 * rd: 1.4 kohm, in parallel with lt's own loss gives a tank near 550 ohm
