@@ -8,7 +8,7 @@ CELLS := lna_clamp lna_core
 GDS := $(CELLS:%=build/gds/%.gds)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all table pd-budget match layout build pytest signoff test clean
+.PHONY: all table pd-budget match layout build pytest signoff test crossings clean
 
 all: table
 
@@ -18,10 +18,10 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# sp, noise and tran at the typical corner
+# sp, noise and tran at the typical corner, on the extracted cells
 TABLE_BENCHES := sp noise tran
 
-table: $(VENV)/ready
+table: $(VENV)/ready layout
 	@mkdir -p build
 	@for bench in $(TABLE_BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner tt --schematic --samples 0 > build/table.$$bench.log 2>&1 \
@@ -45,12 +45,17 @@ build/gds/%.gds: layout/%.tcl
 
 layout: $(GDS)
 
-match: $(VENV)/ready
-	$(PYTHON) -m lna.match --output spice/match.spice
+build/extracted/%.spice: build/gds/%.gds spice/%.spice
+	signoff extract signoff/lna.toml $*
 
-build/match.spice: $(VENV)/ready spice/lna_clamp.spice spice/lna_core.spice spice/lna.spice spice/inductor.spice lna/match.py lna/clamp_fit.py
-	@mkdir -p build
-	$(PYTHON) -m lna.match --output $@
+# the match is designed on the extracted cells
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+match: $(VENV)/ready $(EXTRACTED)
+	$(PYTHON) -m lna.match --netlists build/extracted --output spice/match.spice
+
+build/match.spice: $(VENV)/ready $(EXTRACTED) spice/lna.spice spice/inductor.spice lna/match.py lna/clamp_fit.py
+	$(PYTHON) -m lna.match --netlists build/extracted --output $@
 
 build: layout build/match.spice
 
@@ -66,6 +71,18 @@ signoff: $(VENV)/ready
 	exit $$status
 
 test: build pytest signoff
+
+# sp, tran, pd and the core's bias once at the corners beyond the sign-off's, outside CI
+CROSSING_CORNERS := ff_cold ff_low_supply_hot ss_low_rc_hot ff_high_rc_hot sf fs ss_high_supply_cold
+
+crossings: $(VENV)/ready layout
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  for bench in sp tran pd; do \
+	    signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
+	  signoff sim crossings/lna_core.toml bias --corner $$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -19,11 +19,9 @@ let total_na = -1e9 * i(vdd)[length(i(vdd)) - 1]
 * operating-point currents at the last step, which need the schematic's device names
 let stack_na = 1e9 * @m.xfixture.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
 let m2_drain_junction_na = -1e9 * @m.xfixture.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[ibd]
-let pass_pmos_na = 1e9 * (@m.xfixture.xlna.xcore.xmpassp.msky130_fd_pr__pfet_01v8[igidl] + @m.xfixture.xlna.xcore.xmpassp.msky130_fd_pr__pfet_01v8[igisl] - @m.xfixture.xlna.xcore.xmpassp.msky130_fd_pr__pfet_01v8[ibd] - @m.xfixture.xlna.xcore.xmpassp.msky130_fd_pr__pfet_01v8[ibs])
 let vcas_pmos_na = 1e9 * (@m.xfixture.xlna.xcore.xmcas.msky130_fd_pr__pfet_01v8[id] + @m.xfixture.xlna.xcore.xmcas.msky130_fd_pr__pfet_01v8[igidl] - @m.xfixture.xlna.xcore.xmcas.msky130_fd_pr__pfet_01v8[ibd] - @m.xfixture.xlna.xcore.xmcas.msky130_fd_pr__pfet_01v8[ibs])
-let inverter1_pmos_na = 1e9 * (@m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[id] + @m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[igidl] - @m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[ibd] - @m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[ibs])
-let inverter2_pmos_na = 1e9 * (@m.xfixture.xlna.xcore.xmi2p.msky130_fd_pr__pfet_01v8[id] + @m.xfixture.xlna.xcore.xmi2p.msky130_fd_pr__pfet_01v8[igidl] - @m.xfixture.xlna.xcore.xmi2p.msky130_fd_pr__pfet_01v8[ibd] - @m.xfixture.xlna.xcore.xmi2p.msky130_fd_pr__pfet_01v8[ibs])
-let listed_na = stack_na + m2_drain_junction_na + pass_pmos_na + vcas_pmos_na + inverter1_pmos_na + inverter2_pmos_na
+let inverter_pmos_na = 1e9 * (@m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[id] + @m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[igidl] - @m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[ibd] - @m.xfixture.xlna.xcore.xmi1p.msky130_fd_pr__pfet_01v8[ibs])
+let listed_na = stack_na + m2_drain_junction_na + vcas_pmos_na + inverter_pmos_na
 
 * the listed devices must account for the supply current, or the budget misses a path
 if abs(listed_na - total_na) > 0.02 * abs(total_na)
@@ -33,9 +31,7 @@ end
 echo "total_na = $&total_na"
 echo "stack_na = $&stack_na"
 echo "m2_drain_junction_na = $&m2_drain_junction_na"
-echo "pass_pmos_na = $&pass_pmos_na"
 echo "vcas_pmos_na = $&vcas_pmos_na"
-echo "inverter1_pmos_na = $&inverter1_pmos_na"
-echo "inverter2_pmos_na = $&inverter2_pmos_na"
+echo "inverter_pmos_na = $&inverter_pmos_na"
 .endc
 .end

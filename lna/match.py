@@ -40,7 +40,8 @@ KIT_FILES = [
     "rescap/res_typical__cap_typical.spice",
     "rescap/res_typical__cap_typical__lin.spice",
 ]
-CELL_FILES = ["spice/lna_clamp.spice", "spice/lna_core.spice", "spice/lna.spice", "spice/inductor.spice"]
+LEAF_CELLS = ("lna_clamp", "lna_core")
+LEVELS_ABOVE = ("spice/lna.spice", "spice/inductor.spice")
 
 
 def kit_header():
@@ -61,19 +62,28 @@ def kit_header():
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder):
+def leaf_netlists(folder=None):
+    """The leaf cells' netlists: the extracted ones in folder, or the schematics."""
+    if folder is None:
+        return {cell: ROOT / "spice" / f"{cell}.spice" for cell in LEAF_CELLS}
+    return {cell: Path(folder).resolve() / f"{cell}.spice" for cell in LEAF_CELLS}
+
+
+def prepare(folder, netlists):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(kit_header())
     # same start-up settings as a signoff run, so the decks parse alike
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    missing = [name for name in CELL_FILES if not (ROOT / name).is_file()]
+    files = [*netlists.values(), *(ROOT / name for name in LEVELS_ABOVE)]
+    missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise FitError(f"{', '.join(missing)} not found")
+    (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in files))
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
 
 def includes(folder):
-    return [folder / "header.spice", *(ROOT / name for name in CELL_FILES)]
+    return [folder / "header.spice", folder / "cells.spice"]
 
 
 def testbench(copy, lg_node, ls, lt):
@@ -222,11 +232,11 @@ def round_henry(value):
     return round(value * 1e12) * 1e-12
 
 
-def design(folder=FOLDER):
-    environment = prepare(folder)
-    network, residuals, _ = clamp_fit.sweep_and_fit(
-        [folder / "header.spice", ROOT / "spice" / "lna_clamp.spice"], ROOT / "spice" / "lna_clamp.spice", VDD,
-        folder / "clamp", environment)
+def design(netlists, folder=FOLDER):
+    environment = prepare(folder, netlists)
+    clamp = netlists["lna_clamp"]
+    network, residuals, _ = clamp_fit.sweep_and_fit([folder / "header.spice", clamp], clamp, VDD, folder / "clamp",
+                                                    environment)
     shunt = 2j * np.pi * CENTER * clamp_fit.PAD_CAPACITANCE + complex(network.admittance([CENTER], 0.0)[0])
     target = target_impedance(CENTER, shunt)
     per_henry = inductor_per_henry(folder, environment)
@@ -267,9 +277,10 @@ def s11_db(s11):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.match")
     parser.add_argument("--output", type=Path, default=ROOT / "spice" / "match.spice")
+    parser.add_argument("--netlists", type=Path, help="folder of extracted leaf netlists, in place of the schematics")
     arguments = parser.parse_args(argv)
     try:
-        result = design()
+        result = design(leaf_netlists(arguments.netlists))
     except (FitError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1
