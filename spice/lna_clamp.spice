@@ -5,9 +5,10 @@
 * Section 1 of A Novel Electrostatic Discharge (ESD) Protection Device by Current Feedback
 * Using 0.18 um Process), in twenty 10 um fingers that turn on evenly
 * l = 0.18 um, one step above minimum, for an even trigger across the fingers
-* drain stripes 0.3 um wide as the kit's generator draws them, each shared by two fingers,
-* so every finger carries half a stripe (ad = 10 x 0.3 / 2, pd = 10 + 0.3)
-* the two outer fingers own a whole source stripe, the others share theirs
+* the drawn row alternates source and drain stripes with sources at both ends, so each of
+* the ten 0.3 um drain stripes is shared by two fingers (ad = 10 x 0.3 / 2, pd = 10 + 0.3)
+* inner source stripes are shared the same way, and the two outer fingers each own a whole
+* 0.295 um end stripe (as = 2.95, ps = 2 x (10 + 0.295))
 xm1 pad vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=1 ad=1.5 pd=10.3 as=2.95 ps=20.59
 xm2 pad vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=1 ad=1.5 pd=10.3 as=1.5 ps=10.3
 xm3 pad vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=1 ad=1.5 pd=10.3 as=1.5 ps=10.3
@@ -29,8 +30,5 @@ xm18 pad vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=1 ad=1.5 pd=10.3 as=
 xm19 pad vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=1 ad=1.5 pd=10.3 as=1.5 ps=10.3
 xm20 pad vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=1 ad=1.5 pd=10.3 as=2.95 ps=20.59
 
-* wire estimate: li and metal1 drain straps against the source straps beside them (12 fF),
-* the metal2 collector across the fingers (3 fF) and 40 um of 4 um metal4 to the pad (5 fF),
-* rounded up to 25 fF
-cwire pad vss 25f
+* no wire load here, because LVS refuses an ideal capacitor and the extraction supplies it
 .ends lna_clamp
