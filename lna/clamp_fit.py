@@ -25,7 +25,7 @@ ZERO_OFFSET = 1e-3
 
 RESIDUAL_LIMITS_PCT = {"residual_pct": 1.0, "loss_residual_pct": 1.0, "law_residual_pct": 2.0}
 
-PAD_CAPACITANCE = 100e-15  # testbench pad at rfin
+FIXTURE = ROOT / "benches" / "fixture.spice"
 SHIFT_SPAN = (2.0e9, 3.0e9)
 SHIFT_POINTS = 1001
 MATCH_PARAMETERS = ("lg_value", "lg_load_r", "lg_load_l", "lg_load_c")
@@ -183,6 +183,26 @@ def spice_number(word):
     if not match:
         raise FitError(f"can't read the value {word}")
     return float(match[1]) * scales.get(match[2], 1.0)
+
+
+def fixture_elements(path=FIXTURE):
+    """Ports and element lines, split into words, of the testbench fixture."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} is missing")
+    body = re.search(r"(?ims)^\.subckt\s+fixture\b([^\n]*)\n(.*?)^\.ends", path.read_text())
+    if not body:
+        raise FitError(f"{path} holds no subcircuit fixture")
+    lines = re.sub(r"\n\+", " ", body[2]).splitlines()
+    return body[1].split(), [line.split() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def pad_capacitance(path=FIXTURE):
+    """The testbench's pad capacitance at rfin."""
+    for words in fixture_elements(path)[1]:
+        if words[0].lower() == "cpad_in":
+            return spice_number(words[3])
+    raise FitError(f"{path} has no cpad_in")
 
 
 def wire_capacitance(netlist, cell="lna_clamp", port="pad"):
@@ -355,6 +375,7 @@ def match_parameters(path=ROOT / "spice" / "match.spice"):
 
 def shift_deck(includes, parameters, fixed_capacitance, folder):
     """The matched input with the clamp cell just below and just above 0 V, and with a fixed capacitor."""
+    pad = pad_capacitance()
     lines = ["* matched input with the clamp cell and with a fixed capacitor"]
     lines += [f".include {path}" for path in includes]
     lines += [f".param {name}={parameters[name]:.6g}" for name in MATCH_PARAMETERS]
@@ -364,7 +385,7 @@ def shift_deck(includes, parameters, fixed_capacitance, folder):
     for copy, (bias, clamp) in copies.items():
         lines += [f"vsource_{copy} source_{copy} 0 dc {bias:g} ac 2",
                   f"rsource_{copy} source_{copy} rfin_{copy} 50",
-                  f"cpad_{copy} rfin_{copy} 0 {PAD_CAPACITANCE:g}",
+                  f"cpad_{copy} rfin_{copy} 0 {pad:g}",
                   clamp,
                   f"xlg_{copy} rfin_{copy} lg_{copy} inductor l={{lg_value}}",
                   f"rload_{copy} lg_{copy} load1_{copy} {{lg_load_r}}",

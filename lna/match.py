@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -86,29 +87,57 @@ def includes(folder):
     return [folder / "header.spice", folder / "cells.spice"]
 
 
-def testbench(copy, lg_node, ls, lt):
-    """The macro with its bench supply, reference, enable, inductors Ls and Lt, and output load."""
+def node_count(words):
+    kind = words[0][0].lower()
+    if kind == "x":
+        # a subcircuit's nodes run up to its name, the last word without a parameter
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        return plain[-1] - 1
+    if kind in "rlciv":
+        return 2
+    raise FitError(f"the fixture's {words[0]} is of a kind that the match can't copy")
+
+
+def fixture_copy(copy, nodes, values, drop=(), path=clamp_fit.FIXTURE):
+    """One flattened copy of the testbench fixture, so that the match designs on the testbench itself.
+
+    nodes maps the fixture's ports, values fills its parameters, and the elements named in drop
+    are left out. Inner nodes and element names take the copy's name as a suffix, so a probe can
+    reach lg_COPY or ld_COPY.
+    """
+    ports, elements = clamp_fit.fixture_elements(path)
+    if sorted(nodes) != sorted(ports):
+        raise FitError(f"the fixture's ports are {' '.join(ports)}, not {' '.join(nodes)}")
+    lines, left_out = [], set()
+    for words in elements:
+        if words[0].lower() in drop:
+            left_out.add(words[0].lower())
+            continue
+        count = node_count(words)
+        connected = [nodes.get(node, node if node == "0" else f"{node}_{copy}") for node in words[1:1 + count]]
+        rest = [re.sub(r"\{(\w+)\}", lambda match: f"{values[match[1]]:.6g}" if match[1] in values else match[0], word)
+                for word in words[1 + count:]]
+        lines.append(" ".join([f"{words[0]}_{copy}", *connected, *rest]))
+    if left_out != set(drop):
+        raise FitError(f"the fixture has no {', '.join(sorted(set(drop) - left_out))}")
+    return lines
+
+
+def testbench(copy, lg, ls, lt, drop=()):
+    """The fixture around the macro, fed from its bench supply and enable, with the output load."""
+    nodes = {"supply": f"supply_{copy}", "reference": f"supply_{copy}", "drive": f"drive_{copy}",
+             "en": f"en_{copy}", "rfin": f"rfin_{copy}", "rfout": f"rfout_{copy}"}
+    values = {name: value for name, value in (("lg_value", lg), ("ls_value", ls), ("lt_value", lt)) if value is not None}
     return [f"vsupply_{copy} supply_{copy} 0 {{vdd}}",
-            f"lsupply_{copy} supply_{copy} lead_{copy} 1n",
-            f"rsupply_{copy} lead_{copy} vdd_{copy} 0.2",
-            f"ireference_{copy} supply_{copy} iref_{copy} 300u",
-            f"rreference_{copy} supply_{copy} iref_{copy} 1meg",
-            f"creference_{copy} supply_{copy} iref_{copy} 1p",
             f"venable_{copy} drive_{copy} 0 {{vdd}}",
-            f"renable_{copy} drive_{copy} en_{copy} 1k",
-            f"xlna_{copy} rfin_{copy} {lg_node} ls_{copy} ld_{copy} rfout_{copy} en_{copy} iref_{copy} vdd_{copy} 0 lna",
-            f"xls_{copy} ls_{copy} 0 inductor l={ls:.6g}",
-            f"xlt_{copy} ld_{copy} vdd_{copy} inductor l={lt:.6g}",
-            f"cpad_out_{copy} rfout_{copy} 0 {clamp_fit.PAD_CAPACITANCE:g}",
-            f"rload_{copy} rfout_{copy} 0 {SOURCE_RESISTANCE:g}"]
+            f"rload_{copy} rfout_{copy} 0 {SOURCE_RESISTANCE:g}",
+            *fixture_copy(copy, nodes, values, drop)]
 
 
-def source(copy, lg, bias=0.0, drive=2):
-    """50 ohm source with the bench pad capacitance, and Lg to the macro."""
+def source(copy, bias=0.0, drive=2):
+    """50 ohm source at rfin."""
     return [f"vsource_{copy} source_{copy} 0 dc {bias:g} ac {drive:g}",
-            f"rsource_{copy} source_{copy} rfin_{copy} {SOURCE_RESISTANCE:g}",
-            f"cpad_in_{copy} rfin_{copy} 0 {clamp_fit.PAD_CAPACITANCE:g}",
-            f"xlg_{copy} rfin_{copy} lg_{copy} inductor l={lg:.6g}"]
+            f"rsource_{copy} source_{copy} rfin_{copy} {SOURCE_RESISTANCE:g}"]
 
 
 def deck(title, folder, body, sweep, vectors):
@@ -143,8 +172,7 @@ def inductor_per_henry(folder, environment):
 
 def tank_admittance(folder, lg, ls, environment):
     """Admittance at ld with Lt taken out, its DC path kept by a choke."""
-    body = source("tank", lg, drive=0) + testbench("tank", "lg_tank", ls, 1.0)
-    body = [line for line in body if not line.startswith("xlt_tank")]
+    body = source("tank", drive=0) + testbench("tank", lg, ls, None, drop=("xlt",))
     body += ["lchoke_tank ld_tank vdd_tank 1", "cprobe_tank ld_tank probe_tank 1", "vprobe_tank probe_tank 0 dc 0 ac 1"]
     result = simulate("tank admittance", folder, body, f"ac lin 1 {CENTER:g} {CENTER:g}", {"tank": "-i(vprobe_tank)"},
                       environment)
@@ -156,7 +184,7 @@ def gate_impedances(folder, ls_values, lt, environment, span=None):
     body, vectors = [], {}
     for index, ls in enumerate(ls_values):
         copy = f"g{index}"
-        body += testbench(copy, f"lg_{copy}", ls, lt)
+        body += testbench(copy, None, ls, lt, drop=("xlg",))
         body += [f"vprobe_{copy} lg_{copy} 0 dc 0 ac 1", f"rsource_{copy} rfin_{copy} 0 {SOURCE_RESISTANCE:g}"]
         vectors[f"gate{index}"] = f"-1/i(vprobe_{copy})"
     sweep = f"ac lin 51 {span[0]:g} {span[1]:g}" if span else f"ac lin 1 {CENTER:g} {CENTER:g}"
@@ -168,7 +196,7 @@ def s11_sweep(folder, lg, ls, lt, environment):
     """S11 of the whole input with the pad just below and just above 0 V."""
     body, vectors = [], {}
     for copy, bias in (("below", -clamp_fit.ZERO_OFFSET), ("above", clamp_fit.ZERO_OFFSET)):
-        body += source(copy, lg, bias) + testbench(copy, f"lg_{copy}", ls, lt)
+        body += source(copy, bias) + testbench(copy, lg, ls, lt)
         vectors[f"s11_{copy}"] = f"v(rfin_{copy}) - 1"
     result = simulate("input match", folder, body, f"ac lin 81 {BAND[0]:g} {BAND[1]:g}", vectors, environment)
     return result["s11_below"], result["s11_above"]
@@ -237,7 +265,7 @@ def design(netlists, folder=FOLDER):
     clamp = netlists["lna_clamp"]
     network, residuals, _ = clamp_fit.sweep_and_fit([folder / "header.spice", clamp], clamp, VDD, folder / "clamp",
                                                     environment)
-    shunt = 2j * np.pi * CENTER * clamp_fit.PAD_CAPACITANCE + complex(network.admittance([CENTER], 0.0)[0])
+    shunt = 2j * np.pi * CENTER * clamp_fit.pad_capacitance() + complex(network.admittance([CENTER], 0.0)[0])
     target = target_impedance(CENTER, shunt)
     per_henry = inductor_per_henry(folder, environment)
 

@@ -105,3 +105,47 @@ def test_match_file_parses_for_the_clamp_bench(tmp_path):
 def test_committed_match_file_says_how_it_is_made():
     lines = (clamp_fit.ROOT / "spice" / "match.spice").read_text().splitlines()
     assert lines[0] == match.FIRST_LINE
+
+
+CASE_FIXTURE = clamp_fit.ROOT / "tests" / "cases" / "fixture" / "fixture.spice"
+CASE_NODES = {"supply": "supply_a", "drive": "drive_a", "rfin": "rfin_a"}
+
+
+def test_fixture_copy_renames_inner_nodes_and_fills_values():
+    lines = match.fixture_copy("a", CASE_NODES, {"lg_value": 8.5e-9}, path=CASE_FIXTURE)
+    assert lines == ["rfeed_a supply_a inner_a 0.2",
+                     "cpad_in_a rfin_a 0 100f",
+                     "xlg_a rfin_a lg_a inductor l=8.5e-09",
+                     "xamplifier_a lg_a inner_a drive_a 0 amplifier gain={gain} offset=0"]
+
+
+def test_fixture_copy_drops_named_elements():
+    lines = match.fixture_copy("b", {"supply": "s", "drive": "d", "rfin": "r"}, {}, drop=("xlg",), path=CASE_FIXTURE)
+    assert [line.split()[0] for line in lines] == ["rfeed_b", "cpad_in_b", "xamplifier_b"]
+
+
+def test_fixture_copy_fails_on_an_element_it_lacks():
+    with pytest.raises(FitError):
+        match.fixture_copy("a", CASE_NODES, {}, drop=("xlt",), path=CASE_FIXTURE)
+
+
+def test_fixture_copy_fails_on_wrong_ports():
+    with pytest.raises(FitError):
+        match.fixture_copy("a", {"supply": "s", "rfin": "r"}, {}, path=CASE_FIXTURE)
+
+
+def test_fixture_copy_fails_on_an_element_of_unknown_kind(tmp_path):
+    path = tmp_path / "fixture.spice"
+    path.write_text(".subckt fixture a\nd1 a 0 diode\n.ends fixture\n")
+    with pytest.raises(FitError):
+        match.fixture_copy("a", {"a": "a"}, {}, path=path)
+
+
+def test_pad_capacitance_is_the_fixture_value():
+    assert clamp_fit.pad_capacitance(CASE_FIXTURE) == pytest.approx(100e-15)
+    assert clamp_fit.pad_capacitance() == pytest.approx(100e-15)
+
+
+def test_pad_capacitance_fails_without_a_fixture(tmp_path):
+    with pytest.raises(FitError):
+        clamp_fit.pad_capacitance(tmp_path / "absent.spice")
