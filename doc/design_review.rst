@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification alone. Each finding below is a
-case worked through the plan that breaks it, with the fix taken into the design and the test or
-run that now covers it. No limit of the specification was eased.
+The plan was reviewed before design work against the specification alone, and the first circuit
+and the revised plan were reviewed a second time. Each finding below is a case worked through the
+plan that breaks it, with the fix taken into the design and the test or run that now covers it.
+No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +50,8 @@ run that now covers it. No limit of the specification was eased.
      - layout unchecked
      - Each drawn leaf gets its layout key in signoff/lna.toml and a kind analog configuration of
        its own.
-     - not built yet, listed in signoff/pending
+     - signoff/lna_clamp.toml and signoff/lna_core.toml (DRC, LVS and extraction), and the planted
+       layout fault clamp_gate_floating caught by LVS
    * - 5
      - A 2 us wake-up run at 10 ps on the extracted core, rerun by every fault at four corners,
        does not fit the 30 minute CI aim.
@@ -83,3 +85,64 @@ run that now covers it. No limit of the specification was eased.
      - Rd of 1.43 kohm, which with Lt's loss gives a tank near 550 ohm, and S21 targets of
        14 dB at tt and 12 dB at the worst corner.
      - row s21 at every corner, with its margin in README.md
+   * - 10
+     - With MB as a diode, M1's drain followed the cascode while MB's sat at its own Vgs, and
+       the core drew 2.4 mA at ss_cold and 4.0 mA at ff_hot for the same reference.
+     - budget overrun at the corners
+     - A wide-swing cascode mirror. A replica of M2 sits on MB's drain, so MB's and M1's
+       drains sit within about 50 mV of each other at every corner.
+     - row core_current of signoff/lna_core.toml (2.7 to 3.3 mA) at the four corners on the
+       extracted core, and ``make crossings``
+   * - 11
+     - A diode replica of M2 stacked on MB puts the iref pin at two Vgs, above the 1.62 V
+       supply at ss_cold.
+     - headroom, binding at ss_cold
+     - The cascode gates come from dividers of their own, and MB's gate is on the iref pin, so
+       the pin sits at one Vgs.
+     - row iref_headroom of signoff/lna_core.toml, at least 0.25 V below vdd at every corner
+   * - 12
+     - In a fresh clone ``make`` ended with a bare error, because the post scripts need scipy
+       and the Makefile hid the simulation's output.
+     - the main command fails for a new user
+     - The Makefile makes its own Python environment from requirements.txt, and a failing
+       simulation prints its log.
+     - .ci/run runs ``make`` and ``make test`` in a fresh clone with an empty HOME
+   * - 13
+     - The single-capacitor clamp comparison uses the clamp's own 0 V capacitance at the same
+       corner, which says little about a designer's usual fixed capacitor.
+     - datasheet figure that says little
+     - Three comparisons at every corner for the datasheet.
+     - not built yet, listed in signoff/pending with the datasheet
+   * - 14
+     - The match wrote its own copy of the testbench fixture, so a change to
+       benches/fixture.spice would not reach the match.
+     - silent disagreement between match and testbenches
+     - The match builds its decks from flattened copies of benches/fixture.spice and reads the
+       pad capacitance from it.
+     - ``test_fixture_copy_*`` in tests/test_match.py, and [[rebuilt]] of spice/match.spice
+   * - 15
+     - The iref diverter fault cannot move the power-down current, because the reference has
+       a supply of its own in that testbench and M2's gate stays pulled down.
+     - planted fault not caught
+     - The entry stays as a listed miss, the same patch is caught by function_tt, and Rd
+       returned to vss is planted for pd_current.
+     - faults check: diverter_on_enable listed in signoff/pending, diverter_on_enable_gain and
+       rd_to_vss caught
+   * - 16
+     - With Cblk entered in nF the wake script exited with an error, which signoff counts as a
+       crash and not as a caught fault.
+     - planted fault not caught
+     - For an output that has not settled the script prints the time from enable to the end of
+       the run, a lower bound above the limit.
+     - cblk_in_nanofarads caught by wake at every corner
+   * - 17
+     - A model without Lt's loss reads S21 3 to 4 dB high.
+     - binding row model_s21
+     - The model carries Lt's loss, M1's drain pole, Rbl and the gate resistance.
+     - not built yet, listed in signoff/pending
+   * - 18
+     - The extracted core has a BSIM4 instance for each finger, so the wake runs and the faults
+       could take most of the CI time.
+     - CI time
+     - One wake run on the extracted netlist is timed and the CPU table restated from it.
+     - Run time in doc/design_notes.rst

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -280,11 +281,50 @@ def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-
 
 BOLTZMANN = 1.380649e-23
 NOISE_REFERENCE_K = 290.0
-OWN_CORE_DEVICES = {"m1": "m1", "m2": "m2", "mb": "mirror"}
 
 
-def noise_group(vector):
-    """Group of a device's output noise vector, or None for a partial or summary vector."""
+def core_roles(netlist, cell="lna_core"):
+    """Noise group of every device of the core, told by the nets that it touches.
+
+    The extracted core renumbers its devices, so the groups come from the nets, which both the
+    schematic and the extraction name alike.
+    """
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", netlist)
+    if not body:
+        raise MeasurementError(f"the netlist holds no subcircuit {cell}")
+    roles = {}
+    for line in re.sub(r"\n\+", " ", body[1]).splitlines():
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        nets, model = plain[:-1], plain[-1]
+        if "res_" in model:
+            roles[words[0]] = "cascode_bias"
+            continue
+        if "fet_" not in model or len(nets) != 4:
+            raise MeasurementError(f"{words[0]} in {cell} is not a device the noise groups know")
+        drain, gate, source, _ = nets
+        if gate == "g":
+            roles[words[0]] = "m1"
+        elif gate == "vcas" and "d" in (drain, source):
+            roles[words[0]] = "m2"
+        elif "mirror" in (drain, source):
+            roles[words[0]] = "mirror"
+        elif gate == "replica":
+            roles[words[0]] = "cascode_bias"
+        else:
+            roles[words[0]] = "switches"
+    if "m1" not in roles.values():
+        raise MeasurementError(f"no device of {cell} has its gate on g")
+    return roles
+
+
+def noise_group(vector, roles):
+    """Group of a device's output noise vector, or None for a partial or summary vector.
+
+    roles maps the core's device names to their groups (core_roles).
+    """
     if vector.startswith("onoise.m."):
         path = vector[len("onoise.m."):]
         device, _, model = path.rpartition(".")
@@ -312,11 +352,13 @@ def noise_group(vector):
     if parts[1] == "xclamp":
         return "clamp"
     if parts[1] == "xcore":
-        return OWN_CORE_DEVICES.get(parts[2].removeprefix("x"), "switches")
+        if len(parts) < 3 or parts[2] not in roles:
+            raise MeasurementError(f"noise vector {vector} names no device of the core's netlist")
+        return roles[parts[2]]
     return parts[1].removeprefix("x")
 
 
-def noise_contributions(columns, frequency, source_ohms=50.0):
+def noise_contributions(columns, frequency, roles, source_ohms=50.0):
     """Each group's share of F - 1 at one frequency, with the source's own noise at 290 K.
 
     Output noise vectors are densities in V/sqrt(Hz), which add in power.
@@ -334,7 +376,7 @@ def noise_contributions(columns, frequency, source_ohms=50.0):
 
     groups = {}
     for name, values in columns.items():
-        group = noise_group(name)
+        group = noise_group(name, roles)
         if group is not None:
             groups[group] = groups.get(group, 0.0) + float(values[index].real) ** 2
     listed = sum(groups.values())

@@ -59,7 +59,11 @@ def sp(folder):
 
 def noise(folder):
     columns = waveforms(folder, "noise_contributions.txt")
-    excess, contributions = measure.noise_contributions(columns, measure.TONE_HZ)
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{folder} holds no cells.spice, so the core's devices can't be grouped")
+    roles = measure.core_roles(cells.read_text())
+    excess, contributions = measure.noise_contributions(columns, measure.TONE_HZ, roles)
     figures = [("excess_noise_factor", excess)]
     figures += [(f"contribution_{group}", share)
                 for group, share in sorted(contributions.items(), key=lambda item: -item[1])]

@@ -11,6 +11,8 @@ import pytest
 from lna import measure, post
 from lna.measure import MeasurementError
 
+ROOT = Path(__file__).resolve().parents[1]
+
 CASES = Path(__file__).parent / "cases"
 TONE = measure.TONE_HZ
 
@@ -525,13 +527,17 @@ def test_noise_contributions_split_the_excess_by_power():
     partials = ("onoise_r.xfixture.xlg.r1_thermal",
                 "onoise.m.xfixture.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.id")
     columns = noise_columns(devices, partials=partials)
-    excess, shares = measure.noise_contributions(columns, 2.44e9)
+    excess, shares = measure.noise_contributions(columns, 2.44e9, SCHEMATIC_ROLES)
     assert excess == pytest.approx(1.0, rel=1e-9)
     assert shares == {"lg": pytest.approx(0.75, rel=1e-9), "m1": pytest.approx(0.25, rel=1e-9)}
 
 
+SCHEMATIC_ROLES = measure.core_roles((ROOT / "spice" / "lna_core.spice").read_text())
+
+
 def test_noise_groups_of_the_macro():
-    group = measure.noise_group
+    def group(vector):
+        return measure.noise_group(vector, SCHEMATIC_ROLES)
     assert group("onoise.m.xfixture.xlna.xclamp.xm7.msky130_fd_pr__nfet_01v8") == "clamp"
     assert group("onoise.m.xfixture.xlna.xcore.xmb.msky130_fd_pr__nfet_01v8") == "mirror"
     assert group("onoise.m.xfixture.xlna.xcore.xmdiv.msky130_fd_pr__nfet_01v8") == "switches"
@@ -547,15 +553,51 @@ def test_noise_contributions_fail_when_devices_miss_the_total():
     columns = noise_columns({"onoise_r.xfixture.xlg.r1": 1e-9})
     columns["onoise_spectrum"] = columns["onoise_spectrum"] * 2
     with pytest.raises(MeasurementError, match="add to"):
-        measure.noise_contributions(columns, 2.44e9)
+        measure.noise_contributions(columns, 2.44e9, SCHEMATIC_ROLES)
 
 
 def test_noise_contributions_fail_off_the_tone():
     columns = noise_columns({"onoise_r.xfixture.xlg.r1": 1e-9}, frequency=(2.43e9, 2.45e9))
     with pytest.raises(MeasurementError, match="no single point"):
-        measure.noise_contributions(columns, 2.44e9)
+        measure.noise_contributions(columns, 2.44e9, SCHEMATIC_ROLES)
 
 
 def test_noise_vector_outside_the_fixture_fails():
     with pytest.raises(MeasurementError, match="fixture"):
-        measure.noise_group("onoise_r.rstray")
+        measure.noise_group("onoise_r.rstray", SCHEMATIC_ROLES)
+
+
+def test_core_roles_of_the_schematic():
+    assert SCHEMATIC_ROLES["xm1"] == "m1"
+    assert SCHEMATIC_ROLES["xm2"] == "m2"
+    assert SCHEMATIC_ROLES["xmb"] == "mirror"
+    assert SCHEMATIC_ROLES["xmbc"] == "mirror"
+    assert SCHEMATIC_ROLES["xmrep"] == "cascode_bias"
+    assert SCHEMATIC_ROLES["xrtop"] == "cascode_bias"
+    assert SCHEMATIC_ROLES["xmgate"] == "switches"
+
+
+def test_core_roles_of_renumbered_devices():
+    netlist = """.subckt lna_core g s d vcas iref en vdd vss
+X0 x g s vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 w=5 l=0.15
+X1 x vcas d vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 vss iref mirror vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 top cascode vss sky130_fd_pr__res_high_po_0p35 l=28
+X4 g en vss vss sky130_fd_pr__nfet_01v8 w=0.42
++ l=0.15
+C0 x d 35f
+.ends
+"""
+    roles = measure.core_roles(netlist)
+    assert roles == {"x0": "m1", "x1": "m2", "x2": "mirror", "x3": "cascode_bias", "x4": "switches"}
+    assert measure.noise_group("onoise.m.xfixture.xlna.xcore.x1.msky130_fd_pr__nfet_01v8", roles) == "m2"
+
+
+def test_core_roles_fail_without_the_core():
+    with pytest.raises(MeasurementError):
+        measure.core_roles(".subckt lna_clamp pad vss\n.ends\n")
+
+
+def test_noise_vector_of_an_unknown_core_device_fails():
+    with pytest.raises(MeasurementError, match="core"):
+        measure.noise_group("onoise.m.xfixture.xlna.xcore.x99.msky130_fd_pr__nfet_01v8", SCHEMATIC_ROLES)
