@@ -8,7 +8,7 @@ CELLS := lna_clamp lna_core
 GDS := $(CELLS:%=build/gds/%.gds)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all table pd-budget match layout build pytest signoff test crossings clean
+.PHONY: all table pd-budget headroom match layout build pytest signoff test crossings clean
 
 all: table
 
@@ -34,6 +34,10 @@ table: $(VENV)/ready layout
 # power-down current device by device, on the schematic at ff_hot
 pd-budget: $(VENV)/ready
 	signoff sim signoff/lna.toml pd_budget --corner ff_hot --schematic
+
+# bias voltages and saturation margins on the schematic at the four corners
+headroom: $(VENV)/ready
+	signoff sim signoff/lna.toml headroom --schematic
 
 # drawn cells
 build/gds/%.gds: layout/%.tcl
@@ -72,8 +76,10 @@ signoff: $(VENV)/ready
 
 test: build pytest signoff
 
-# sp, tran, pd and the core's bias once at the corners beyond the sign-off's, outside CI
+# sp, tran, pd and the core's bias once at the corners beyond the sign-off's, and sp with
+# other pads, outside CI
 CROSSING_CORNERS := ff_cold ff_low_supply_hot ss_low_rc_hot ff_high_rc_hot sf fs ss_high_supply_cold
+PAD_CORNERS := tt_pad_50 tt_pad_200
 
 crossings: $(VENV)/ready layout
 	@status=0; for corner in $(CROSSING_CORNERS); do \
@@ -81,6 +87,9 @@ crossings: $(VENV)/ready layout
 	    signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \
 	  signoff sim crossings/lna_core.toml bias --corner $$corner || status=1; \
+	done; \
+	for corner in $(PAD_CORNERS); do \
+	  signoff sim crossings/lna.toml sp_pad --corner $$corner --samples 0 || status=1; \
 	done; \
 	exit $$status
 

@@ -1,5 +1,5 @@
 * testbench network around the lna macro
-.subckt fixture supply reference drive en rfin rfout
+.subckt fixture supply reference drive en rfin rfout pad=100f
 
 * supply lead, so the macro works from its own decoupling
 lsupply supply lead 1n
@@ -14,8 +14,8 @@ creference reference iref 1p
 renable drive en 1k
 
 * pad capacitance
-cpad_in rfin 0 100f
-cpad_out rfout 0 100f
+cpad_in rfin 0 {pad}
+cpad_out rfout 0 {pad}
 
 * matching inductors
 xlg rfin lg inductor l={lg_value}

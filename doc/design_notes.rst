@@ -2,21 +2,134 @@ Design notes
 ============
 
 These notes keep what the design met on the way to its present state: each failure with its
-cause and fix, the power-down budget, the noise contributions and the cost of the longest run.
-Every figure names the command that made it. All of them are from the schematic netlists with
-estimated wire loads, since neither cell is drawn yet.
+cause and fix, the bias and its margins, the drawn cells, the power-down budget, the noise
+contributions, the corners beyond the sign-off's and the cost of the runs. Every figure names
+the command that made it. Figures are from the extracted cells (capacitance only) unless a
+paragraph says that they are from the schematic.
 
-Operating point
----------------
+Bias
+----
 
-M1 is 80 fingers of 5 um at L = 0.15 um, and MB is 9 of the same fingers. The tran bench at tt
-(``signoff sim signoff/lna.toml tran --corner tt --schematic``) reads 5.87 mW, of which 0.54 mW
-is the reference. The same bench reads 4.67 mW at ss_hot, 4.37 mW at ss_cold and 8.47 mW at
-ff_hot. The mirror copies the reference well at tt only, because MB's drain sits at its gate
-voltage while M1's drain follows the cascode, and drain-induced barrier lowering at L = 0.15 um
-makes the ratio depend on that difference. This does not touch a row of the specification, but
-the planned row of the drawn core (3.0 mA within 10%) must be restricted to tt or the bias
-changed before that configuration is written.
+M1 is 80 fingers of 5 um at L = 0.15 um and MB is 8 of the same fingers, so the mirror is 1:10.
+A replica of M2, MBC, sits on MB's drain with its gate at the cascode voltage, so MB's drain
+follows M1's at every corner. The iref pin is MB's gate and MBC's drain, one Vgs above vss, and Rb
+feeds M1's gate from it. The cascode voltages come from two equal dividers switched from vdd by a
+long-channel PMOS. Each is 28 um over 20 um of res_high_po_0p35 down to a replica diode of two
+fingers, so the cascode sits one Vgs plus a share of the supply headroom above vss. One divider
+drives M2's gate behind Ccas, and the other drives MBC's gate alone, so that the mirror closes
+within a few nanoseconds of enable while Ccas still charges.
+
+The core's own bench (``signoff run signoff/lna_core.toml``, benches/bias.sp) reads the core
+current and the iref pin's distance below vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core current
+     - iref below vdd
+   * - tt
+     - 2.980 mA
+     - 1.031 V
+   * - ss_hot
+     - 2.925 mA
+     - 0.840 V
+   * - ss_cold
+     - 2.897 mA
+     - 0.784 V
+   * - ff_hot
+     - 3.221 mA
+     - 1.274 V
+
+The current still rises 8% from ss_cold to ff_hot. M2 sees about 1.3 V across it and MBC about
+0.5 V, so drain-induced barrier lowering gives M2 the lower threshold, and M1's drain sits 20 to
+70 mV above MB's. ``make headroom`` (benches/headroom.sp, on the schematic, whose device names
+the margins need) gives the operating point and each device's margin above its saturation
+voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcas
+     - M1 drain
+     - MB drain
+     - divider current
+     - M1 margin
+     - MB margin
+     - MBC margin
+     - M2 margin
+   * - tt
+     - 1.121 V
+     - 0.354 V
+     - 0.315 V
+     - 39.9 uA
+     - 270 mV
+     - 229 mV
+     - 371 mV
+     - 1349 mV
+   * - ss_hot
+     - 1.041 V
+     - 0.259 V
+     - 0.236 V
+     - 29.2 uA
+     - 156 mV
+     - 131 mV
+     - 444 mV
+     - 1243 mV
+   * - ss_cold
+     - 1.081 V
+     - 0.246 V
+     - 0.225 V
+     - 28.6 uA
+     - 173 mV
+     - 150 mV
+     - 543 mV
+     - 1285 mV
+   * - ff_hot
+     - 1.159 V
+     - 0.462 V
+     - 0.391 V
+     - 53.4 uA
+     - 369 mV
+     - 296 mV
+     - 214 mV
+     - 1413 mV
+
+Every margin is above 50 mV. The dividers draw 40 uA at tt, which with the 3.0 mA core and the
+reference gives 5.91 mW against the 6 mW budget.
+
+Drawn cells
+-----------
+
+Both cells are drawn by short Magic scripts (layout/) from the kit's generators and pass DRC in
+Magic and KLayout and LVS in ``signoff run`` of their own configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - extracted wiring
+     - arrangement
+   * - lna_clamp
+     - 15.95 um by 11.99 um
+     - 42.9 fF
+     - one nfet_01v8 of 20 fingers of 10 um at L = 0.18 um in a p-tap ring, drains on metal2
+       and a metal3 bar to the pad landing
+   * - lna_core
+     - 52.12 um by 35.68 um
+     - 306.3 fF
+     - M1 in two halves of 40 fingers with MB between them and a dummy at each end, M2 and MBC
+       above in the same columns, one p-tap ring, switches, replica diode and the PMOS well above,
+       resistors in the top right corner
+
+M1's fingers are contacted at both ends of the gate, which the gate-resistance estimate in
+spice/lna.spice assumes. The extracted core puts 113.5 fF on M1's drain x (35.7 fF of it to d and
+34.5 fF to s), 81.2 fF on g, 73.2 fF on s and 75.3 fF on d, summed from
+build/extracted/lna_core.spice. Most of the coupling on x is in the generator's own contact
+stripes. The clamp's wiring is 18 fF above the 25 fF that its schematic had estimated, most of it
+in the generator's drain stripes beside the sources.
 
 Design failures
 ---------------
@@ -76,16 +189,47 @@ kept, except where a bench is named.
        above the 500 ns limit, for an output that has not settled. The diverter fault stays
        listed as a miss of pd_current in signoff/pending, and a second entry shows that the same
        patch fails function_tt at -54 dB.
+   * - core current following the corners
+     - With MB as a diode the core drew 2.69 mA at ss_cold and 4.26 mA at ff_hot for the same
+       reference (schematic), because M1's drain followed the cascode while MB's sat at its own
+       Vgs, and drain-induced barrier lowering at L = 0.15 um moved the ratio.
+     - A wide-swing cascode mirror with a replica of M2 on MB's drain. The core draws 2.90 to
+       3.22 mA (row core_current).
+   * - reference driven above the supply at wake-up
+     - With MBC's gate on vcas, Ccas (2 pF) held it low for about 40 ns after enable. The
+       reference found no path, drove iref to 2.5 to 3.0 V at ss_cold and overcharged M1's gate,
+       and the wake bench read 699.5 ns, a run that never settled.
+     - MBC's gate has a divider of its own without Ccas, so the mirror closes within a few ns.
+       A small resistor from that divider to vcas was tried first and did not isolate it.
+   * - pass switch below threshold
+     - An NMOS switch between iref and the bias node sat at 0.83 V with its gate at 1.62 V at
+       ss_cold. The body effect left it in weak inversion, it dropped 24 mV for under 1 uA, and
+       M1's gate crept for hundreds of ns.
+     - Rb is fed from iref directly. The bias port and its switch are gone, and the diverter
+       alone pulls iref down in power-down.
+   * - match moved by the extraction
+     - The match designed on the schematic gave -14.2 dB of S11 at tt with the extracted core,
+       because the drawn core adds about 80 fF at g and 110 fF at M1's drain.
+     - The match is designed on the extracted cells (``make match``): Lg 7.737 nH, Ls 0.855 nH,
+       Lt 6.047 nH, and -28.0 dB at tt.
+   * - planted diverter fault no longer reaching the simulation
+     - Once the core was drawn its rows simulate the extracted layout, so a patch of the
+       core's schematic alone changed nothing that was simulated.
+     - The patch changes the layout script as well, as a designer who drew the slip would, and
+       function_tt reads -28.7 dB at tt with it.
+   * - noise groups lost on the extracted core
+     - The extraction renumbers the devices, so M1, M2 and MB were no longer found by name and
+       their noise was counted as switches.
+     - The noise script groups the core's devices by the nets they touch (measure.core_roles).
 
 The pd bench prints no ``as_printed`` list, although at tt its figure (0.0002 uA) looks to
-signoff like a value without its unit prefix. The row is judged only at ff_hot, where 0.0020 uA
+signoff like a value without its unit prefix. The row is judged only at ff_hot, where 0.0026 uA
 is accepted, and ``as_printed`` would also let a negative reading pass the row.
-
 Power-down budget
 -----------------
 
-From ``make pd-budget`` (benches/pd_budget.sp at ff_hot, the conditions of the pd bench, with
-each device's operating-point currents at the end of the run). The deck fails when the listed
+From ``make pd-budget`` (benches/pd_budget.sp at ff_hot on the schematic, whose device names the
+operating-point currents need, in the conditions of the pd bench). The deck fails when the listed
 devices differ from the supply current by more than 2%.
 
 .. list-table::
@@ -94,28 +238,24 @@ devices differ from the supply current by more than 2%.
    * - device
      - current at ff_hot
    * - M1 and M2 stack, off, through ld
-     - 1.606 nA
+     - 2.346 nA
    * - M2 drain junction at ld
      - 0.337 nA
-   * - reference pass PMOS, n-well junctions and GIDL
-     - 0.041 nA
-   * - inverter 1 PMOS, on, feeding the off NMOS
+   * - inverter PMOS, on, feeding the off NMOS
      - 0.015 nA
-   * - vcas PMOS, off
+   * - divider PMOS, off
      - 0.004 nA
-   * - inverter 2 PMOS, off
-     - 0.003 nA
    * - total from the supply
-     - 2.007 nA
+     - 2.702 nA
 
-The NMOS pull-downs, Rd and Csup see no voltage in power-down and carry no current. The total
-is a thousandth of the 2 uA limit and a fiftieth of the 0.1 uA target.
+The NMOS pull-downs, the dividers, Rd and Csup see no voltage in power-down and carry no
+current. The pd bench on the extracted cells reads 0.0026 uA, a thousandth of the 2 uA limit.
 
 Noise contributions
 -------------------
 
-From the noise bench (``signoff sim signoff/lna.toml noise --corner CORNER --schematic``), as
-shares of the noise factor less one. The source's own noise is taken at 290 K.
+From the noise bench in ``signoff run signoff/lna.toml``, as shares of the noise factor less one.
+The source's own noise is taken at 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -123,52 +263,183 @@ shares of the noise factor less one. The source's own noise is taken at 290 K.
    * - contributor
      - tt
      - ss_hot
-   * - Lg loss
-     - 0.279
-     - 0.333
    * - M1
-     - 0.179
-     - 0.296
+     - 0.251
+     - 0.351
+   * - Lg loss
+     - 0.257
+     - 0.310
    * - M2
-     - 0.064
-     - 0.124
+     - 0.096
+     - 0.180
    * - gate resistance estimate
-     - 0.032
-     - 0.038
+     - 0.033
+     - 0.039
    * - Rb
-     - 0.029
-     - 0.032
+     - 0.024
+     - 0.026
    * - Lt loss
-     - 0.013
-     - 0.020
+     - 0.018
+     - 0.024
    * - Ls loss
-     - 0.013
      - 0.016
+     - 0.020
    * - Rd
-     - 0.008
-     - 0.011
-   * - Rbl, clamp, switches and mirror
+     - 0.012
+     - 0.014
+   * - Rbl, clamp, dividers, mirror and switches
      - 0.001
-     - 0.001
+     - 0.002
    * - total (F - 1)
-     - 0.619 (NF 2.09 dB)
-     - 0.871 (NF 2.72 dB)
+     - 0.708 (NF 2.32 dB)
+     - 0.966 (NF 2.94 dB)
 
-Lg's loss and M1 lead, as planned. M2 carries more than the plan's share for the output stage,
-as a cascode does whose middle node holds M1's drain capacitance at 2.44 GHz.
+M1 and M2 carry more than on the schematic (0.179 and 0.064 at tt), because the extracted
+capacitance at g and at M1's drain lowers M1's effective fT.
 
 Match
 -----
 
-``make match`` designs Lg = 8.433 nH, Ls = 0.672 nH and Lt = 5.774 nH at tt. Ls is about twice
-the plan's 0.35 nH, because M1's fT at this bias is near 7 GHz, not 15 GHz. Lt is below the
-plan's 7 nH, because the tank node carries about 0.7 pF with Cout and the load. The shunt at
-rfin is 265 fF (the fitted clamp and the 100 fF pad) against the plan's 400 fF.
+``make match`` designs Lg = 7.737 nH, Ls = 0.855 nH and Lt = 6.047 nH at tt on the extracted
+cells. The match builds its decks from flattened copies of benches/fixture.spice, so the supply
+lead, reference, enable drive and pads are the testbenches' own. Ls is more than twice the plan's
+0.35 nH, because M1's fT at this bias with the drawn gate and drain wiring is near 6 GHz, not
+15 GHz. The shunt at rfin is 283 fF (the fitted clamp at 183 fF and the 100 fF pad).
+
+Crossings
+---------
+
+``make crossings`` runs sp, tran and pd and the core's bias bench once on the extracted cells at
+seven corners beyond the sign-off's four, and sp with 50 fF and 200 fF pads at tt (crossings/).
+No row is missed there. The power-down figures are all below 3 nA, but at five of these corners
+signoff reported the pd row as not measured, because a figure under about 2 nA looks to it like a
+value without its unit prefix, so the target exits with an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21
+     - worst S11
+     - mu
+     - transient gain
+     - power
+     - power-down
+     - core current
+     - iref below vdd
+   * - ff, 1.98 V, -40 C, low res and cap
+     - 13.78 dB
+     - -19.17 dB
+     - 1.028
+     - 13.81 dB
+     - 6.83 mW
+     - 0.17 nA
+     - 3.145 mA
+     - 1.245 V
+   * - ff, 1.62 V, 85 C, low res and cap
+     - 11.79 dB
+     - -18.08 dB
+     - 1.031
+     - 11.82 dB
+     - 5.60 mW
+     - 2.75 nA
+     - 3.150 mA
+     - 0.895 V
+   * - ss, 1.62 V, 85 C, low res and cap
+     - 12.54 dB
+     - -21.82 dB
+     - 1.028
+     - 12.56 dB
+     - 5.23 mW
+     - 1.62 nA
+     - 2.927 mA
+     - 0.840 V
+   * - ff, 1.98 V, 85 C, high res and cap
+     - 13.68 dB
+     - -24.31 dB
+     - 1.021
+     - 13.67 dB
+     - 6.98 mW
+     - 2.45 nA
+     - 3.201 mA
+     - 1.274 V
+   * - sf, 1.8 V, 27 C
+     - 13.90 dB
+     - -25.83 dB
+     - 1.023
+     - 13.91 dB
+     - 5.92 mW
+     - 0.28 nA
+     - 2.987 mA
+     - 1.072 V
+   * - fs, 1.8 V, 27 C
+     - 13.81 dB
+     - -26.43 dB
+     - 1.027
+     - 13.81 dB
+     - 5.89 mW
+     - 0.17 nA
+     - 2.973 mA
+     - 0.990 V
+   * - ss, 1.98 V, -40 C, high res and cap
+     - 15.08 dB
+     - -22.83 dB
+     - 1.021
+     - 15.07 dB
+     - 6.36 mW
+     - 0.16 nA
+     - 2.917 mA
+     - 1.151 V
+   * - tt, 50 fF pads
+     - 13.91 dB
+     - -25.25 dB
+     - 1.034
+     -
+     -
+     -
+     -
+     -
+   * - tt, 200 fF pads
+     - 13.82 dB
+     - -22.94 dB
+     - 1.015
+     -
+     -
+     -
+     -
+     -
+
+The lowest gain, at ff with 1.62 V and 85 C, is 1.8 dB above the row.
 
 Run time
 --------
 
-One wake run at tt (``signoff sim signoff/lna.toml wake --corner tt --schematic``, 0.8 us at a
-20 ps maximum step) takes 10.8 s of wall time and 11.0 s of CPU, post script included. The
-whole ``signoff run signoff/lna.toml`` takes 36 s of wall time on 8 cores. The extracted core is
-not timed yet.
+Each run below was timed alone with ``/usr/bin/time`` around ``signoff sim`` on the extracted
+cells at tt, one thread, post script included. The whole ``signoff run signoff/lna.toml`` took
+158.5 s of wall time and 549 s of CPU on 8 cores, of which the spec check took 59 s and the
+faults 99 s. signoff/lna_clamp.toml and signoff/lna_core.toml took 7.0 s and 6.3 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time a corner
+   * - sp
+     - 5.8 s
+   * - noise
+     - 5.7 s
+   * - tran
+     - 13.3 s
+   * - pd
+     - 6.8 s
+   * - wake (tt and ss_hot)
+     - 56.1 s and 57.5 s
+   * - iip3 (tt)
+     - 45.5 s
+   * - bias (lna_core)
+     - 5.0 s
+   * - clamp (lna_clamp)
+     - 4.2 s
+
+The wake run is about seven times as long as on the schematic (8.5 s), because the extracted
+core has an instance for each finger.

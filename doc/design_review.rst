@@ -58,8 +58,8 @@ No limit of the specification was eased.
      - CI time
      - The wake run is 0.8 us at 20 ps, pd runs without a tone, and only the Cblk fault uses the
        wake testbench.
-     - wake at 20 ps in benches/wake.sp. The extracted run is not timed yet, because the core is
-       not drawn.
+     - wake at 20 ps in benches/wake.sp, timed on the extracted cells at 56 to 58 s a corner in
+       the Run time section of doc/design_notes.rst
    * - 6
      - In power-down the vcas PMOS alone sees the whole supply, and at L = 0.15 um it leaks
        0.4 to 0.9 uA at ff_hot.
@@ -76,8 +76,10 @@ No limit of the specification was eased.
    * - 8
      - A mirror ratio 20% off gives 7.0 mW at tt against the 6 mW budget.
      - budget overrun
-     - MB's finger count is set from the tt operating point, so that M1 carries 3.0 mA.
-     - row power at tt, reported against the budget in README.md
+     - MB is 8 of M1's 80 fingers, and its drain is held at M1's (finding 10), so that M1
+       carries 3.0 mA.
+     - row power at tt, reported against the budget in README.md, and row core_current of
+       signoff/lna_core.toml
    * - 9
      - With about 0.2 pF at ld, Lt's loss is about 1.1 kohm in parallel, so the gain depends on
        Lt's Q and a 12 dB worst-corner target left 0.4 dB of margin.

@@ -186,22 +186,29 @@ def spice_number(word):
 
 
 def fixture_elements(path=FIXTURE):
-    """Ports and element lines, split into words, of the testbench fixture."""
+    """Ports, parameters with their defaults, and element lines split into words, of the testbench fixture."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path} is missing")
     body = re.search(r"(?ims)^\.subckt\s+fixture\b([^\n]*)\n(.*?)^\.ends", path.read_text())
     if not body:
         raise FitError(f"{path} holds no subcircuit fixture")
+    words = body[1].split()
+    ports = [word for word in words if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
     lines = re.sub(r"\n\+", " ", body[2]).splitlines()
-    return body[1].split(), [line.split() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    return ports, parameters, [line.split() for line in lines if line.strip() and not line.lstrip().startswith("*")]
 
 
 def pad_capacitance(path=FIXTURE):
-    """The testbench's pad capacitance at rfin."""
-    for words in fixture_elements(path)[1]:
+    """The testbench's pad capacitance at rfin, with the fixture's default parameters."""
+    _, parameters, elements = fixture_elements(path)
+    for words in elements:
         if words[0].lower() == "cpad_in":
-            return spice_number(words[3])
+            value = re.fullmatch(r"\{(\w+)\}", words[3])
+            if value and value[1] not in parameters:
+                raise FitError(f"{path} gives no default for {value[1]}")
+            return spice_number(parameters[value[1]] if value else words[3])
     raise FitError(f"{path} has no cpad_in")
 
 

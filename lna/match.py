@@ -101,11 +101,12 @@ def node_count(words):
 def fixture_copy(copy, nodes, values, drop=(), path=clamp_fit.FIXTURE):
     """One flattened copy of the testbench fixture, so that the match designs on the testbench itself.
 
-    nodes maps the fixture's ports, values fills its parameters, and the elements named in drop
-    are left out. Inner nodes and element names take the copy's name as a suffix, so a probe can
-    reach lg_COPY or ld_COPY.
+    nodes maps the fixture's ports, values fills its parameters over their defaults, and the
+    elements named in drop are left out. Inner nodes and element names take the copy's name as a
+    suffix, so a probe can reach lg_COPY or ld_COPY.
     """
-    ports, elements = clamp_fit.fixture_elements(path)
+    ports, defaults, elements = clamp_fit.fixture_elements(path)
+    values = {name: clamp_fit.spice_number(word) for name, word in defaults.items()} | values
     if sorted(nodes) != sorted(ports):
         raise FitError(f"the fixture's ports are {' '.join(ports)}, not {' '.join(nodes)}")
     lines, left_out = [], set()

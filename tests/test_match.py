@@ -114,9 +114,14 @@ CASE_NODES = {"supply": "supply_a", "drive": "drive_a", "rfin": "rfin_a"}
 def test_fixture_copy_renames_inner_nodes_and_fills_values():
     lines = match.fixture_copy("a", CASE_NODES, {"lg_value": 8.5e-9}, path=CASE_FIXTURE)
     assert lines == ["rfeed_a supply_a inner_a 0.2",
-                     "cpad_in_a rfin_a 0 100f",
+                     "cpad_in_a rfin_a 0 1e-13",
                      "xlg_a rfin_a lg_a inductor l=8.5e-09",
                      "xamplifier_a lg_a inner_a drive_a 0 amplifier gain={gain} offset=0"]
+
+
+def test_fixture_copy_overrides_a_default():
+    lines = match.fixture_copy("a", CASE_NODES, {"lg_value": 8.5e-9, "pad": 50e-15}, path=CASE_FIXTURE)
+    assert lines[1] == "cpad_in_a rfin_a 0 5e-14"
 
 
 def test_fixture_copy_drops_named_elements():
@@ -144,6 +149,13 @@ def test_fixture_copy_fails_on_an_element_of_unknown_kind(tmp_path):
 def test_pad_capacitance_is_the_fixture_value():
     assert clamp_fit.pad_capacitance(CASE_FIXTURE) == pytest.approx(100e-15)
     assert clamp_fit.pad_capacitance() == pytest.approx(100e-15)
+
+
+def test_pad_capacitance_fails_without_its_default(tmp_path):
+    path = tmp_path / "fixture.spice"
+    path.write_text(".subckt fixture a\ncpad_in a 0 {pad}\n.ends fixture\n")
+    with pytest.raises(FitError):
+        clamp_fit.pad_capacitance(path)
 
 
 def test_pad_capacitance_fails_without_a_fixture(tmp_path):
