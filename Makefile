@@ -24,7 +24,7 @@ TABLE_BENCHES := sp noise tran
 table: $(VENV)/ready layout
 	@mkdir -p build
 	@for bench in $(TABLE_BENCHES); do \
-	  signoff sim signoff/lna.toml $$bench --corner tt --schematic --samples 0 > build/table.$$bench.log 2>&1 \
+	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > build/table.$$bench.log 2>&1 \
 	    || { cat build/table.$$bench.log; exit 1; }; \
 	done
 	@for bench in $(TABLE_BENCHES); do \
