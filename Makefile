@@ -61,7 +61,12 @@ match: $(VENV)/ready $(EXTRACTED)
 build/match.spice: $(VENV)/ready $(EXTRACTED) spice/lna.spice spice/inductor.spice lna/match.py lna/clamp_fit.py
 	$(PYTHON) -m lna.match --netlists build/extracted --output $@
 
-build: layout build/match.spice
+# the small-signal model, compiled for ngspice
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+build: layout build/match.spice build/model/lna.osdi
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,461 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lna import clamp_fit, measure
+from lna.clamp_fit import FitError
+
+ROOT = clamp_fit.ROOT
+OSDI = ROOT / "build" / "model" / "lna.osdi"
+MACRO = ROOT / "spice" / "lna.spice"
+LEVELS_ABOVE = [ROOT / "spice" / "lna.spice", ROOT / "spice" / "inductor.spice", ROOT / "spice" / "match.spice",
+                ROOT / "benches" / "fixture.spice"]
+
+CENTER = 2.44e9
+BAND = (2.40e9, 2.48e9)
+BAND_POINTS = 33
+SWEEP = (1e9, 5e9)
+SWEEP_POINTS = 201
+REFERENCE_CURRENT = 300e-6
+BOLTZMANN = 1.380649e-23
+SENSE_OHMS = 1.0
+
+# lna.spice elements that the model carries, each with its parameter and its nodes
+PASSIVES = {
+    "xcblk": ("c_block", {"gext", "lg"}),
+    "xrb": ("r_bias", {"iref", "gext"}),
+    "rgate_estimate": ("r_gate", {"gext", "gate"}),
+    "xrd": ("r_d", {"ld", "vdd"}),
+    "xcout": ("c_out", {"rfout", "ld"}),
+    "xrbl": ("r_bleed", {"rfout", "vss"}),
+    "xcsup": ("c_supply", {"vdd", "vss"}),
+    "cbottom_cblk": ("c_lg", {"lg", "vss"}),
+    "cbottom_cout": ("c_ld", {"ld", "vss"}),
+    "cwire_gate": ("c_gate_outer", {"gext", "vss"}),
+    "cwire_ld": ("c_ld", {"ld", "vss"}),
+    "cwire_rfout": ("c_rfout", {"rfout", "vss"}),
+}
+# bias decoupling that the core's bench puts around the core as lna.spice does
+CORE_SURROUNDINGS = ("xcbias", "xccas", "xrb")
+CELLS = ("xclamp", "xcore")
+
+# the core's probed ports, in the order of the admittance matrix
+PORTS = ("g", "s", "x", "d", "iref")
+
+
+# netlist of the macro
+
+def macro_elements(path=MACRO):
+    """Element lines of the lna subcircuit, split into words, by lower-case name."""
+    text = Path(path).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+lna\b[^\n]*\n(.*?)^\.ends", text)
+    if not body:
+        raise FitError(f"{path} holds no subcircuit lna")
+    elements = {}
+    for line in re.sub(r"\n\+", " ", body[1]).splitlines():
+        words = line.split()
+        if words and not words[0].startswith("*"):
+            elements[words[0].lower()] = words
+    known = set(PASSIVES) | set(CORE_SURROUNDINGS) | set(CELLS)
+    unknown = sorted(set(elements) - known)
+    if unknown:
+        raise FitError(f"the model has no place for {', '.join(unknown)} of {path}")
+    missing = sorted(known - set(elements))
+    if missing:
+        raise FitError(f"{path} lacks {', '.join(missing)}, which the model expects")
+    return elements
+
+
+def element_nodes(words):
+    if words[0][0].lower() == "x":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        nodes = words[1:plain[-1]]
+        # the kit's resistors have a third terminal on the substrate
+        return nodes[:2]
+    return words[1:3]
+
+
+def device_part(words):
+    """The model name and parameters of a kit device, after its nodes."""
+    plain = [index for index, word in enumerate(words) if "=" not in word]
+    return words[plain[-1]:]
+
+
+def check_topology(elements):
+    for name, (parameter, nodes) in PASSIVES.items():
+        found = {node.lower() for node in element_nodes(elements[name])}
+        if found != nodes:
+            raise FitError(f"{name} joins {' and '.join(sorted(found))}, but the model's {parameter} joins "
+                           f"{' and '.join(sorted(nodes))}")
+
+
+# decks
+
+def run(title, folder, lines, environment, outputs):
+    deck = "\n".join([f"* {title}", *lines, ".end", ""])
+    return clamp_fit.run_ngspice(deck, folder, title.split()[0], environment, outputs)
+
+
+def write_vectors(folder, vectors):
+    lines = []
+    for name, expression in vectors.items():
+        lines += [f"let {name} = {expression}", f"write {Path(folder) / (name + '.raw')} {name}"]
+    return lines
+
+
+def read_vectors(folder, names):
+    return {name: clamp_fit.read_raw(Path(folder) / f"{name}.raw") for name in names}
+
+
+def passive_values(elements, includes, folder, environment):
+    """Each kit passive of the macro alone at this corner, as a capacitance or a resistance at the centre."""
+    lines = [f".include {path}" for path in includes]
+    vectors = {}
+    for name, words in elements.items():
+        if name in CELLS or not name.startswith("x"):
+            continue
+        is_resistor = "res_" in device_part(words)[0].lower()
+        terminals = "0 0" if is_resistor else "0"
+        lines += [f"v_{name} node_{name} 0 dc 0 ac 1", f"{name} node_{name} {terminals} {' '.join(device_part(words))}"]
+        vectors[name] = f"-i(v_{name})"
+    lines += [".control", "set num_threads=1", "set filetype=binary", f"ac lin 1 {CENTER:g} {CENTER:g}"]
+    lines += write_vectors(folder, vectors) + [".endc"]
+    run("passives at the centre", folder, lines, environment, [f"{name}.raw" for name in vectors])
+    values = {}
+    omega = 2 * math.pi * CENTER
+    for name, (_, admittance) in read_vectors(folder, vectors).items():
+        admittance = complex(admittance[0])
+        if "res_" in device_part(elements[name])[0].lower():
+            values[name] = (1 / admittance).real
+        else:
+            values[name] = admittance.imag / omega
+        if not values[name] > 0:
+            raise FitError(f"{name} has no positive value at the centre")
+    for name, words in elements.items():
+        if name[0] in "rc":
+            values[name] = clamp_fit.spice_number(words[3])
+    return values
+
+
+def probe_netlist(netlist, cell="lna_core", node="x"):
+    """The core's subcircuit again, named CELL_probe, with an inner node as one more port."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b([^\n]*)\n(.*?^\.ends[^\n]*)", text)
+    if not body:
+        raise FitError(f"{netlist} holds no subcircuit {cell}")
+    if not re.search(rf"(?m)\s{node}(\s|$)", body[2]):
+        raise FitError(f"{cell} in {netlist} has no net {node}")
+    return f".subckt {cell}_probe{body[1]} {node}\n{body[2]}\n"
+
+
+def core_copy(copy, elements, drive):
+    """The core biased as in the macro, with each probed port held at its bias through 1 F to a source of its own."""
+    ports = {port: f"{port}_{copy}" for port in PORTS}
+    lines = [f"vsupply_{copy} supply_{copy} 0 {{vdd}}",
+             f"venable_{copy} en_{copy} 0 {{vdd}}",
+             f"ireference_{copy} supply_{copy} iref_{copy} {REFERENCE_CURRENT:g}",
+             f"xcbias_{copy} iref_{copy} 0 {' '.join(device_part(elements['xcbias']))}",
+             f"xccas_{copy} vcas_{copy} 0 {' '.join(device_part(elements['xccas']))}",
+             f"xrb_{copy} iref_{copy} gbias_{copy} 0 {' '.join(device_part(elements['xrb']))}",
+             # dc feeds that are open at rf
+             f"lfeed_g_{copy} gbias_{copy} g_{copy} 1k",
+             f"lfeed_s_{copy} s_{copy} 0 1k",
+             f"lfeed_d_{copy} d_{copy} supply_{copy} 1k",
+             f"xcore_{copy} g_{copy} s_{copy} d_{copy} vcas_{copy} iref_{copy} en_{copy} supply_{copy} 0 x_{copy} "
+             "lna_core_probe"]
+    for port, node in ports.items():
+        level = 1 if port == drive else 0
+        lines += [f"cdrive_{port}_{copy} {node} drive_{port}_{copy} 1",
+                  f"vport_{port}_{copy} drive_{port}_{copy} 0 dc 0 ac {level}"]
+    return lines
+
+
+def core_admittance(elements, includes, folder, environment):
+    """Admittance matrix of the biased core between g, s, x, d and iref at the centre."""
+    lines = [f".include {path}" for path in includes]
+    vectors = {}
+    for index, port in enumerate(PORTS):
+        copy = f"p{index}"
+        lines += core_copy(copy, elements, port)
+        for row, other in enumerate(PORTS):
+            vectors[f"y{row}{index}"] = f"-i(vport_{other}_{copy})"
+    lines += [".control", "set num_threads=1", "set filetype=binary", f"ac lin 1 {CENTER:g} {CENTER:g}"]
+    lines += write_vectors(folder, vectors) + [".endc"]
+    run("core admittance", folder, lines, environment, [f"{name}.raw" for name in vectors])
+    result = read_vectors(folder, vectors)
+    size = len(PORTS)
+    return np.array([[complex(result[f"y{row}{column}"][1][0]) for column in range(size)] for row in range(size)])
+
+
+def core_noise(elements, includes, probe, folder, environment):
+    """Noise current of each group of the core's devices into x, shorted to ac ground through 1 ohm."""
+    lines = [f".include {path}" for path in includes] + [".options sparse"]
+    lines += [line for line in core_copy("n", elements, None) if not line.startswith(("cdrive_x_n", "vport_x_n"))]
+    lines += ["cdrive_x_n x_n sense_n 1", f"rsense_n sense_n 0 {SENSE_OHMS:g} noisy=0"]
+    lines += [".control", "set num_threads=1", f"noise v(sense_n) vport_g_n lin 1 {CENTER:g} {CENTER:g} 1",
+              "setplot noise1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
+              f"wrdata {Path(folder) / 'core_noise.txt'} all", ".endc"]
+    run("core noise", folder, lines, environment, ["core_noise.txt"])
+    columns = measure.read_waveforms(Path(folder) / "core_noise.txt")
+    roles = measure.core_roles(probe, cell="lna_core_probe")
+    groups = {}
+    for name, values in columns.items():
+        match = re.fullmatch(r"onoise\.m\.xcore_n\.(\w+)\.msky130_fd_pr__\w+", name)
+        if match:
+            if match[1] not in roles:
+                raise FitError(f"noise vector {name} names no device of the core")
+            group = roles[match[1]]
+            groups[group] = groups.get(group, 0.0) + float(values[0].real) ** 2
+    if "m1" not in groups or "m2" not in groups:
+        raise FitError("the core's noise run names no device of M1 or M2")
+    return groups
+
+
+# model parameters
+
+def core_parameters(admittance, omega):
+    """Small-signal elements of M1, M2 and the wiring between g, s, x and d, read from the admittance matrix.
+
+    The capacitances come from the gate's row and the off-diagonal terms, the transconductances from the real
+    parts that the model's controlled sources give: I(x) = gm1 Vg - (gm1 + gmb1 + gds1) Vs + ...,
+    I(d) = gds2 Vd - (gm2 + gds2) Vx.
+    """
+    y = np.asarray(admittance)
+    g, s, x, d, iref = range(len(PORTS))
+
+    def mutual(row, column):
+        return -y[row, column].imag / omega
+
+    gds2 = y[d, d].real
+    gm1 = y[x, g].real
+    gds1 = -y[s, x].real
+    values = {
+        "c_gs": mutual(g, s), "c_gx": mutual(g, x), "c_gd": mutual(g, d), "c_sx": mutual(s, x),
+        "c_sd": mutual(s, d), "c_xd": mutual(x, d),
+        "gm1": gm1, "gds1": gds1, "gmb1": y[s, s].real - gm1 - gds1,
+        "gds2": gds2, "gm2": -y[d, x].real - gds2,
+        "r_mirror": 1 / y[iref, iref].real, "c_mirror": y[iref, iref].imag / omega,
+    }
+    values["c_g"] = y[g, g].imag / omega - values["c_gs"] - values["c_gx"] - values["c_gd"]
+    values["c_s"] = y[s, s].imag / omega - values["c_gs"] - values["c_sx"] - values["c_sd"]
+    values["c_x"] = y[x, x].imag / omega - values["c_gx"] - values["c_sx"] - values["c_xd"]
+    values["c_d"] = y[d, d].imag / omega - values["c_gd"] - values["c_sd"] - values["c_xd"]
+    # coupling that the extraction splits unevenly can read a few aF below zero
+    for name, value in values.items():
+        if value < 0:
+            if name.startswith("c_") and value > -2e-15:
+                values[name] = 0.0
+            else:
+                raise FitError(f"{name} of {value:.4g} is negative")
+    return values
+
+
+def model_admittance(values, omega):
+    """The same four ports' admittance matrix as the model's elements give it, for a check of the reading."""
+    v = values
+    w = 1j * omega
+    y = np.zeros((4, 4), complex)
+    g, s, x, d = range(4)
+    for (a, b), name in {(g, s): "c_gs", (g, x): "c_gx", (g, d): "c_gd", (s, x): "c_sx", (s, d): "c_sd",
+                         (x, d): "c_xd"}.items():
+        y[a, a] += w * v[name]
+        y[b, b] += w * v[name]
+        y[a, b] -= w * v[name]
+        y[b, a] -= w * v[name]
+    for node, name in ((g, "c_g"), (s, "c_s"), (x, "c_x"), (d, "c_d")):
+        y[node, node] += w * v[name]
+    y[x, g] += v["gm1"]
+    y[x, s] -= v["gm1"] + v["gmb1"] + v["gds1"]
+    y[x, x] += v["gds1"]
+    y[s, g] -= v["gm1"]
+    y[s, s] += v["gm1"] + v["gmb1"] + v["gds1"]
+    y[s, x] -= v["gds1"]
+    y[d, d] += v["gds2"]
+    y[d, x] -= v["gm2"] + v["gds2"]
+    y[x, x] += v["gm2"] + v["gds2"]
+    y[x, d] -= v["gds2"]
+    return y
+
+
+def noise_factors(groups, admittance, values, kelvin):
+    """gamma of M1 and M2 from their noise currents into x, which divide between the sense resistor and x's own
+    admittance."""
+    x = PORTS.index("x")
+    division = abs(1 / SENSE_OHMS + admittance[x, x]) ** 2 * SENSE_OHMS ** 2
+    return {"gamma1": groups["m1"] * division / (4 * BOLTZMANN * kelvin * values["gm1"]),
+            "gamma2": groups["m2"] * division / (4 * BOLTZMANN * kelvin * values["gm2"])}
+
+
+def clamp_parameters(network):
+    return {"c_clamp_wire": network.wire, "r_clamp_drain": network.drain_resistance,
+            "c_clamp_gate": network.gate_capacitance(0.0), "r_clamp_body": network.body_resistance,
+            "c_clamp_junction": network.junction_capacitance(0.0),
+            "g_clamp_junction": max(network.junction_conductance(0.0), 0.0)}
+
+
+def passive_parameters(values):
+    parameters = {}
+    for name, (parameter, _) in PASSIVES.items():
+        parameters[parameter] = parameters.get(parameter, 0.0) + values[name]
+    return parameters
+
+
+# the whole circuit and the model in the same fixture
+
+def fixture_lines(copy):
+    return [f"vdd_{copy} supply_{copy} 0 {{vdd}}", f"venable_{copy} drive_{copy} 0 {{vdd}}",
+             f"xfixture_{copy} supply_{copy} supply_{copy} drive_{copy} enable_{copy} rfin_{copy} rfout_{copy} fixture"]
+
+
+def model_subcircuit(parameters):
+    """The macro's ports around the Verilog-A model, so that the fixture takes either."""
+    values = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
+    return [".model lna_small_signal lna_model " + values,
+            ".subckt lna rfin lg ls ld rfout en iref vdd vss",
+            "nmodel rfin lg ls ld rfout iref vdd vss lna_small_signal",
+            ".ends lna"]
+
+
+def two_port_lines(copy):
+    return [f"vin_{copy} rfin_{copy} 0 dc 0 ac 1 portnum 1 z0 50",
+            f"vout_{copy} rfout_{copy} 0 dc 0 ac 1 portnum 2 z0 50"]
+
+
+def s_parameters(title, includes, body, sweep, folder, environment):
+    lines = [f".include {path}" for path in includes] + body
+    names = ("s_1_1", "s_2_1", "s_2_2")
+    lines += [".control", "set num_threads=1", "set filetype=binary", sweep]
+    lines += write_vectors(folder, {f"{title}_{name}": name for name in names}) + [".endc"]
+    run(f"{title} s-parameters", folder, lines, environment, [f"{title}_{name}.raw" for name in names])
+    result = read_vectors(folder, [f"{title}_{name}" for name in names])
+    frequency = result[f"{title}_s_2_1"][0]
+    return frequency, {name: result[f"{title}_{name}"][1] for name in names}
+
+
+def noise_figure(title, includes, body, sweep, folder, environment):
+    """NF with a noiseless 50 ohm source and load, the source's noise taken at 290 K."""
+    lines = [f".include {path}" for path in includes] + [".options sparse"] + body
+    lines += ["vsource source 0 dc 0 ac 1", "rsource source rfin_noise 50 noisy=0", "rload rfout_noise 0 50 noisy=0",
+              ".control", "set num_threads=1", f"noise v(rfout_noise) vsource {sweep}",
+              "setplot noise1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
+              f"wrdata {Path(folder) / (title + '_noise.txt')} inoise_spectrum", ".endc"]
+    run(f"{title} noise", folder, lines, environment, [f"{title}_noise.txt"])
+    columns = measure.read_waveforms(Path(folder) / f"{title}_noise.txt")
+    frequency = measure.column(columns, "frequency", "noise").real
+    density = np.abs(measure.column(columns, "inoise_spectrum", "noise")) ** 2
+    return frequency, 10 * np.log10(1 + density / (4 * BOLTZMANN * 290 * 50))
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def s21_error_db(model_s21, circuit_s21):
+    """Magnitude of the difference of the two S21 values in dB."""
+    return abs(float(db(model_s21)) - float(db(circuit_s21)))
+
+
+def prepare(folder, header):
+    folder.mkdir(parents=True, exist_ok=True)
+    if not OSDI.is_file():
+        raise FitError(f"{OSDI} is missing (make build compiles model/lna.va)")
+    missing = [str(path) for path in LEVELS_ABOVE if not path.is_file()]
+    if missing:
+        raise FitError(f"{', '.join(missing)} not found")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
+
+
+def build_model(header, netlist, vdd, kelvin, folder):
+    """The model's parameters at this corner, from the clamp, the core and the macro's passives."""
+    environment = prepare(folder, header)
+    elements = macro_elements()
+    check_topology(elements)
+    network, _, _ = clamp_fit.sweep_and_fit([header, netlist], netlist, vdd, folder / "clamp", environment)
+    passives = passive_values(elements, [header], folder / "passives", environment)
+    probe_path = folder / "core_probe.spice"
+    probe_path.write_text(probe_netlist(netlist))
+    includes = [header, netlist, probe_path]
+    admittance = core_admittance(elements, includes, folder / "core", environment)
+    omega = 2 * math.pi * CENTER
+    core = core_parameters(admittance, omega)
+    groups = core_noise(elements, includes, probe_path.read_text(), folder / "core", environment)
+    core |= noise_factors(groups, admittance, core, kelvin)
+    parameters = clamp_parameters(network) | passive_parameters(passives) | core
+    reading = model_admittance(core, omega)
+    measured = admittance[:4, :4]
+    scale = np.max(np.abs(measured))
+    fit = float(np.max(np.abs(reading - measured)) / scale)
+    return parameters, fit, environment
+
+
+def compare(header, netlist, parameters, folder, environment):
+    """S21 of the whole circuit and of the model at the centre, and the model's long record."""
+    circuit_includes = [header, netlist, *LEVELS_ABOVE]
+    model_file = folder / "model.spice"
+    model_file.write_text("\n".join(model_subcircuit(parameters)) + "\n")
+    model_includes = [header, model_file, *LEVELS_ABOVE[1:]]
+    centre = f"sp lin 1 {CENTER:g} {CENTER:g}"
+    _, circuit = s_parameters("circuit", circuit_includes, fixture_lines("c") + two_port_lines("c"), centre,
+                              folder, environment)
+    _, model = s_parameters("model", model_includes, fixture_lines("m") + two_port_lines("m"), centre,
+                            folder, environment)
+    _, band = s_parameters("band", model_includes, fixture_lines("m") + two_port_lines("m"),
+                           f"sp lin {BAND_POINTS} {BAND[0]:g} {BAND[1]:g}", folder, environment)
+    frequency, sweep = s_parameters("sweep", model_includes, fixture_lines("m") + two_port_lines("m"),
+                                    f"sp lin {SWEEP_POINTS} {SWEEP[0]:g} {SWEEP[1]:g}", folder, environment)
+    noise_body = fixture_lines("noise")
+    noise_frequency, nf = noise_figure("model", model_includes, noise_body,
+                                       f"lin {SWEEP_POINTS} {SWEEP[0]:g} {SWEEP[1]:g}", folder, environment)
+    if not np.allclose(noise_frequency, frequency, rtol=1e-9):
+        raise FitError("the model's noise and s-parameter sweeps differ in frequency")
+    rows = ["frequency s11_db s21_db s22_db nf_db"]
+    rows += [f"{f:.9g} {a:.6f} {b:.6f} {c:.6f} {n:.6f}"
+             for f, a, b, c, n in zip(frequency, db(sweep["s_1_1"]), db(sweep["s_2_1"]), db(sweep["s_2_2"]), nf)]
+    (folder / "model_sweep.txt").write_text("\n".join(rows) + "\n")
+    centre_index = int(np.argmin(np.abs(frequency - CENTER)))
+    if abs(frequency[centre_index] - CENTER) > 1.0:
+        raise FitError("the model's sweep misses the centre frequency")
+    return {
+        "s21_error_db": s21_error_db(model["s_2_1"][0], circuit["s_2_1"][0]),
+        "model_s21_db": float(db(model["s_2_1"][0])),
+        "circuit_s21_db": float(db(circuit["s_2_1"][0])),
+        "model_s11_max_db": float(np.max(db(band["s_1_1"]))),
+        "circuit_s11_db": float(db(circuit["s_1_1"][0])),
+        "model_nf_db": float(nf[centre_index]),
+    }
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError) as error:
+        print(f"model: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(folder)
+        parameters, fit, environment = build_model(Path(header), Path(netlist), vdd, kelvin, folder)
+        figures = compare(Path(header), Path(netlist), parameters, folder, environment)
+    except (FitError, measure.MeasurementError, OSError, ValueError, subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures["core_reading_error_pct"] = 100 * fit
+    for name in ("gm1", "gm2", "c_gs", "c_x", "gamma1", "gamma2"):
+        figures[name] = parameters[name]
+    if not all(math.isfinite(value) for value in figures.values()):
+        print("model: a figure is not finite", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

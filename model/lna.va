@@ -1,0 +1,107 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module lna_model(rfin, lg, ls, ld, rfout, iref, vdd, vss);
+inout rfin, lg, ls, ld, rfout, iref, vdd, vss;
+electrical rfin, lg, ls, ld, rfout, iref, vdd, vss;
+electrical clamp_drain, clamp_junction, gate_outer, gate, m1_drain;
+
+// clamp at the pad's bias of 0 V
+parameter real c_clamp_wire = 40e-15 from [0:inf);
+parameter real r_clamp_drain = 0.5 from (0:inf);
+parameter real c_clamp_gate = 50e-15 from [0:inf);
+parameter real r_clamp_body = 3.0 from (0:inf);
+parameter real c_clamp_junction = 90e-15 from [0:inf);
+parameter real g_clamp_junction = 1e-9 from [0:inf);
+
+// input coupling and gate bias
+parameter real c_block = 3e-12 from (0:inf);
+parameter real c_lg = 25e-15 from [0:inf);
+parameter real r_bias = 10e3 from (0:inf);
+parameter real c_gate_outer = 10e-15 from [0:inf);
+parameter real r_gate = 1.67 from (0:inf);
+parameter real r_mirror = 2.7e3 from (0:inf);
+parameter real c_mirror = 3e-12 from [0:inf);
+
+// m1, with its drain into the cascode's source
+parameter real gm1 = 60e-3 from [0:inf);
+parameter real gmb1 = 0 from [0:inf);
+parameter real gds1 = 1e-3 from [0:inf);
+parameter real gamma1 = 1.0 from [0:inf);
+parameter real c_gs = 400e-15 from [0:inf);
+parameter real c_gx = 30e-15 from [0:inf);
+parameter real c_gd = 0 from [0:inf);
+parameter real c_g = 30e-15 from [0:inf);
+parameter real c_s = 20e-15 from [0:inf);
+parameter real c_sx = 30e-15 from [0:inf);
+parameter real c_sd = 0 from [0:inf);
+parameter real c_x = 300e-15 from [0:inf);
+
+// cascode as a current buffer, gate at ac ground
+parameter real gm2 = 80e-3 from [0:inf);
+parameter real gds2 = 0.2e-3 from [0:inf);
+parameter real gamma2 = 1.0 from [0:inf);
+parameter real c_xd = 40e-15 from [0:inf);
+parameter real c_d = 200e-15 from [0:inf);
+
+// tank and output
+parameter real r_d = 1.4e3 from (0:inf);
+parameter real c_ld = 15e-15 from [0:inf);
+parameter real c_out = 450e-15 from (0:inf);
+parameter real r_bleed = 2e3 from (0:inf);
+parameter real c_rfout = 5e-15 from [0:inf);
+parameter real c_supply = 20e-12 from [0:inf);
+
+real four_kt;
+
+analog begin
+    four_kt = 4 * `P_K * $temperature;
+
+    // clamp
+    I(rfin, vss) <+ ddt(c_clamp_wire * V(rfin, vss));
+    I(rfin, clamp_drain) <+ V(rfin, clamp_drain) / r_clamp_drain;
+    I(rfin, clamp_drain) <+ white_noise(four_kt / r_clamp_drain, "clamp");
+    I(clamp_drain, vss) <+ ddt(c_clamp_gate * V(clamp_drain, vss));
+    I(clamp_drain, clamp_junction) <+ V(clamp_drain, clamp_junction) / r_clamp_body;
+    I(clamp_drain, clamp_junction) <+ white_noise(four_kt / r_clamp_body, "clamp");
+    I(clamp_junction, vss) <+ g_clamp_junction * V(clamp_junction, vss);
+    I(clamp_junction, vss) <+ ddt(c_clamp_junction * V(clamp_junction, vss));
+
+    // input coupling and gate bias
+    I(lg, gate_outer) <+ ddt(c_block * V(lg, gate_outer));
+    I(lg, vss) <+ ddt(c_lg * V(lg, vss));
+    I(gate_outer, vss) <+ ddt(c_gate_outer * V(gate_outer, vss));
+    I(gate_outer, iref) <+ V(gate_outer, iref) / r_bias;
+    I(gate_outer, iref) <+ white_noise(four_kt / r_bias, "rb");
+    I(gate_outer, gate) <+ V(gate_outer, gate) / r_gate;
+    I(gate_outer, gate) <+ white_noise(four_kt / r_gate, "rgate");
+    I(iref, vss) <+ V(iref, vss) / r_mirror + ddt(c_mirror * V(iref, vss));
+
+    // m1
+    I(gate, ls) <+ ddt(c_gs * V(gate, ls));
+    I(gate, m1_drain) <+ ddt(c_gx * V(gate, m1_drain));
+    I(gate, ld) <+ ddt(c_gd * V(gate, ld));
+    I(gate, vss) <+ ddt(c_g * V(gate, vss));
+    I(m1_drain, ls) <+ gm1 * V(gate, ls) - gmb1 * V(ls, vss) + gds1 * V(m1_drain, ls);
+    I(m1_drain, ls) <+ white_noise(four_kt * gamma1 * gm1, "m1");
+    I(ls, vss) <+ ddt(c_s * V(ls, vss));
+    I(m1_drain, ls) <+ ddt(c_sx * V(m1_drain, ls));
+    I(ls, ld) <+ ddt(c_sd * V(ls, ld));
+    I(m1_drain, vss) <+ ddt(c_x * V(m1_drain, vss));
+
+    // cascode
+    I(ld, m1_drain) <+ -gm2 * V(m1_drain, vss) + gds2 * V(ld, m1_drain);
+    I(ld, m1_drain) <+ white_noise(four_kt * gamma2 * gm2, "m2");
+    I(ld, m1_drain) <+ ddt(c_xd * V(ld, m1_drain));
+    I(ld, vss) <+ ddt(c_d * V(ld, vss));
+
+    // tank and output
+    I(ld, vdd) <+ V(ld, vdd) / r_d;
+    I(ld, vdd) <+ white_noise(four_kt / r_d, "rd");
+    I(ld, vss) <+ ddt(c_ld * V(ld, vss));
+    I(ld, rfout) <+ ddt(c_out * V(ld, rfout));
+    I(rfout, vss) <+ V(rfout, vss) / r_bleed + ddt(c_rfout * V(rfout, vss));
+    I(rfout, vss) <+ white_noise(four_kt / r_bleed, "rbl");
+    I(vdd, vss) <+ ddt(c_supply * V(vdd, vss));
+end
+endmodule

@@ -1,0 +1,108 @@
+import math
+
+import numpy as np
+import pytest
+
+from lna import model
+from lna.clamp_fit import FitError
+
+OMEGA = 2 * math.pi * 2.44e9
+KNOWN = {"c_gs": 330e-15, "c_gx": 27e-15, "c_gd": 2e-15, "c_g": 25e-15, "c_s": 15e-15, "c_sx": 35e-15,
+         "c_sd": 1e-15, "c_x": 500e-15, "c_xd": 36e-15, "c_d": 40e-15,
+         "gm1": 47e-3, "gmb1": 6e-3, "gds1": 2e-3, "gm2": 48e-3, "gds2": 0.3e-3}
+
+
+def known_admittance(r_mirror=120.0, c_mirror=3e-12):
+    """The probed ports' matrix of a known core, with the mirror's node on its own."""
+    y = np.zeros((5, 5), complex)
+    y[:4, :4] = model.model_admittance(KNOWN, OMEGA)
+    y[4, 4] = 1 / r_mirror + 1j * OMEGA * c_mirror
+    return y
+
+
+def test_core_parameters_read_back_a_known_core():
+    values = model.core_parameters(known_admittance(), OMEGA)
+    for name, value in KNOWN.items():
+        assert values[name] == pytest.approx(value, rel=1e-9, abs=1e-21)
+    assert values["r_mirror"] == pytest.approx(120.0)
+    assert values["c_mirror"] == pytest.approx(3e-12)
+
+
+def test_core_parameters_keep_the_cascode_gain_apart_from_its_phase():
+    # a lagging cascode transconductance adds a susceptance to Y(d, x) only, never to Y(x, d)
+    y = known_admittance()
+    x, d = 2, 3
+    y[d, x] += 1j * 0.01 * KNOWN["gm2"]
+    values = model.core_parameters(y, OMEGA)
+    assert values["c_xd"] == pytest.approx(KNOWN["c_xd"], rel=1e-9)
+    assert values["gm2"] == pytest.approx(KNOWN["gm2"], rel=1e-9)
+
+
+def test_core_parameters_fail_on_a_negative_transconductance():
+    y = known_admittance()
+    y[2, 0] = -y[2, 0]
+    with pytest.raises(FitError):
+        model.core_parameters(y, OMEGA)
+
+
+def test_noise_factors_of_a_known_current():
+    y = known_admittance()
+    kelvin = 300.0
+    four_kt = 4 * model.BOLTZMANN * kelvin
+    division = abs(1 / model.SENSE_OHMS + y[2, 2]) ** 2
+    groups = {"m1": 1.5 * four_kt * KNOWN["gm1"] / division, "m2": 1.2 * four_kt * KNOWN["gm2"] / division}
+    factors = model.noise_factors(groups, y, KNOWN, kelvin)
+    assert factors["gamma1"] == pytest.approx(1.5)
+    assert factors["gamma2"] == pytest.approx(1.2)
+
+
+def test_s21_error_is_a_magnitude_in_both_orders():
+    low, high = 10 ** (12.0 / 20), 10 ** (14.5 / 20) * 1j
+    assert model.s21_error_db(low, high) == pytest.approx(2.5)
+    assert model.s21_error_db(high, low) == pytest.approx(2.5)
+
+
+def test_probe_netlist_makes_the_inner_node_a_port(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core g s d vss\nX0 x g s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+                    "X1 d vss x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n.ends\n")
+    probe = model.probe_netlist(path)
+    assert probe.splitlines()[0] == ".subckt lna_core_probe g s d vss x"
+    assert "X1 d vss x vss" in probe
+
+
+def test_probe_netlist_fails_without_the_node(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core g s d vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n.ends\n")
+    with pytest.raises(FitError):
+        model.probe_netlist(path)
+    with pytest.raises(FitError):
+        model.probe_netlist(path, cell="lna_other")
+
+
+def test_macro_elements_of_the_committed_macro():
+    elements = model.macro_elements()
+    model.check_topology(elements)
+    assert model.element_nodes(elements["xrb"]) == ["iref", "gext"]
+    assert model.device_part(elements["xcblk"])[0] == "sky130_fd_pr__cap_mim_m3_1"
+
+
+def test_macro_elements_fail_on_an_element_the_model_lacks(tmp_path):
+    text = model.MACRO.read_text().replace(".ends lna", "cextra ld vss 10f\n.ends lna")
+    path = tmp_path / "lna.spice"
+    path.write_text(text)
+    with pytest.raises(FitError, match="cextra"):
+        model.macro_elements(path)
+
+
+def test_check_topology_fails_on_a_moved_resistor():
+    elements = model.macro_elements()
+    elements["xrd"] = ["xrd", "ld", "vss", "vss", "sky130_fd_pr__res_high_po_1p41", "l=4.9"]
+    with pytest.raises(FitError, match="xrd"):
+        model.check_topology(elements)
+
+
+def test_main_fails_without_the_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 2
