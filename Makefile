@@ -6,9 +6,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := lna_clamp lna_core
 GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all table pd-budget headroom match layout build pytest signoff test crossings clean
+.PHONY: all table pd-budget headroom match layout pictures build pytest signoff test crossings clean
 
 all: table
 
@@ -39,15 +40,24 @@ pd-budget: $(VENV)/ready
 headroom: $(VENV)/ready
 	signoff sim signoff/lna.toml headroom --schematic
 
-# drawn cells
-build/gds/%.gds: layout/%.tcl
-	@mkdir -p build/gds
-	@rm -f $@
+# drawn cells and their abstracts
+# Each layout script ends in Magic's lef write, since the core's point labels come back
+# from its GDS as plain text and no longer as ports.
+build/gds/%.gds build/lef/%.lef: layout/%.tcl
+	@mkdir -p build/gds build/lef
+	@rm -f build/gds/$*.gds build/lef/$*.lef
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1 \
 	  || { cat build/gds/$*.log; exit 1; }
-	@test -s $@ || { cat build/gds/$*.log; echo "$< wrote no $@"; exit 1; }
+	@for view in build/gds/$*.gds build/lef/$*.lef; do \
+	  test -s $$view || { cat build/gds/$*.log; echo "$< wrote no $$view"; exit 1; }; \
+	done
+	@sed -i '1i # written by lef write in layout/$*.tcl (make build/lef/$*.lef)' build/lef/$*.lef
 
-layout: $(GDS)
+layout: $(GDS) $(LEF)
+
+# pictures of the drawn cells for the datasheet, outside CI
+pictures: $(GDS)
+	$(PYTHON_EXE) doc/plots/layout.py $(CELLS)
 
 build/extracted/%.spice: build/gds/%.gds spice/%.spice
 	signoff extract signoff/lna.toml $*

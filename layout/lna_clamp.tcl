@@ -80,4 +80,5 @@ port use ground
 port class inout
 
 gds write build/gds/lna_clamp.gds
+lef write build/lef/lna_clamp.lef -hide
 quit -noprompt

@@ -418,4 +418,5 @@ pin vdd m1 [expr {($pmos_ring_left + $pmos_ring_right) / 2}] $pmos_ring_top 7 po
 pin vss m1 $ring_left $row2 8 ground
 
 gds write build/gds/lna_core.gds
+lef write build/lef/lna_core.lef -hide
 quit -noprompt
