@@ -401,8 +401,8 @@ rect m2 [expr {$rep_x - 0.14}] [expr {$res_cas_y - 0.14}] [expr {$head(res_cas) 
 via1 $head(res_cas) $res_cas_y
 
 # ports
-proc pin {name layer x y number use} {
-    box $x $y $x $y
+proc pin {name layer x y number use {width 0} {height 0}} {
+    centred $layer $x $y $width $height
     label $name FreeSans 1 0 0 0 c $layer
     port make $number
     port use $use
@@ -414,8 +414,11 @@ pin d m3 [expr {($bus_left + $bus_right) / 2}] [expr {$ring_top + 1.3}] 3 signal
 pin vcas m3 [expr {$vcas_right - 0.3}] [expr {$row2 + 2.95}] 4 signal
 pin iref m2 $iref_x $channel 5 signal
 pin en m3 [expr {($inv_p_x + $inv_n_x) / 2}] $channel 6 signal
-pin vdd m1 [expr {($pmos_ring_left + $pmos_ring_right) / 2}] $pmos_ring_top 7 power
-pin vss m1 $ring_left $row2 8 ground
+# the supplies are labelled over whole metal1 straps, so that their pins in the LEF are not
+# buried in the metal1 blockage
+pin vdd m1 [expr {($pmos_ring_left + $pmos_ring_right) / 2}] $pmos_ring_top 7 power \
+    [expr {$pmos_ring_right - $pmos_ring_left + 0.3}] 0.3
+pin vss m1 [expr {($g_left + $edge) / 2}] $aux_ring 8 ground [expr {$edge - $g_left}] 0.3
 
 gds write build/gds/lna_core.gds
 lef write build/lef/lna_core.lef -hide
