@@ -29,6 +29,10 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 SHIFT_SPAN = (2.0e9, 3.0e9)
 SHIFT_POINTS = 1001
 MATCH_PARAMETERS = ("lg_value", "lg_load_r", "lg_load_l", "lg_load_c")
+TT_CAPACITANCE = "clamp_c0_tt"
+
+# a clamp capacitance outside this range is a unit slip, not a design value
+CAPACITANCE_RANGE = (1e-15, 10e-12)
 
 
 class FitError(Exception):
@@ -374,21 +378,35 @@ def match_parameters(path=ROOT / "spice" / "match.spice"):
     for line in re.findall(r"(?im)^\s*\.param\s+(.*)$", Path(path).read_text()):
         for name, word in re.findall(r"(\w+)\s*=\s*(\S+)", line):
             values[name.lower()] = spice_number(word)
-    missing = [name for name in MATCH_PARAMETERS if name not in values]
+    missing = [name for name in (*MATCH_PARAMETERS, TT_CAPACITANCE) if name not in values]
     if missing:
         raise FitError(f"{path} lacks {', '.join(missing)}")
+    check_capacitance(values[TT_CAPACITANCE], f"{TT_CAPACITANCE} in {path}")
     return values
 
 
-def shift_deck(includes, parameters, fixed_capacitance, folder):
-    """The matched input with the clamp cell just below and just above 0 V, and with a fixed capacitor."""
+def check_capacitance(value, what):
+    low, high = CAPACITANCE_RANGE
+    if not low < value < high:
+        raise FitError(f"{what} is {value:g} F, not a clamp capacitance")
+
+
+def shift_deck(includes, parameters, capacitors, folder):
+    """The matched input with the clamp cell just below and just above 0 V, and with each fixed capacitor.
+
+    capacitors maps a copy's name to the capacitance that stands in for the clamp in it.
+    """
     pad = pad_capacitance()
-    lines = ["* matched input with the clamp cell and with a fixed capacitor"]
+    lines = ["* matched input with the clamp cell and with fixed capacitors"]
     lines += [f".include {path}" for path in includes]
     lines += [f".param {name}={parameters[name]:.6g}" for name in MATCH_PARAMETERS]
     copies = {"below": (-ZERO_OFFSET, "xclamp_below rfin_below 0 lna_clamp"),
-              "above": (ZERO_OFFSET, "xclamp_above rfin_above 0 lna_clamp"),
-              "fixed": (0.0, f"cclamp_fixed rfin_fixed 0 {fixed_capacitance:.9g}")}
+              "above": (ZERO_OFFSET, "xclamp_above rfin_above 0 lna_clamp")}
+    for copy, capacitance in capacitors.items():
+        if copy in copies:
+            raise FitError(f"a fixed capacitor can't take the name {copy}")
+        check_capacitance(capacitance, f"the fixed capacitor {copy}")
+        copies[copy] = (0.0, f"cclamp_{copy} rfin_{copy} 0 {capacitance:.9g}")
     for copy, (bias, clamp) in copies.items():
         lines += [f"vsource_{copy} source_{copy} 0 dc {bias:g} ac 2",
                   f"rsource_{copy} source_{copy} rfin_{copy} 50",
@@ -420,12 +438,13 @@ def s11_minimum(frequency, s11):
     return frequency[index] + step * 0.5 * (left - right) / curvature
 
 
-def s11_minima(includes, parameters, fixed_capacitance, folder, environment=None):
-    """Frequencies of the S11 minimum with the clamp cell below and above 0 V, and with the fixed capacitor."""
-    outputs = [f"s11_{copy}.raw" for copy in ("below", "above", "fixed")]
-    run_ngspice(shift_deck(includes, parameters, fixed_capacitance, folder), folder, "clamp_shift", environment, outputs)
+def s11_minima(includes, parameters, capacitors, folder, environment=None):
+    """Frequencies of the S11 minimum with the clamp cell below and above 0 V, and with each fixed capacitor."""
+    copies = ("below", "above", *capacitors)
+    outputs = [f"s11_{copy}.raw" for copy in copies]
+    run_ngspice(shift_deck(includes, parameters, capacitors, folder), folder, "clamp_shift", environment, outputs)
     minima = {}
-    for copy in ("below", "above", "fixed"):
+    for copy in copies:
         frequency, s11 = read_raw(Path(folder) / f"s11_{copy}.raw")
         if len(frequency) != SHIFT_POINTS:
             raise FitError(f"the S11 sweep of the {copy} copy is short")
@@ -444,7 +463,11 @@ def main():
         network, residuals, low_frequency = sweep_and_fit([header, netlist], netlist, vdd, folder)
         below, above = (low_frequency[list(network.biases).index(bias)] for bias in (-ZERO_OFFSET, ZERO_OFFSET))
         fixed = (below + above) / 2
-        minima = s11_minima([header, netlist, ROOT / "spice" / "inductor.spice"], match_parameters(), fixed, folder)
+        parameters = match_parameters()
+
+        # the tt capacitance comes from the match file, since a bench may read no other corner's run
+        capacitors = {"fixed": fixed, "tt": parameters[TT_CAPACITANCE], "junction": network.cj0}
+        minima = s11_minima([header, netlist, ROOT / "spice" / "inductor.spice"], parameters, capacitors, folder)
     except (FitError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"clamp_fit: {error}", file=sys.stderr)
         return 1
@@ -467,6 +490,9 @@ def main():
         "gj_forward_ns": network.junction_conductance(forward) * 1e9,
         "s11_min_ghz": cell / 1e9,
         "s11_shift_mhz": (minima["fixed"] - cell) / 1e6,
+        "c0_tt_ff": parameters[TT_CAPACITANCE] * 1e15,
+        "s11_shift_tt_mhz": (minima["tt"] - cell) / 1e6,
+        "s11_shift_junction_mhz": (minima["junction"] - cell) / 1e6,
         "s11_split_mhz": (minima["above"] - minima["below"]) / 1e6,
     }
     if not all(math.isfinite(value) for value in figures.values()):

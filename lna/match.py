@@ -283,16 +283,18 @@ def design(netlists, folder=FOLDER):
     load = series_rlc(frequency, gate)
     below, above = s11_sweep(folder, lg, ls, lt, environment)
     return {"network": network, "residuals": residuals, "target": target, "lg": lg, "ls": ls, "lt": lt, "load": load,
-            "s11": (below, above)}
+            "clamp_c0": network.capacitance(0.0), "s11": (below, above)}
 
 
 def match_file(result):
     resistance, inductance, capacitance = result["load"]
+    clamp_fit.check_capacitance(result["clamp_c0"], "the clamp capacitance at 0 V")
     return "\n".join([
         FIRST_LINE,
         f".param lg_value={result['lg'] * 1e9:.3f}n",
         f".param ls_value={result['ls'] * 1e9:.3f}n",
         f".param lt_value={result['lt'] * 1e9:.3f}n",
+        f".param {clamp_fit.TT_CAPACITANCE}={result['clamp_c0'] * 1e15:.1f}f",
         "* series equivalent of the macro seen from lg at tt, for the clamp bench",
         f".param lg_load_r={resistance:.2f} lg_load_l={inductance * 1e9:.3f}n lg_load_c={capacitance * 1e15:.1f}f",
         "",
@@ -310,16 +312,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         result = design(leaf_netlists(arguments.netlists))
+        text = match_file(result)
     except (FitError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1
 
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    arguments.output.write_text(match_file(result))
-    network = result["network"]
+    arguments.output.write_text(text)
     worst = max(float(np.max(s11_db(values))) for _, values in result["s11"])
     report = {
-        "clamp_c0_ff": network.capacitance(0.0) * 1e15,
+        "clamp_c0_ff": result["clamp_c0"] * 1e15,
         "target_r_ohm": result["target"].real,
         "target_x_ohm": result["target"].imag,
         "lg_nh": result["lg"] * 1e9,

@@ -199,6 +199,65 @@ def test_committed_match_file_holds_the_clamp_bench_parameters():
     parameters = clamp_fit.match_parameters()
     assert 1e-9 < parameters["lg_value"] < 30e-9
     assert 0 < parameters["lg_load_c"] < 10e-12
+    assert 100e-15 < parameters["clamp_c0_tt"] < 300e-15
+
+
+MATCH_LINES = ".param lg_value=7.737n\n.param lg_load_r=35.89 lg_load_l=0.186n lg_load_c=586.3f\n"
+
+
+def test_match_parameters_read_the_tt_clamp_capacitance(tmp_path):
+    path = tmp_path / "match.spice"
+    path.write_text(MATCH_LINES + ".param clamp_c0_tt=183.3f\n")
+    assert clamp_fit.match_parameters(path)["clamp_c0_tt"] == pytest.approx(183.3e-15)
+
+
+def test_match_parameters_fail_without_the_tt_clamp_capacitance(tmp_path):
+    path = tmp_path / "match.spice"
+    path.write_text(MATCH_LINES)
+    with pytest.raises(FitError, match="clamp_c0_tt"):
+        clamp_fit.match_parameters(path)
+
+
+def test_match_parameters_fail_on_a_tt_clamp_capacitance_without_its_unit(tmp_path):
+    path = tmp_path / "match.spice"
+    path.write_text(MATCH_LINES + ".param clamp_c0_tt=183.3\n")
+    with pytest.raises(FitError, match="clamp_c0_tt"):
+        clamp_fit.match_parameters(path)
+
+
+def input_s11(frequency, capacitance, parameters, pad=100e-15):
+    """S11 of the matched input computed by hand: the pad and a capacitor across the source, then Lg and the load."""
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    lg = parameters["lg_value"]
+    inductor = 1j * omega * lg + 2 * np.pi * 2.44e9 * lg / 10
+    load = parameters["lg_load_r"] + 1j * omega * parameters["lg_load_l"] + 1 / (1j * omega * parameters["lg_load_c"])
+    impedance = 1 / (1j * omega * (pad + capacitance) + 1 / (inductor + load))
+    return (impedance - 50) / (impedance + 50)
+
+
+def test_fixed_capacitors_move_the_s11_minimum_as_computed_by_hand(tmp_path):
+    """A stand-in clamp cell of 183.3 fF, against fixed capacitors of 183.3, 150 and 90 fF."""
+    parameters = {"lg_value": 7.737e-9, "lg_load_r": 35.89, "lg_load_l": 0.186e-9, "lg_load_c": 586.3e-15}
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt lna_clamp pad vss\ncclamp pad vss 183.3f\n.ends lna_clamp\n")
+    capacitors = {"fixed": 183.3e-15, "tt": 150e-15, "junction": 90e-15}
+    minima = clamp_fit.s11_minima([cell, clamp_fit.ROOT / "spice" / "inductor.spice"], parameters, capacitors, tmp_path)
+
+    fine = np.linspace(2.0e9, 3.0e9, 1_000_001)
+    expected = {name: fine[np.argmin(np.abs(input_s11(fine, value, parameters)))] for name, value in capacitors.items()}
+    expected["below"] = expected["above"] = expected["fixed"]
+    for name, frequency in expected.items():
+        assert minima[name] == pytest.approx(frequency, abs=20e3), name
+
+    # about -12 and -35 MHz by hand, far enough apart that swapped copies fail
+    assert minima["tt"] - minima["fixed"] == pytest.approx(-12.17e6, abs=0.1e6)
+    assert minima["junction"] - minima["fixed"] == pytest.approx(-34.66e6, abs=0.1e6)
+
+
+def test_shift_deck_fails_on_a_capacitor_in_the_wrong_unit(tmp_path):
+    parameters = {"lg_value": 7.737e-9, "lg_load_r": 35.89, "lg_load_l": 0.186e-9, "lg_load_c": 586.3e-15}
+    with pytest.raises(FitError, match="tt"):
+        clamp_fit.shift_deck([], parameters, {"fixed": 183.3e-15, "tt": 183.3}, tmp_path)
 
 
 def test_clamp_cell_fits_at_tt(tmp_path):

@@ -85,7 +85,8 @@ def test_round_henry_keeps_picohenries():
 
 
 def test_match_file_reads_back():
-    result = {"lg": 10.437e-9, "ls": 0.353e-9, "lt": 7.125e-9, "load": (35.123, 0.36e-9, 521.46e-15)}
+    result = {"lg": 10.437e-9, "ls": 0.353e-9, "lt": 7.125e-9, "load": (35.123, 0.36e-9, 521.46e-15),
+              "clamp_c0": 183.323e-15}
     text = match.match_file(result)
     assert text.splitlines()[0] == match.FIRST_LINE
     assert "python3 -m lna.match" in text.splitlines()[0]
@@ -93,13 +94,37 @@ def test_match_file_reads_back():
     assert ".param lt_value=7.125n" in text
 
 
+def test_match_file_lines():
+    result = {"lg": 7.737e-9, "ls": 0.855e-9, "lt": 6.047e-9, "load": (35.894, 0.1861e-9, 586.27e-15),
+              "clamp_c0": 183.323e-15}
+    assert match.match_file(result).splitlines() == [
+        match.FIRST_LINE,
+        ".param lg_value=7.737n",
+        ".param ls_value=0.855n",
+        ".param lt_value=6.047n",
+        ".param clamp_c0_tt=183.3f",
+        "* series equivalent of the macro seen from lg at tt, for the clamp bench",
+        ".param lg_load_r=35.89 lg_load_l=0.186n lg_load_c=586.3f",
+    ]
+
+
 def test_match_file_parses_for_the_clamp_bench(tmp_path):
-    result = {"lg": 8.423e-9, "ls": 0.674e-9, "lt": 5.907e-9, "load": (35.12, 0.36e-9, 521.5e-15)}
+    result = {"lg": 8.423e-9, "ls": 0.674e-9, "lt": 5.907e-9, "load": (35.12, 0.36e-9, 521.5e-15),
+              "clamp_c0": 176.26e-15}
     path = tmp_path / "match.spice"
     path.write_text(match.match_file(result))
     parameters = clamp_fit.match_parameters(path)
     assert parameters["ls_value"] == pytest.approx(0.674e-9)
     assert parameters["lg_load_c"] == pytest.approx(521.5e-15)
+    assert parameters["clamp_c0_tt"] == pytest.approx(176.3e-15)
+
+
+@pytest.mark.parametrize("capacitance", [float("nan"), -183.3e-15, 183.3])
+def test_match_file_fails_on_a_garbled_clamp_capacitance(capacitance):
+    result = {"lg": 8.423e-9, "ls": 0.674e-9, "lt": 5.907e-9, "load": (35.12, 0.36e-9, 521.5e-15),
+              "clamp_c0": capacitance}
+    with pytest.raises(FitError):
+        match.match_file(result)
 
 
 def test_committed_match_file_says_how_it_is_made():
