@@ -8,7 +8,7 @@ CELLS := lna_clamp lna_core
 GDS := $(CELLS:%=build/gds/%.gds)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all table pd-budget headroom match layout build pytest signoff test crossings clean
+.PHONY: all table pd-budget headroom match layout build pytest signoff test crossings plots clean
 
 all: table
 
@@ -92,6 +92,10 @@ crossings: $(VENV)/ready layout
 	  signoff sim crossings/lna.toml sp_pad --corner $$corner --samples 0 || status=1; \
 	done; \
 	exit $$status
+
+# datasheet plots from the runs that signoff left in build/signoff, outside CI
+plots: $(VENV)/ready
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m lna.plots
 
 clean:
 	rm -rf build
