@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all table pd-budget headroom match layout pictures build pytest signoff test crossings clean
+.PHONY: all table pd-budget headroom match layout pictures build pytest signoff test crossings linearity plots clean
 
 all: table
 
@@ -105,6 +105,22 @@ crossings: $(VENV)/ready layout
 	done; \
 	for corner in $(PAD_CORNERS); do \
 	  signoff sim crossings/lna.toml sp_pad --corner $$corner --samples 0 || status=1; \
+	done; \
+	exit $$status
+
+# datasheet plots from the runs that signoff left in build/signoff, outside CI
+plots: $(VENV)/ready
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m lna.plots
+
+# iip3, 1 dB compression and a 2 GHz blocker at the four corners on the extracted cells,
+# outside CI
+LINEARITY_CORNERS := tt ss_hot ss_cold ff_hot
+
+linearity: $(VENV)/ready layout
+	@status=0; for bench in iip3 compression blocker; do \
+	  for corner in $(LINEARITY_CORNERS); do \
+	    signoff sim signoff/lna.toml $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
 	done; \
 	exit $$status
 

@@ -208,6 +208,50 @@ def tone_amplitude(time, values, stop, duration, frequency=TONE_HZ):
     return _fit_amplitude(grid, samples, frequency)
 
 
+def tone_amplitudes(time, values, frequencies, stop, duration):
+    """Peak amplitude of each tone over a window that ends at stop and holds whole cycles of every tone.
+
+    On such a window every tone and every product of the tones falls on its own bin, so a discrete Fourier
+    sum at each frequency separates them.
+    """
+    start = stop - duration
+    for frequency in frequencies:
+        cycles = duration * frequency
+        if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+            raise MeasurementError(f"{duration * 1e9:.4g} ns holds no whole number of cycles at {frequency:.6g} Hz")
+    covers(time, start, stop, "tones")
+    count = POINTS_PER_CYCLE * math.ceil(duration * max(frequencies))
+    grid = start + np.arange(count) * duration / count
+    first = max(np.searchsorted(time, grid[0]) - 3, 0)
+    samples = CubicSpline(time[first:], values[first:])(grid)
+    samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
+    return [float(2 / count * abs(np.sum(samples * np.exp(-2j * np.pi * frequency * (grid - start)))))
+            for frequency in frequencies]
+
+
+def available_peak(dbm, ohms=50.0):
+    """Open-circuit peak voltage of a source of this available power."""
+    return 2 * math.sqrt(2 * ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+def compression_point(levels_dbm, gains_db, drop_db=1.0):
+    """Input level at which the gain has fallen by drop_db from its value at the lowest level.
+
+    The gain is interpolated linearly in dB between the two levels that bracket the drop.
+    """
+    levels_dbm, gains_db = np.asarray(levels_dbm, float), np.asarray(gains_db, float)
+    if levels_dbm.size < 2 or np.any(np.diff(levels_dbm) <= 0):
+        raise MeasurementError("the levels must rise")
+    target = gains_db[0] - drop_db
+    below = np.flatnonzero(gains_db <= target)
+    if below.size == 0:
+        raise MeasurementError(
+            f"the gain falls by {gains_db[0] - gains_db.min():.3g} dB up to {levels_dbm[-1]:g} dBm, not {drop_db:g} dB")
+    index = below[0]
+    low, high = gains_db[index - 1], gains_db[index]
+    return float(levels_dbm[index - 1] + (low - target) / (low - high) * (levels_dbm[index] - levels_dbm[index - 1]))
+
+
 def gain_db(amplitude):
     if not amplitude > 0:
         raise MeasurementError("the output holds no tone")

@@ -16,6 +16,15 @@ IIP3_STOP = 250e-9
 IIP3_WINDOW = 200e-9
 IIP3_TONES_HZ = (2.440e9, 2.445e9)
 IIP3_INPUT_DBM = -30.0
+LINEARITY_STOP = 150e-9
+LINEARITY_WINDOW = 50e-9
+COMPRESSION_LEVELS_DBM = (-40, -25, -20, -15, -10, -5, 0)
+BLOCKER_LEVELS_DBM = (-30, -20, -15, -10)
+BLOCKER_HZ = 2.0e9
+
+
+def level_name(dbm):
+    return f"m{-dbm}" if dbm < 0 else f"{dbm}"
 
 
 def waveforms(folder, name):
@@ -114,7 +123,36 @@ def iip3(folder):
     return [("iip3_dbm", intercept)]
 
 
-BENCHES = {"sp": sp, "noise": noise, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3}
+def compression(folder):
+    data = waveforms(folder, "compression.txt")
+    time = measure.column(data, "time", "compression.txt")
+    gains = []
+    for dbm in COMPRESSION_LEVELS_DBM:
+        output = measure.column(data, f"v(rfout_{level_name(dbm)})", "compression.txt")
+        amplitude = measure.tone_amplitude(time, output, LINEARITY_STOP, LINEARITY_WINDOW)
+        gains.append(20 * np.log10(2 * amplitude / measure.available_peak(dbm)))
+    figures = [(f"gain_{level_name(dbm)}_db", gain) for dbm, gain in zip(COMPRESSION_LEVELS_DBM, gains)]
+    return figures + [("p1db_dbm", measure.compression_point(COMPRESSION_LEVELS_DBM, gains))]
+
+
+def blocker(folder):
+    data = waveforms(folder, "blocker.txt")
+    time = measure.column(data, "time", "blocker.txt")
+
+    def gain(name):
+        output = measure.column(data, f"v(rfout_{name})", "blocker.txt")
+        tone, _ = measure.tone_amplitudes(time, output, (measure.TONE_HZ, BLOCKER_HZ), LINEARITY_STOP,
+                                          LINEARITY_WINDOW)
+        return measure.gain_db(tone)
+
+    alone = gain("none")
+    figures = [("gain_db", alone)]
+    figures += [(f"desense_{level_name(dbm)}_db", alone - gain(level_name(dbm))) for dbm in BLOCKER_LEVELS_DBM]
+    return figures
+
+
+BENCHES = {"sp": sp, "noise": noise, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3,
+           "compression": compression, "blocker": blocker}
 
 
 def main(arguments):

@@ -601,3 +601,39 @@ def test_core_roles_fail_without_the_core():
 def test_noise_vector_of_an_unknown_core_device_fails():
     with pytest.raises(MeasurementError, match="core"):
         measure.noise_group("onoise.m.xfixture.xlna.xcore.x99.msky130_fd_pr__nfet_01v8", SCHEMATIC_ROLES)
+
+
+def test_tone_amplitudes_separate_a_tone_from_a_blocker():
+    time = np.linspace(0, 150e-9, 30001)
+    output = (0.02 * np.sin(2 * np.pi * 2.44e9 * time + 0.3) + 0.4 * np.cos(2 * np.pi * 2.0e9 * time)
+              + 0.1 + 1e6 * time * 0.01)
+    tone, blocker = measure.tone_amplitudes(time, output, (2.44e9, 2.0e9), 150e-9, 50e-9)
+    assert tone == pytest.approx(0.02, rel=1e-3)
+    assert blocker == pytest.approx(0.4, rel=1e-3)
+
+
+def test_tone_amplitudes_fail_on_a_window_of_broken_cycles():
+    time = np.linspace(0, 150e-9, 30001)
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure.tone_amplitudes(time, np.sin(2 * np.pi * 2.44e9 * time), (2.44e9, 2.01e9), 150e-9, 50e-9)
+
+
+def test_available_peak_of_minus_40_dbm():
+    assert measure.available_peak(-40) == pytest.approx(6.325e-3, rel=1e-3)
+    assert measure.available_peak(0) == pytest.approx(0.6325, rel=1e-3)
+
+
+def test_compression_point_by_hand():
+    # 15 dB small-signal gain, 14.5 dB at -10 dBm and 13.5 dB at -5 dBm: 1 dB down at -7.5 dBm
+    levels = (-40, -15, -10, -5, 0)
+    assert measure.compression_point(levels, (15.0, 14.9, 14.5, 13.5, 11.0)) == pytest.approx(-7.5)
+
+
+def test_compression_point_fails_without_compression():
+    with pytest.raises(MeasurementError, match="falls by"):
+        measure.compression_point((-40, -20, 0), (15.0, 14.9, 14.6))
+
+
+def test_compression_point_fails_on_falling_levels():
+    with pytest.raises(MeasurementError):
+        measure.compression_point((-10, -40), (14.0, 15.0))
