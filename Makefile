@@ -114,13 +114,9 @@ plots: $(VENV)/ready
 
 # iip3, 1 dB compression and a 2 GHz blocker at the four corners on the extracted cells,
 # outside CI
-LINEARITY_CORNERS := tt ss_hot ss_cold ff_hot
-
 linearity: $(VENV)/ready layout
 	@status=0; for bench in iip3 compression blocker; do \
-	  for corner in $(LINEARITY_CORNERS); do \
-	    signoff sim signoff/lna.toml $$bench --corner $$corner --samples 0 || status=1; \
-	  done; \
+	  signoff sim signoff/lna.toml $$bench --corner tt,ss_hot,ss_cold,ff_hot --samples 0 || status=1; \
 	done; \
 	exit $$status
 
