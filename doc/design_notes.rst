@@ -217,6 +217,15 @@ kept, except where a bench is named.
        core's schematic alone changed nothing that was simulated.
      - The patch changes the layout script as well, as a designer who drew the slip would, and
        function_tt reads -28.7 dB at tt with it.
+   * - negative cascode coupling in the model
+     - The model first read the capacitance between M1's drain and d from Y(d, x), and got
+       -35.7 fF at tt. M2's transconductance lags by under a degree, and that phase puts a
+       susceptance into Y(d, x) larger than the coupling itself.
+     - The coupling is read from Y(x, d), which holds no controlled source (lna/model.py).
+   * - core supply pins buried in the LEF blockage
+     - vdd and vss were point labels on the rings' contact strips, so Magic wrote them as
+       0.17 um strips inside the metal1 obstruction.
+     - Both are labelled over whole metal1 straps, which the LEF now keeps clear.
    * - noise groups lost on the extracted core
      - The extraction renumbers the devices, so M1, M2 and MB were no longer found by name and
        their noise was counted as switches.
@@ -305,6 +314,24 @@ cells. The match builds its decks from flattened copies of benches/fixture.spice
 lead, reference, enable drive and pads are the testbenches' own. Ls is more than twice the plan's
 0.35 nH, because M1's fT at this bias with the drawn gate and drain wiring is near 6 GHz, not
 15 GHz. The shunt at rfin is 283 fF (the fitted clamp at 183 fF and the 100 fF pad).
+
+Model
+-----
+
+model/lna.va replaces the macro between the testbench's inductors, so the model and the circuit
+share Lg, Ls and Lt with their Q-of-10 losses, the pads and the supply lead. The model bench
+reads the core's elements from its admittance matrix between g, s, M1's drain x, d and iref at
+2.44 GHz. x is made a port by a copy of the extracted core's subcircuit with x added to its
+ports, so each element of M1 and M2 falls into one entry of the matrix. Within 2.9 to 3.2% of the
+matrix's largest entry, the elements read back the matrix that they came from
+(core_reading_error_pct).
+
+From the model bench in ``signoff run signoff/lna.toml``, the model reads S21 0.30 to 0.38 dB
+above the extracted circuit at every corner, always in the same direction. The model keeps the
+real parts of the transconductances and drops their phase, and takes the cascode's gate as an
+ideal ground where the circuit has Ccas. The offset has not been traced to either of these. gamma reads 1.59 to 1.80
+for M1 and 1.27 to 1.46 for M2, from their noise currents into x in a .noise run of the core, and
+the model's noise figure lies within 0.11 dB of the circuit's at every corner.
 
 Crossings
 ---------
@@ -416,8 +443,8 @@ Run time
 
 Each run below was timed alone with ``/usr/bin/time`` around ``signoff sim`` on the extracted
 cells at tt, one thread, post script included. The whole ``signoff run signoff/lna.toml`` took
-158.5 s of wall time and 549 s of CPU on 8 cores, of which the spec check took 59 s and the
-faults 99 s. signoff/lna_clamp.toml and signoff/lna_core.toml took 7.0 s and 6.3 s.
+270 s of wall time and 609 s of CPU on 8 cores with the model and its fault, of which the spec
+check took 86 s and the faults 184 s. signoff/lna_clamp.toml and signoff/lna_core.toml took 7.0 s and 6.3 s.
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +467,12 @@ faults 99 s. signoff/lna_clamp.toml and signoff/lna_core.toml took 7.0 s and 6.3
      - 5.0 s
    * - clamp (lna_clamp)
      - 4.2 s
+   * - model
+     - about 10 s
+   * - compression (``make linearity``, seven fixtures)
+     - 6.6 min
+   * - blocker (``make linearity``, five fixtures)
+     - 3.8 min
 
 The wake run is about seven times as long as on the schematic (8.5 s), because the extracted
 core has an instance for each finger.

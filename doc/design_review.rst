@@ -34,8 +34,8 @@ No limit of the specification was eased.
        driven back into the supply keeps its negative sign, which fails the max row.
      - ``test_power_of_resistor_load``, ``test_power_of_absorbing_source_fails``,
        ``test_power_below_reference_fails``,
-       ``test_power_down_current_into_the_source_keeps_its_sign``
-       and ``test_gain_of_known_tone``. The model error is not built yet.
+       ``test_power_down_current_into_the_source_keeps_its_sign``,
+       ``test_gain_of_known_tone`` and ``test_s21_error_is_a_magnitude_in_both_orders``
    * - 3
      - With Cblk entered in nF the gate never reaches its bias, no cycle leaves the 1 dB band
        around the off-state feedthrough, and a naive wake-up figure reads 0 ns.
@@ -114,7 +114,8 @@ No limit of the specification was eased.
        corner, which says little about a designer's usual fixed capacitor.
      - datasheet figure that says little
      - Three comparisons at every corner for the datasheet.
-     - not built yet, listed in signoff/pending with the datasheet
+     - s11_shift_mhz, s11_shift_tt_mhz and s11_shift_junction_mhz of the clamp bench in
+       signoff/lna_clamp.toml, quoted in doc/datasheet.rst
    * - 14
      - The match wrote its own copy of the testbench fixture, so a change to
        benches/fixture.spice would not reach the match.
@@ -140,8 +141,9 @@ No limit of the specification was eased.
    * - 17
      - A model without Lt's loss reads S21 3 to 4 dB high.
      - binding row model_s21
-     - The model carries Lt's loss, M1's drain pole, Rbl and the gate resistance.
-     - not built yet, listed in signoff/pending
+     - Lt's loss comes from the testbench's own inductor model, and the model carries M1's drain
+       pole, Rbl and the gate resistance.
+     - model_s21 at every corner (0.30 to 0.38 dB), and the fault lg_ls_exchanged_model
    * - 18
      - The extracted core has a BSIM4 instance for each finger, so the wake runs and the faults
        could take most of the CI time.

@@ -59,7 +59,7 @@ which its row is judged (tt, ss_hot, ss_cold and ff_hot, defined in signoff/lna.
 | least mu, 10 MHz to 20 GHz | at least 1 | 1.020 | ss_hot |
 | S21 over 30 mismatch samples | at least 10 dB | 13.54 dB | tt |
 | IIP3 (stretch) | at least -12 dBm | 0.19 dBm | tt |
-| model against extracted S21 | at most 1 dB | not built | |
+| model against extracted S21 | at most 1 dB | 0.38 dB | ss_cold |
 
 These rows come from signoff/lna.toml. The drawn cells have rows of their own.
 
@@ -71,8 +71,14 @@ These rows come from signoff/lna.toml. The drawn cells have rows of their own.
 | signoff/lna_clamp.toml | residual of the clamp fit | at most 1% | 0.0011% | ss_hot |
 
 The clamp bench of the same run reports 42.9 fF of extracted wiring on the pad. Replacing the
-fitted clamp network by a fixed capacitor of its 0 V value moves the S11 minimum by 0.06 MHz or
-less at every corner.
+fitted clamp network by a fixed capacitor of its own 0 V value moves the S11 minimum by 0.06 MHz or
+less at every corner, the tt value used at every corner by up to 6.3 MHz, and the drain junction
+alone by 34 to 38 MHz. doc/datasheet.rst describes the macro for an integrator, with the clamp
+network, the pin positions, the linearity records and the model's curves.
+
+The macro's views are the layout scripts, the LEF abstracts in lef/ (written by Magic from the
+layout scripts and checked against a fresh build), the SPICE netlists in spice/ and the
+Verilog-A model in model/lna.va, compiled by OpenVAF into build/model/lna.osdi.
 
 ## Building and testing
 
@@ -91,15 +97,18 @@ environment in .venv from requirements.txt. A few more targets serve the design 
 | `make headroom` | bias voltages and saturation margins of M1, M2, MB and the replica cascode, on the schematic at the four corners |
 | `make pd-budget` | power-down current device by device, on the schematic at ff_hot |
 | `make crossings` | sp, tran, pd and the core's bias at seven corners beyond the sign-off's, outside CI |
+| `make linearity` | IIP3, 1 dB compression and a 2 GHz blocker at the four corners, outside CI |
+| `make plots` | the datasheet's curves in doc/images, from the runs that `make test` leaves in build/ |
+| `make pictures` | the pictures of the drawn cells in doc/images, with KLayout |
 
 ## Sign-off
 
 `signoff` judges every row of the specification at every corner. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. signoff/lna_clamp.toml and signoff/lna_core.toml, which
 judge DRC, LVS, extraction and each cell's own rows, end in `SIGNOFF PASS`. The verdict of
-signoff/lna.toml is `SIGNOFF OPEN`, because the items in signoff/pending are not met or not built
-yet: the Verilog-A model, its row and its planted fault, the datasheet, and one planted fault that
-the power-down row does not catch. signoff/pending gives the reason for each.
+signoff/lna.toml is `SIGNOFF OPEN`, because signoff/pending lists one planted fault that the
+power-down row does not catch, with its reason. The same slip is caught by the typical-corner
+gain row.
 
 ## Layout of the repository
 
@@ -107,9 +116,11 @@ the power-down row does not catch. signoff/pending gives the reason for each.
 |---|---|
 | spice | the circuits, one block a file, and the generated match values |
 | layout | the Magic scripts that draw lna_clamp and lna_core |
+| lef | the cells' LEF abstracts, written by the layout scripts |
+| model | the Verilog-A model |
 | benches | the testbenches, one deck each, and their shared fixture |
-| lna | measurement, clamp fit and match code |
+| lna | measurement, clamp fit, match, model bench and plot code |
 | tests | pytest tests, their inputs in tests/cases, and the planted faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configurations of the corners beyond the sign-off's |
-| doc | design review and design notes |
+| doc | datasheet, design review and design notes, and the plots' scripts and images |
