@@ -124,7 +124,8 @@ Magic and KLayout and LVS in ``signoff run`` of their own configurations.
        above in the same columns, one p-tap ring, switches, replica diode and the PMOS well above,
        resistors in the top right corner
 
-M1's fingers are contacted at both ends of the gate, which the gate-resistance estimate in
+Each layout script also writes the cell's LEF abstract (lef/), which signoff holds to the layout
+and to a fresh build. M1's fingers are contacted at both ends of the gate, which the gate-resistance estimate in
 spice/lna.spice assumes. The extracted core puts 113.5 fF on M1's drain x (35.7 fF of it to d and
 34.5 fF to s), 81.2 fF on g, 73.2 fF on s and 75.3 fF on d, summed from
 build/extracted/lna_core.spice. Most of the coupling on x is in the generator's own contact
