@@ -452,6 +452,16 @@ def s11_minima(includes, parameters, capacitors, folder, environment=None):
     return minima
 
 
+def print_figures(program, figures):
+    """Print each figure for signoff, or fail when one is not finite. Returns the exit code."""
+    if not all(math.isfinite(value) for value in figures.values()):
+        print(f"{program}: a figure is not finite", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -495,12 +505,7 @@ def main():
         "s11_shift_junction_mhz": (minima["junction"] - cell) / 1e6,
         "s11_split_mhz": (minima["above"] - minima["below"]) / 1e6,
     }
-    if not all(math.isfinite(value) for value in figures.values()):
-        print("clamp_fit: a figure is not finite", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("clamp_fit", figures)
 
 
 if __name__ == "__main__":

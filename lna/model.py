@@ -449,12 +449,7 @@ def main():
     figures["core_reading_error_pct"] = 100 * fit
     for name in ("gm1", "gm2", "c_gs", "c_x", "gamma1", "gamma2"):
         figures[name] = parameters[name]
-    if not all(math.isfinite(value) for value in figures.values()):
-        print("model: a figure is not finite", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return clamp_fit.print_figures("model", figures)
 
 
 if __name__ == "__main__":
