@@ -445,7 +445,8 @@ Run time
 Each run below was timed alone with ``/usr/bin/time`` around ``signoff sim`` on the extracted
 cells at tt, one thread, post script included. The whole ``signoff run signoff/lna.toml`` took
 270 s of wall time and 609 s of CPU on 8 cores with the model and its fault, of which the spec
-check took 86 s and the faults 184 s. signoff/lna_clamp.toml and signoff/lna_core.toml took 7.0 s and 6.3 s.
+check took 86 s and the faults 184 s. signoff/lna_clamp.toml and signoff/lna_core.toml took 7.0 s and 6.3 s. The whole of .ci/run, in a
+fresh clone with an empty HOME, took 6 min 48 s of wall time and 15 min 18 s of CPU on 8 cores.
 
 .. list-table::
    :header-rows: 1
