@@ -388,7 +388,8 @@ ff_hot. The reference current is not part of that figure.
 When en rises, the reference charges the mirror node within about 20 ns, and Rb (10 kohm) then
 charges Cblk (3 pF) and M1's gate, which sets the wake-up time. The output comes within 1 dB of its
 settled amplitude 107 to 174 ns after en crosses vdd/2 (wake bench of ``signoff run
-signoff/lna.toml``).
+signoff/lna.toml``). These times assume that the reference is present when en rises. A reference
+that arrives later starts the same sequence when it arrives.
 
 .. image:: images/wake_envelope.png
 

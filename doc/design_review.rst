@@ -150,3 +150,51 @@ No limit of the specification was eased.
      - CI time
      - One wake run on the extracted netlist is timed and the CPU table restated from it.
      - Run time in doc/design_notes.rst
+
+Third round: the revised bias
+-----------------------------
+
+The bias as built departs from the revised plan in three ways: Rb is fed from the iref pin with no
+bias node or pass gate, the replica cascode has a divider of its own beside vcas's, and one
+inverter drives every switch. One reviewer who had only the specification and this description
+of the bias, with the core's and the macro's netlists, worked the corners beyond the sign-off's,
+mismatch, start-up and power-down through it in hand calculations and ngspice runs of its own.
+Those runs are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - An sp deck left in build/ had Lg and Ls exchanged and gave 2.0 mA of core current and an
+       S11 of -0.8 dB at tt.
+     - none
+     - None. The deck was the trial run of the planted fault lg_ls_exchanged, and the committed
+       spice/match.spice holds the designed values.
+     - [[rebuilt]] of spice/match.spice, and the faults lg_ls_exchanged and
+       lg_ls_exchanged_model caught by s11 and model_s21
+   * - 20
+     - Mismatch of MB (sigma of Vth about 2 mV) spreads the core current by a sigma of 81 to
+       93 uA. Over 60 seeds 8% fall below 2.7 mA at ss, 1.62 V, -40 C and 3% rise above 3.3 mA at
+       ff, 1.98 V, 85 C, while the fixed seed of the sign-off passes.
+     - margin
+     - None. The 2.7 to 3.3 mA window is held at the nominal corners, no row of the
+       specification fails at the low-current tail, and more area in MB would need a larger
+       reference.
+     - row core_current at the four corners, and s21_mismatch over 30 samples at tt
+   * - 21
+     - Under the same mismatch 22% of seeds at tt exceed the 6 mW budget, up to 6.22 mW.
+     - cosmetic
+     - None. The power row's limit is 12 mW.
+     - row power at tt
+
+Checked and holding in this round: the iref pin at least 0.777 V below vdd at every crossing, every
+saturation margin above 127 mV, power-down current at most 3.7 nA, wake-up within 169 ns at every
+crossing, no overshoot of iref at enable or when the reference arrives after enable, a mirror loop
+that settles monotonically in about 3 ns, an enable threshold of 0.63 to 0.82 V, and noise from the
+dividers and the mirror below 0.001 dB.
