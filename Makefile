@@ -68,7 +68,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 match: $(VENV)/ready $(EXTRACTED)
 	$(PYTHON) -m lna.match --netlists build/extracted --output spice/match.spice
 
-build/match.spice: $(VENV)/ready $(EXTRACTED) spice/lna.spice spice/inductor.spice lna/match.py lna/clamp_fit.py
+build/match.spice: $(VENV)/ready $(EXTRACTED) spice/lna.spice spice/inductor.spice benches/fixture.spice lna/match.py lna/clamp_fit.py
 	$(PYTHON) -m lna.match --netlists build/extracted --output $@
 
 # the small-signal model, compiled for ngspice

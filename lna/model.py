@@ -360,7 +360,7 @@ def s21_error_db(model_s21, circuit_s21):
     return abs(float(db(model_s21)) - float(db(circuit_s21)))
 
 
-def prepare(folder, header):
+def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
         raise FitError(f"{OSDI} is missing (make build compiles model/lna.va)")
@@ -373,7 +373,7 @@ def prepare(folder, header):
 
 def build_model(header, netlist, vdd, kelvin, folder):
     """The model's parameters at this corner, from the clamp, the core and the macro's passives."""
-    environment = prepare(folder, header)
+    environment = prepare(folder)
     elements = macro_elements()
     check_topology(elements)
     network, _, _ = clamp_fit.sweep_and_fit([header, netlist], netlist, vdd, folder / "clamp", environment)
