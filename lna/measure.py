@@ -8,6 +8,7 @@ from scipy.interpolate import CubicSpline
 TONE_HZ = 2.44e9
 BAND_HZ = (2.40e9, 2.48e9)
 MU_SPAN_HZ = (10e6, 20e9)
+SUPPLY_SPAN_HZ = (10e6, 6e9)
 
 # peak voltage that a -40 dBm tone gives a matched 50 ohm load
 REFERENCE_AMPLITUDE = 3.162e-3
@@ -129,6 +130,18 @@ def worst_in_band(frequency, values, band=BAND_HZ):
     if np.count_nonzero(inside) < 3:
         raise MeasurementError("fewer than three points in the band")
     return float(np.max(db(values[inside])))
+
+
+def peak_in_span(frequency, values, span):
+    """Largest magnitude in dB over the span, and the frequency where it lies."""
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = span
+    if frequency.min() > low * (1 + 1e-9) or frequency.max() < high * (1 - 1e-9):
+        raise MeasurementError(f"the sweep does not cover {low:.4g} to {high:.4g} Hz")
+    inside = np.flatnonzero((frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9)))
+    levels = db(np.asarray(values)[inside])
+    peak = int(np.argmax(levels))
+    return float(levels[peak]), float(frequency[inside][peak])
 
 
 # transient windows

@@ -97,7 +97,12 @@ def pd(folder):
     data = waveforms(folder, "pd.txt")
     time = measure.column(data, "time", "pd.txt")
     current = measure.column(data, "i(vdd)", "pd.txt")
-    return [("ipd_ua", measure.supply_current_ua(time, current, PD_STOP - PD_WINDOW, PD_STOP))]
+    microamperes = measure.supply_current_ua(time, current, PD_STOP - PD_WINDOW, PD_STOP)
+    # The bench lists ipd_ua in as_printed, so that signoff reads a figure of a few pA,
+    # and a negative reading would then meet the max row. It is refused here instead.
+    if microamperes < 0:
+        raise MeasurementError(f"the supply takes {-microamperes:.4g} uA back in power-down")
+    return [("ipd_ua", microamperes)]
 
 
 def wake(folder):
@@ -151,8 +156,19 @@ def blocker(folder):
     return figures
 
 
+def supply(folder):
+    data = waveforms(folder, "supply.txt")
+    frequency = measure.column(data, "frequency", "supply.txt").real
+    figures = []
+    for name, vector in (("vdd_peak", "v(xfixture.vdd)"), ("supply_to_out", "v(rfout)")):
+        level, where = measure.peak_in_span(frequency, measure.column(data, vector, "supply.txt"),
+                                            measure.SUPPLY_SPAN_HZ)
+        figures += [(f"{name}_db", level), (f"{name}_ghz", where / 1e9)]
+    return figures
+
+
 BENCHES = {"sp": sp, "noise": noise, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3,
-           "compression": compression, "blocker": blocker}
+           "compression": compression, "blocker": blocker, "supply": supply}
 
 
 def main(arguments):

@@ -239,6 +239,16 @@ def test_power_down_current_of_resistor_load(tmp_path, monkeypatch, capsys):
     assert figures == {"ipd_ua": pytest.approx(1.0, rel=1e-9)}
 
 
+def test_power_down_current_into_the_source_fails_the_post(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    time, _, current = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, +1)
+    write_waveforms(folder / "pd.txt", ["time", "i(vdd)"], [time, current])
+    status, figures, err = run_post("pd", folder, monkeypatch, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "back in power-down" in err
+
+
 def test_power_down_current_into_the_source_keeps_its_sign():
     # a current driven back into the source reads negative, which fails a max row
     time, _, current = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, +1)
@@ -637,3 +647,46 @@ def test_compression_point_fails_without_compression():
 def test_compression_point_fails_on_falling_levels():
     with pytest.raises(MeasurementError):
         measure.compression_point((-10, -40), (14.0, 15.0))
+
+
+# supply ripple
+
+def series_resonance(frequency, lead=1e-9, resistance=0.2, capacitance=20e-12):
+    """Voltage across a capacitor fed through a lead, per volt of ripple."""
+    omega = 2 * np.pi * frequency
+    shunt = 1 / (1j * omega * capacitance)
+    return shunt / (resistance + 1j * omega * lead + shunt)
+
+
+def test_supply_peak_of_a_known_resonance():
+    frequency = np.logspace(7, np.log10(6e9), 4001)
+    level, where = measure.peak_in_span(frequency, series_resonance(frequency), measure.SUPPLY_SPAN_HZ)
+    # q = sqrt(l / c) / r = 35.4 at 1.125 GHz
+    assert where == pytest.approx(1 / (2 * np.pi * np.sqrt(1e-9 * 20e-12)), rel=2e-3)
+    assert level == pytest.approx(20 * np.log10(np.sqrt(1e-9 / 20e-12) / 0.2), abs=0.1)
+
+
+def test_supply_peak_needs_the_whole_span():
+    frequency = np.logspace(8, np.log10(6e9), 401)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        measure.peak_in_span(frequency, series_resonance(frequency), measure.SUPPLY_SPAN_HZ)
+
+
+def test_supply_post_reads_both_paths(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    frequency = np.logspace(7, np.log10(6e9), 2001)
+    vdd = series_resonance(frequency)
+    output = 0.1 * series_resonance(frequency, capacitance=80e-12)
+    write_waveforms(folder / "supply.txt", ["frequency", "v(xfixture.vdd)", "v(xfixture.vdd)", "v(rfout)", "v(rfout)"],
+                    [frequency, vdd.real, vdd.imag, output.real, output.imag])
+    status, figures, err = run_post("supply", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["vdd_peak_ghz"] == pytest.approx(1.125, rel=5e-3)
+    assert figures["supply_to_out_ghz"] == pytest.approx(0.5627, rel=5e-3)
+    assert figures["supply_to_out_db"] == pytest.approx(figures["vdd_peak_db"] - 20 - 6.02, abs=0.2)
+
+
+def test_supply_post_without_its_file_fails(tmp_path, monkeypatch, capsys):
+    status, figures, err = run_post("supply", run_folder(tmp_path), monkeypatch, capsys)
+    assert status == 1
+    assert "supply.txt" in err
