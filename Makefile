@@ -4,7 +4,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
-CELLS := lna_clamp lna_core
+LEAVES := lna_clamp lna_core
+CELLS := $(LEAVES) lna
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -52,6 +53,9 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl
 	  test -s $$view || { cat build/gds/$*.log; echo "$< wrote no $$view"; exit 1; }; \
 	done
 	@sed -i '1i # written by lef write in layout/$*.tcl (make build/lef/$*.lef)' build/lef/$*.lef
+
+# The macro places both leaves as their GDS holds them.
+build/gds/lna.gds build/lef/lna.lef: $(LEAVES:%=build/gds/%.gds)
 
 layout: $(GDS) $(LEF)
 

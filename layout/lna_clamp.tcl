@@ -49,8 +49,10 @@ for {set stripe 0} {$stripe < $stripe_count} {incr stripe 2} {
 }
 
 # drain strap
-set strap_bottom 4.285
-set strap_top 7.285
+# The bar and the pad landing are 6.4 um of metal3, one current density with the macro's
+# rfin route for the 1.33 A peak of a 2 kV human-body discharge.
+set strap_bottom 2.585
+set strap_top 8.985
 for {set stripe 1} {$stripe < $stripe_count} {incr stripe 2} {
     set x [expr {$stripe_first + $stripe * $stripe_pitch}]
     rect m2 [expr {$x - 0.15}] $diffusion_bottom [expr {$x + 0.15}] $diffusion_top
@@ -62,19 +64,51 @@ for {set stripe 1} {$stripe < $stripe_count} {incr stripe 2} {
 set first_drain [expr {$stripe_first + $stripe_pitch}]
 set landing_left [expr {$ring_right + 1.0}]
 set landing_right [expr {$landing_left + 4.0}]
-set landing_bottom [expr {($strap_bottom + $strap_top) / 2 - 2.0}]
-set landing_top [expr {$landing_bottom + 4.0}]
 rect m3 [expr {$first_drain - 0.3}] $strap_bottom $landing_right $strap_top
-rect m3 $landing_left $landing_bottom $landing_right $landing_top
+
+# vss strap
+# The ring's first metal is widened outwards and stacked up to a metal4 plate over the whole
+# ring, with the second and third metal bands kept clear of the drain stripes and the bar.
+# Above the landing the plate runs on to the landing's outer edge, 6.4 um wide, where the
+# macro returns the discharge to the vss pin beside rfin.
+set band 1.6
+set plate_top [expr {$strap_top + 0.4 + 6.4}]
+set ring_edge [expr {$ring_right + $metal_half}]
+foreach {layer left bottom right top} [list \
+        m1 -$band -$band $ring_edge $metal_half \
+        m1 -$band [expr {$ring_top - $metal_half}] $ring_edge [expr {$ring_top + $band}] \
+        m1 -$band -$band $metal_half [expr {$ring_top + $band}] \
+        m2 -$band -$band $ring_edge 0.6 \
+        m2 -$band 11.0 $ring_edge [expr {$ring_top + $band}] \
+        m2 -$band -$band 0.7 [expr {$ring_top + $band}] \
+        m3 -$band -$band $ring_edge [expr {$strap_bottom - 0.4}] \
+        m3 -$band [expr {$strap_top + 0.4}] $ring_edge [expr {$ring_top + $band}] \
+        m3 -$band -$band -0.1 [expr {$ring_top + $band}]] {
+    rect $layer $left $bottom $right $top
+}
+set via_bottom [expr {-$band + 0.1}]
+set via_top [expr {$ring_top + $band - 0.1}]
+rect via1 $via_bottom $via_bottom [expr {$ring_edge - 0.1}] -0.35
+rect via1 $via_bottom [expr {$ring_top + 0.35}] [expr {$ring_edge - 0.1}] $via_top
+rect via1 $via_bottom -0.35 -0.35 [expr {$ring_top + 0.35}]
+rect via2 $via_bottom $via_bottom [expr {$ring_edge - 0.1}] 0.4
+rect via2 $via_bottom 11.2 [expr {$ring_edge - 0.1}] $via_top
+rect via2 $via_bottom 0.4 -0.2 11.2
+rect via3 $via_bottom $via_bottom [expr {$ring_edge - 0.1}] [expr {$strap_bottom - 0.5}]
+rect via3 $via_bottom [expr {$strap_top + 0.5}] [expr {$ring_edge - 0.1}] $via_top
+rect via3 $via_bottom [expr {$strap_bottom - 0.5}] -0.2 [expr {$strap_top + 0.5}]
+rect m4 -$band -$band [expr {$landing_left - 0.4}] $plate_top
+rect m4 [expr {$landing_left - 0.4}] [expr {$strap_top + 0.4}] $landing_right $plate_top
 
 # ports
+box $landing_left $strap_bottom $landing_right $strap_top
 label pad FreeSans 1 0 0 0 c m3
 port make 1
 port use signal
 port class inout
 
-rect m1 -$metal_half -$metal_half $metal_half [expr {$ring_top + $metal_half}]
-label vss FreeSans 1 0 0 0 c m1
+box -$band -$band [expr {$landing_left - 0.4}] $plate_top
+label vss FreeSans 1 0 0 0 c m4
 port make 2
 port use ground
 port class inout
