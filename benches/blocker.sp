@@ -1,5 +1,4 @@
 lna gain of a -40 dBm tone beside a blocker at 2 GHz
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

@@ -1,5 +1,4 @@
 lna gain compression against the input level
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

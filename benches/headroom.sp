@@ -1,5 +1,4 @@
 lna bias voltages and saturation margins
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

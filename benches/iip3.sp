@@ -1,5 +1,4 @@
 lna two-tone intercept at -30 dBm a tone
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

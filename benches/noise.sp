@@ -1,5 +1,4 @@
 lna noise figure at 2.44 GHz
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

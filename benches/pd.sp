@@ -1,5 +1,4 @@
 lna power-down supply current
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

@@ -1,5 +1,4 @@
 lna s-parameters between 50 ohm ports
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

@@ -1,5 +1,4 @@
 lna gain and supply power for a -40 dBm tone
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

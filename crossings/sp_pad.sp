@@ -1,5 +1,4 @@
 lna s-parameters between 50 ohm ports, with the pads of a crossing corner
-.include spice/lna.spice
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice

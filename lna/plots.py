@@ -17,12 +17,14 @@ from lna.measure import MeasurementError
 ROOT = clamp_fit.ROOT
 RUNS = ROOT / "build" / "signoff" / "lna"
 CLAMP_RUNS = ROOT / "build" / "signoff" / "lna_clamp"
+MACRO_RUNS = ROOT / "build" / "signoff" / "lna_macro"
 IMAGES = ROOT / "doc" / "images"
 
 CLAMP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 WAKE_CORNERS = ("tt", "ss_hot")
 SWEEP_CORNERS = ("tt", "ss_hot", "ff_hot")
 NOISE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
+SUPPLY_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 
 MODEL_SWEEP = "model_sweep.txt"
 SWEEP_COLUMNS = ("frequency", "s11_db", "s21_db", "s22_db", "nf_db")
@@ -205,6 +207,33 @@ def draw_noise(runs, path, corners=NOISE_CORNERS):
     save(figure, path)
 
 
+# supply ripple
+
+def supply_gains(folder):
+    """Frequency, and the gain in dB from the board supply to the macro's vdd and to rfout."""
+    data = post.waveforms(Path(folder), "supply.txt")
+    frequency = measure.column(data, "frequency", "supply.txt").real
+    measure.peak_in_span(frequency, measure.column(data, "v(rfout)", "supply.txt"), measure.SUPPLY_SPAN_HZ)
+    return (frequency, measure.db(measure.column(data, "v(xfixture.vdd)", "supply.txt")),
+            measure.db(measure.column(data, "v(rfout)", "supply.txt")))
+
+
+def draw_supply(runs, path, corners=SUPPLY_CORNERS):
+    gains = {corner: supply_gains(run_folder(runs, "supply", corner)) for corner in corners}
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    for corner, (frequency, vdd, output) in gains.items():
+        axes.semilogx(frequency / 1e9, vdd, color=COLOURS[corner], linewidth=1.2, label=f"vdd, {corner}")
+        axes.semilogx(frequency / 1e9, output, color=COLOURS[corner], linewidth=1.0, linestyle="--")
+    axes.plot([], [], color="0.3", linestyle="--", linewidth=1.0, label="rfout, each corner")
+    axes.set_xlim(measure.SUPPLY_SPAN_HZ[0] / 1e9, measure.SUPPLY_SPAN_HZ[1] / 1e9)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain from the board supply (dB)")
+    axes.set_title("Supply ripple, extracted macro, 1 nH supply lead")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8, ncol=2)
+    save(figure, path)
+
+
 def save(figure, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -219,6 +248,7 @@ FIGURES = {
     "wake": ("wake_envelope.png", draw_wake, "lna"),
     "sparameters": ("s_parameters.png", draw_sweeps, "lna"),
     "noise": ("noise_figure.png", draw_noise, "lna"),
+    "supply": ("supply_ripple.png", draw_supply, "macro"),
 }
 
 
@@ -227,12 +257,13 @@ def main(argv=None):
     parser.add_argument("figures", nargs="*", help=f"figures to draw ({', '.join(FIGURES)}), all by default")
     parser.add_argument("--runs", type=Path, default=RUNS, help="signoff's folder for signoff/lna.toml")
     parser.add_argument("--clamp-runs", type=Path, default=CLAMP_RUNS, help="signoff's folder for signoff/lna_clamp.toml")
+    parser.add_argument("--macro-runs", type=Path, default=MACRO_RUNS, help="signoff's folder for signoff/lna_macro.toml")
     parser.add_argument("--output", type=Path, default=IMAGES)
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.figures if name not in FIGURES]
     if unknown:
         parser.error(f"no figure {', '.join(unknown)}; the figures are {', '.join(FIGURES)}")
-    folders = {"lna": arguments.runs, "clamp": arguments.clamp_runs}
+    folders = {"lna": arguments.runs, "clamp": arguments.clamp_runs, "macro": arguments.macro_runs}
 
     failed = 0
     for name in dict.fromkeys(arguments.figures or FIGURES):

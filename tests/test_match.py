@@ -186,3 +186,49 @@ def test_pad_capacitance_fails_without_its_default(tmp_path):
 def test_pad_capacitance_fails_without_a_fixture(tmp_path):
     with pytest.raises(FitError):
         clamp_fit.pad_capacitance(tmp_path / "absent.spice")
+
+
+# centring over the corners
+
+def test_output_margin_takes_the_worst_corner_either_way():
+    gain_short = {"tt": {"s21_db": 14.0, "s22_db": -15.0}, "ff_hot": {"s21_db": 11.0, "s22_db": -14.0}}
+    assert match.output_margin(gain_short) == pytest.approx(1.0)
+    assert match.output_margin(dict(reversed(gain_short.items()))) == pytest.approx(1.0)
+    # an output match 2 dB short of its target outweighs 4 dB of spare gain
+    match_short = {"tt": {"s21_db": 14.0, "s22_db": -8.0}, "ff_hot": {"s21_db": 13.0, "s22_db": -12.0}}
+    assert match.output_margin(match_short) == pytest.approx(-2.0)
+
+
+def test_input_margin_takes_the_worst_corner_either_way():
+    figures = {"tt": {"s11_max_db": -25.0}, "ss_cold": {"s11_max_db": -17.0}}
+    assert match.input_margin(figures) == pytest.approx(2.0)
+    assert match.input_margin(dict(reversed(figures.items()))) == pytest.approx(2.0)
+
+
+def test_kit_header_of_a_fast_hot_corner():
+    corner = {"name": "ff_hot", "process": "ff", "vdd": 1.98, "temp": 85, "res": "low", "cap": "low"}
+    header = match.kit_header(corner)
+    assert "parameters_fet_ff.spice" in header
+    assert "parameters_res_low.spice" in header and "parameters_cap_low.spice" in header
+    assert "rescap/res_low__cap_low__lin.spice" in header
+    assert ".temp 85" in header and ".param vdd=1.98" in header
+    assert "_tt" not in header and "nom" not in header
+
+
+def test_kit_header_of_the_typical_corner_takes_nominal_passives():
+    header = match.kit_header()
+    assert "parameters_res_nom.spice" in header and "res_typical__cap_typical.spice" in header
+
+
+def test_kit_header_fails_on_a_process_the_kit_lacks():
+    with pytest.raises(FitError, match="missing"):
+        match.kit_header({"name": "xx", "process": "xx", "vdd": 1.8, "temp": 27})
+
+
+def test_sign_off_corners_are_the_locked_four():
+    assert [corner["name"] for corner in match.sign_off_corners()] == ["tt", "ss_hot", "ss_cold", "ff_hot"]
+
+
+def test_sign_off_corners_fail_without_the_file(tmp_path):
+    with pytest.raises(FitError, match="no corners"):
+        match.sign_off_corners(tmp_path / "missing.toml")

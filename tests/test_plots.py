@@ -230,3 +230,40 @@ def test_merge_zero_takes_the_mean_at_0_v():
 def test_merge_zero_fails_without_the_pair():
     with pytest.raises(PlotError):
         plots.merge_zero([-0.1, 0.001, 0.2], [3.0, 7.0, 1.0])
+
+
+def write_supply(folder, lead=1e-9, capacitance=20e-12, resistance=0.2):
+    """The ripple at the macro's vdd behind a lead, and a tenth of it at rfout."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("* supply\n")
+    frequency = np.logspace(7, np.log10(6e9), 801)
+    omega = 2 * np.pi * frequency
+    shunt = 1 / (1j * omega * capacitance)
+    vdd = shunt / (resistance + 1j * omega * lead + shunt)
+    output = 0.1 * vdd
+    rows = np.column_stack([frequency, vdd.real, vdd.imag, output.real, output.imag])
+    with open(folder / "supply.txt", "w") as stream:
+        stream.write("frequency v(xfixture.vdd) v(xfixture.vdd) v(rfout) v(rfout)\n")
+        np.savetxt(stream, rows, fmt="%.12g")
+
+
+def test_supply_gains_of_a_known_lead(tmp_path):
+    write_supply(tmp_path)
+    frequency, vdd, output = plots.supply_gains(tmp_path)
+    peak = int(np.argmax(vdd))
+    assert frequency[peak] == pytest.approx(1.125e9, rel=1e-2)
+    assert vdd[0] == pytest.approx(0.0, abs=0.01)
+    assert np.allclose(vdd - output, 20.0)
+
+
+def test_supply_figure_from_known_runs(tmp_path):
+    for corner in plots.SUPPLY_CORNERS:
+        write_supply(tmp_path / "runs" / "spec" / "supply" / corner)
+    assert plots.main(["--macro-runs", str(tmp_path / "runs"), "--output", str(tmp_path / "images"), "supply"]) == 0
+    assert is_small_png(tmp_path / "images" / "supply_ripple.png")
+
+
+def test_supply_figure_fails_loudly_without_a_corner(tmp_path, capsys):
+    write_supply(tmp_path / "runs" / "spec" / "supply" / "tt")
+    assert plots.main(["--macro-runs", str(tmp_path / "runs"), "--output", str(tmp_path / "images"), "supply"]) == 1
+    assert "supply/ss_hot is missing" in capsys.readouterr().err
