@@ -21,7 +21,6 @@ BAND = (2.40e9, 2.48e9)
 BAND_POINTS = 33
 SWEEP = (1e9, 5e9)
 SWEEP_POINTS = 201
-REFERENCE_CURRENT = 300e-6
 BOLTZMANN = 1.380649e-23
 SENSE_OHMS = 1.0
 
@@ -41,11 +40,13 @@ PASSIVES = {
     "cwire_rfout": ("c_rfout", {"rfout", "vss"}),
 }
 # bias decoupling that the core's bench puts around the core as lna.spice does
-CORE_SURROUNDINGS = ("xcbias", "xccas", "xrb")
+CORE_SURROUNDINGS = ("xcbias", "xccas")
 CELLS = ("xclamp", "xcore")
 
 # the core's probed ports, in the order of the admittance matrix
 PORTS = ("g", "s", "x", "d", "iref")
+# the core's ports that its bench holds at the circuit's operating point, with en on the drive's vdd as there
+BIASED_PORTS = ("g", "s", "d", "iref", "vdd")
 
 
 # netlist of the macro
@@ -153,21 +154,66 @@ def probe_netlist(netlist, cell="lna_core", node="x"):
     return f".subckt {cell}_probe{body[1]} {node}\n{body[2]}\n"
 
 
-def core_copy(copy, elements, drive):
-    """The core biased as in the macro, with each probed port held at its bias through 1 F to a source of its own."""
+def subcircuit_ports(netlist, cell):
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\b([^\n]*)", Path(netlist).read_text())
+    if not match:
+        raise FitError(f"{netlist} holds no subcircuit {cell}")
+    return [word.lower() for word in match[1].split() if "=" not in word]
+
+
+def bias_vectors(elements, netlist, copy="op"):
+    """The fixture's vector for each of the core's ports that its bench holds at the circuit's bias."""
+    core_ports = subcircuit_ports(netlist, "lna_core")
+    macro_nodes = [word.lower() for word in elements["xcore"][1:-1]]
+    if len(macro_nodes) != len(core_ports):
+        raise FitError(f"xcore has {len(macro_nodes)} nodes, but lna_core has {len(core_ports)} ports")
+    missing = sorted(set(BIASED_PORTS) - set(core_ports))
+    if missing:
+        raise FitError(f"lna_core has no port {', '.join(missing)}")
+    macro_ports = subcircuit_ports(MACRO, "lna")
+    _, _, fixture = clamp_fit.fixture_elements()
+    instance = next((words for words in fixture if words[0].lower() == "xlna"), [])
+    if len(instance) != len(macro_ports) + 2:
+        raise FitError("the fixture's xlna does not match the ports of lna")
+    outside = dict(zip(macro_ports, (node.lower() for node in instance[1:-1])))
+    return {port: f"v(xfixture_{copy}.{outside.get(node, 'xlna.' + node)})"
+            for port, node in zip(core_ports, macro_nodes) if port in BIASED_PORTS}
+
+
+def core_bias(elements, includes, netlist, folder, environment):
+    """Voltage on each of the core's ports where the whole circuit sits in the fixture.
+
+    Ls's series resistance lifts M1's source by about 4 mV at 3 mA, which takes some 6% of M1's current against
+    the mirror. A bench that held the source at 0 V would read gm1 that much high, so every port is held where the
+    circuit puts it.
+    """
+    vectors = bias_vectors(elements, netlist)
+    lines = [f".include {path}" for path in includes] + fixture_lines("op")
+    lines += [".control", "set num_threads=1", "op", *(f"print {vector}" for vector in vectors.values()), ".endc"]
+    log = run("operating point", folder, lines, environment, [])
+    bias = {}
+    for port, vector in vectors.items():
+        printed = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)", log)
+        if not printed:
+            raise FitError(f"the operating point prints no {vector}")
+        bias[port] = float(printed[1])
+    return bias
+
+
+def core_copy(copy, elements, bias, drive):
+    """The core at the circuit's operating point, each probed port held at its bias through 1 F to a source of
+    its own."""
     ports = {port: f"{port}_{copy}" for port in PORTS}
-    lines = [f"vsupply_{copy} supply_{copy} 0 {{vdd}}",
+    lines = [f"vsupply_{copy} supply_{copy} 0 {bias['vdd']:.9g}",
              f"venable_{copy} en_{copy} 0 {{vdd}}",
-             f"ireference_{copy} supply_{copy} iref_{copy} {REFERENCE_CURRENT:g}",
              f"xcbias_{copy} iref_{copy} 0 {' '.join(device_part(elements['xcbias']))}",
              f"xccas_{copy} vcas_{copy} 0 {' '.join(device_part(elements['xccas']))}",
-             f"xrb_{copy} iref_{copy} gbias_{copy} 0 {' '.join(device_part(elements['xrb']))}",
-             # dc feeds that are open at rf
-             f"lfeed_g_{copy} gbias_{copy} g_{copy} 1k",
-             f"lfeed_s_{copy} s_{copy} 0 1k",
-             f"lfeed_d_{copy} d_{copy} supply_{copy} 1k",
              f"xcore_{copy} g_{copy} s_{copy} d_{copy} vcas_{copy} iref_{copy} en_{copy} supply_{copy} 0 x_{copy} "
              "lna_core_probe"]
+    # dc feeds that are open at rf
+    for port in ("g", "s", "d", "iref"):
+        lines += [f"vbias_{port}_{copy} bias_{port}_{copy} 0 {bias[port]:.9g}",
+                  f"lfeed_{port}_{copy} bias_{port}_{copy} {port}_{copy} 1k"]
     for port, node in ports.items():
         level = 1 if port == drive else 0
         lines += [f"cdrive_{port}_{copy} {node} drive_{port}_{copy} 1",
@@ -175,13 +221,13 @@ def core_copy(copy, elements, drive):
     return lines
 
 
-def core_admittance(elements, includes, folder, environment):
+def core_admittance(elements, bias, includes, folder, environment):
     """Admittance matrix of the biased core between g, s, x, d and iref at the centre."""
     lines = [f".include {path}" for path in includes]
     vectors = {}
     for index, port in enumerate(PORTS):
         copy = f"p{index}"
-        lines += core_copy(copy, elements, port)
+        lines += core_copy(copy, elements, bias, port)
         for row, other in enumerate(PORTS):
             vectors[f"y{row}{index}"] = f"-i(vport_{other}_{copy})"
     lines += [".control", "set num_threads=1", "set filetype=binary", f"ac lin 1 {CENTER:g} {CENTER:g}"]
@@ -192,10 +238,10 @@ def core_admittance(elements, includes, folder, environment):
     return np.array([[complex(result[f"y{row}{column}"][1][0]) for column in range(size)] for row in range(size)])
 
 
-def core_noise(elements, includes, probe, folder, environment):
+def core_noise(elements, bias, includes, probe, folder, environment):
     """Noise current of each group of the core's devices into x, shorted to ac ground through 1 ohm."""
     lines = [f".include {path}" for path in includes] + [".options sparse"]
-    lines += [line for line in core_copy("n", elements, None) if not line.startswith(("cdrive_x_n", "vport_x_n"))]
+    lines += [line for line in core_copy("n", elements, bias, None) if not line.startswith(("cdrive_x_n", "vport_x_n"))]
     lines += ["cdrive_x_n x_n sense_n 1", f"rsense_n sense_n 0 {SENSE_OHMS:g} noisy=0"]
     lines += [".control", "set num_threads=1", f"noise v(sense_n) vport_g_n lin 1 {CENTER:g} {CENTER:g} 1",
               "setplot noise1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
@@ -378,13 +424,14 @@ def build_model(header, netlist, vdd, kelvin, folder):
     check_topology(elements)
     network, _, _ = clamp_fit.sweep_and_fit([header, netlist], netlist, vdd, folder / "clamp", environment)
     passives = passive_values(elements, [header], folder / "passives", environment)
+    bias = core_bias(elements, [header, netlist, *LEVELS_ABOVE], netlist, folder / "core", environment)
     probe_path = folder / "core_probe.spice"
     probe_path.write_text(probe_netlist(netlist))
     includes = [header, netlist, probe_path]
-    admittance = core_admittance(elements, includes, folder / "core", environment)
+    admittance = core_admittance(elements, bias, includes, folder / "core", environment)
     omega = 2 * math.pi * CENTER
     core = core_parameters(admittance, omega)
-    groups = core_noise(elements, includes, probe_path.read_text(), folder / "core", environment)
+    groups = core_noise(elements, bias, includes, probe_path.read_text(), folder / "core", environment)
     core |= noise_factors(groups, admittance, core, kelvin)
     parameters = clamp_parameters(network) | passive_parameters(passives) | core
     reading = model_admittance(core, omega)

@@ -106,3 +106,18 @@ def test_main_fails_without_the_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 2
+
+
+def test_bias_vectors_follow_the_core_through_the_macro_to_the_fixture(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core g s d vcas iref en vdd vss\n.ends\n")
+    vectors = model.bias_vectors(model.macro_elements(), path)
+    assert vectors == {"g": "v(xfixture_op.xlna.gate)", "s": "v(xfixture_op.ls)", "d": "v(xfixture_op.ld)",
+                       "iref": "v(xfixture_op.iref)", "vdd": "v(xfixture_op.vdd)"}
+
+
+def test_bias_vectors_fail_on_a_core_without_its_supply(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core g s d vcas iref en supply vss\n.ends\n")
+    with pytest.raises(FitError, match="vdd"):
+        model.bias_vectors(model.macro_elements(), path)
