@@ -23,6 +23,9 @@ SWEEP = (1e9, 5e9)
 SWEEP_POINTS = 201
 BOLTZMANN = 1.380649e-23
 SENSE_OHMS = 1.0
+# A drive of 1 F leaves some 25 uS of round-off on each port's own admittance, 0.3% of the gate's, so the core's
+# ports are driven through 1 mF, still 65 nohm at the centre.
+DRIVE_FARADS = 1e-3
 
 # lna.spice elements that the model carries, each with its parameter and its nodes
 PASSIVES = {
@@ -201,8 +204,8 @@ def core_bias(elements, includes, netlist, folder, environment):
 
 
 def core_copy(copy, elements, bias, drive):
-    """The core at the circuit's operating point, each probed port held at its bias through 1 F to a source of
-    its own."""
+    """The core at the circuit's operating point, each probed port held at its bias and driven through a capacitor
+    from a source of its own."""
     ports = {port: f"{port}_{copy}" for port in PORTS}
     lines = [f"vsupply_{copy} supply_{copy} 0 {bias['vdd']:.9g}",
              f"venable_{copy} en_{copy} 0 {{vdd}}",
@@ -216,7 +219,7 @@ def core_copy(copy, elements, bias, drive):
                   f"lfeed_{port}_{copy} bias_{port}_{copy} {port}_{copy} 1k"]
     for port, node in ports.items():
         level = 1 if port == drive else 0
-        lines += [f"cdrive_{port}_{copy} {node} drive_{port}_{copy} 1",
+        lines += [f"cdrive_{port}_{copy} {node} drive_{port}_{copy} {DRIVE_FARADS:g}",
                   f"vport_{port}_{copy} drive_{port}_{copy} 0 dc 0 ac {level}"]
     return lines
 
@@ -242,7 +245,7 @@ def core_noise(elements, bias, includes, probe, folder, environment):
     """Noise current of each group of the core's devices into x, shorted to ac ground through 1 ohm."""
     lines = [f".include {path}" for path in includes] + [".options sparse"]
     lines += [line for line in core_copy("n", elements, bias, None) if not line.startswith(("cdrive_x_n", "vport_x_n"))]
-    lines += ["cdrive_x_n x_n sense_n 1", f"rsense_n sense_n 0 {SENSE_OHMS:g} noisy=0"]
+    lines += [f"cdrive_x_n x_n sense_n {DRIVE_FARADS:g}", f"rsense_n sense_n 0 {SENSE_OHMS:g} noisy=0"]
     lines += [".control", "set num_threads=1", f"noise v(sense_n) vport_g_n lin 1 {CENTER:g} {CENTER:g} 1",
               "setplot noise1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
               f"wrdata {Path(folder) / 'core_noise.txt'} all", ".endc"]
