@@ -270,9 +270,12 @@ def core_noise(elements, bias, includes, probe, folder, environment):
 def core_parameters(admittance, omega):
     """Small-signal elements of M1, M2 and the wiring between g, s, x and d, read from the admittance matrix.
 
-    The capacitances come from the gate's row and the off-diagonal terms, the transconductances from the real
-    parts that the model's controlled sources give: I(x) = gm1 Vg - (gm1 + gmb1 + gds1) Vs + ...,
-    I(d) = gds2 Vd - (gm2 + gds2) Vx.
+    The capacitances come from the gate's row and the off-diagonal terms above the controlled sources, and the
+    transconductances from the real parts that the model's controlled sources give:
+    I(x) = gm1 Vg - (gm1 + gmb1 + gds1) Vs + ..., I(d) = gds2 Vd - (gm2 + gds2) Vx.
+    The channel charge does not follow the gate at once, so each controlled source has a transcapacitance as well,
+    the imaginary part of its entry beyond the coupling that the reverse entry shows:
+    I(x) = -jw (c_gx + c_m1) Vg + jw (c_m1 + c_mb1 - c_sx) Vs + ..., I(d) = jw (c_m2 - c_xd) Vx + ....
     """
     y = np.asarray(admittance)
     g, s, x, d, iref = range(len(PORTS))
@@ -290,9 +293,13 @@ def core_parameters(admittance, omega):
         "gds2": gds2, "gm2": -y[d, x].real - gds2,
         "r_mirror": 1 / y[iref, iref].real, "c_mirror": y[iref, iref].imag / omega,
     }
+    values["c_m1"] = mutual(x, g) - values["c_gx"]
+    values["c_mb1"] = -mutual(x, s) + values["c_sx"] - values["c_m1"]
+    values["c_m2"] = -mutual(d, x) + values["c_xd"]
     values["c_g"] = y[g, g].imag / omega - values["c_gs"] - values["c_gx"] - values["c_gd"]
-    values["c_s"] = y[s, s].imag / omega - values["c_gs"] - values["c_sx"] - values["c_sd"]
-    values["c_x"] = y[x, x].imag / omega - values["c_gx"] - values["c_sx"] - values["c_xd"]
+    values["c_s"] = (y[s, s].imag / omega - values["c_gs"] - values["c_sx"] - values["c_sd"] + values["c_m1"]
+                     + values["c_mb1"])
+    values["c_x"] = y[x, x].imag / omega - values["c_gx"] - values["c_sx"] - values["c_xd"] + values["c_m2"]
     values["c_d"] = y[d, d].imag / omega - values["c_gd"] - values["c_sd"] - values["c_xd"]
     # coupling that the extraction splits unevenly can read a few aF below zero
     for name, value in values.items():
@@ -318,16 +325,20 @@ def model_admittance(values, omega):
         y[b, a] -= w * v[name]
     for node, name in ((g, "c_g"), (s, "c_s"), (x, "c_x"), (d, "c_d")):
         y[node, node] += w * v[name]
-    y[x, g] += v["gm1"]
-    y[x, s] -= v["gm1"] + v["gmb1"] + v["gds1"]
-    y[x, x] += v["gds1"]
-    y[s, g] -= v["gm1"]
-    y[s, s] += v["gm1"] + v["gmb1"] + v["gds1"]
-    y[s, x] -= v["gds1"]
-    y[d, d] += v["gds2"]
-    y[d, x] -= v["gm2"] + v["gds2"]
-    y[x, x] += v["gm2"] + v["gds2"]
-    y[x, d] -= v["gds2"]
+
+    # m1 from x to s
+    gate = v["gm1"] - w * v["c_m1"]
+    source = -(v["gm1"] + v["gmb1"] + v["gds1"]) + w * (v["c_m1"] + v["c_mb1"])
+    for row, sign in ((x, 1), (s, -1)):
+        y[row, g] += sign * gate
+        y[row, s] += sign * source
+        y[row, x] += sign * v["gds1"]
+
+    # m2 from d to x
+    control = -(v["gm2"] + v["gds2"]) + w * v["c_m2"]
+    for row, sign in ((d, 1), (x, -1)):
+        y[row, x] += sign * control
+        y[row, d] += sign * v["gds2"]
     return y
 
 
@@ -497,7 +508,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["core_reading_error_pct"] = 100 * fit
-    for name in ("gm1", "gm2", "c_gs", "c_x", "gamma1", "gamma2"):
+    for name in ("gm1", "gm2", "c_gs", "c_x", "c_m1", "c_m2", "gamma1", "gamma2"):
         figures[name] = parameters[name]
     return clamp_fit.print_figures("model", figures)
 

@@ -28,6 +28,8 @@ parameter real gm1 = 60e-3 from [0:inf);
 parameter real gmb1 = 0 from [0:inf);
 parameter real gds1 = 1e-3 from [0:inf);
 parameter real gamma1 = 1.0 from [0:inf);
+parameter real c_m1 = 90e-15 from [0:inf);
+parameter real c_mb1 = 20e-15 from [0:inf);
 parameter real c_gs = 400e-15 from [0:inf);
 parameter real c_gx = 30e-15 from [0:inf);
 parameter real c_gd = 0 from [0:inf);
@@ -41,6 +43,7 @@ parameter real c_x = 300e-15 from [0:inf);
 parameter real gm2 = 80e-3 from [0:inf);
 parameter real gds2 = 0.2e-3 from [0:inf);
 parameter real gamma2 = 1.0 from [0:inf);
+parameter real c_m2 = 80e-15 from [0:inf);
 parameter real c_xd = 40e-15 from [0:inf);
 parameter real c_d = 200e-15 from [0:inf);
 
@@ -83,6 +86,7 @@ analog begin
     I(gate, ld) <+ ddt(c_gd * V(gate, ld));
     I(gate, vss) <+ ddt(c_g * V(gate, vss));
     I(m1_drain, ls) <+ gm1 * V(gate, ls) - gmb1 * V(ls, vss) + gds1 * V(m1_drain, ls);
+    I(m1_drain, ls) <+ ddt(c_mb1 * V(ls, vss) - c_m1 * V(gate, ls));
     I(m1_drain, ls) <+ white_noise(four_kt * gamma1 * gm1, "m1");
     I(ls, vss) <+ ddt(c_s * V(ls, vss));
     I(m1_drain, ls) <+ ddt(c_sx * V(m1_drain, ls));
@@ -91,6 +95,7 @@ analog begin
 
     // cascode
     I(ld, m1_drain) <+ -gm2 * V(m1_drain, vss) + gds2 * V(ld, m1_drain);
+    I(ld, m1_drain) <+ ddt(c_m2 * V(m1_drain, vss));
     I(ld, m1_drain) <+ white_noise(four_kt * gamma2 * gm2, "m2");
     I(ld, m1_drain) <+ ddt(c_xd * V(ld, m1_drain));
     I(ld, vss) <+ ddt(c_d * V(ld, vss));

@@ -9,7 +9,8 @@ from lna.clamp_fit import FitError
 OMEGA = 2 * math.pi * 2.44e9
 KNOWN = {"c_gs": 330e-15, "c_gx": 27e-15, "c_gd": 2e-15, "c_g": 25e-15, "c_s": 15e-15, "c_sx": 35e-15,
          "c_sd": 1e-15, "c_x": 500e-15, "c_xd": 36e-15, "c_d": 40e-15,
-         "gm1": 47e-3, "gmb1": 6e-3, "gds1": 2e-3, "gm2": 48e-3, "gds2": 0.3e-3}
+         "gm1": 47e-3, "gmb1": 6e-3, "gds1": 2e-3, "gm2": 48e-3, "gds2": 0.3e-3,
+         "c_m1": 90e-15, "c_mb1": 20e-15, "c_m2": 80e-15}
 
 
 def known_admittance(r_mirror=120.0, c_mirror=3e-12):
@@ -33,9 +34,30 @@ def test_core_parameters_keep_the_cascode_gain_apart_from_its_phase():
     y = known_admittance()
     x, d = 2, 3
     y[d, x] += 1j * 0.01 * KNOWN["gm2"]
+    y[x, x] -= 1j * 0.01 * KNOWN["gm2"]
     values = model.core_parameters(y, OMEGA)
     assert values["c_xd"] == pytest.approx(KNOWN["c_xd"], rel=1e-9)
     assert values["gm2"] == pytest.approx(KNOWN["gm2"], rel=1e-9)
+    assert values["c_m2"] == pytest.approx(KNOWN["c_m2"] + 0.01 * KNOWN["gm2"] / OMEGA, rel=1e-9)
+    assert values["c_x"] == pytest.approx(KNOWN["c_x"], rel=1e-9)
+
+
+def test_core_parameters_read_a_delayed_input_transconductance_as_its_transcapacitance():
+    # gm1 and gmb1 delayed by 2 ps: I(x) = (gm1 Vgs - gmb1 Vs) exp(-jw 2 ps), drawn from s
+    known = KNOWN | {"c_m1": 0.0, "c_mb1": 0.0}
+    y = np.zeros((5, 5), complex)
+    y[:4, :4] = model.model_admittance(known, OMEGA)
+    y[4, 4] = 1 / 120.0
+    g, s, x = 0, 1, 2
+    lag = np.exp(-1j * OMEGA * 2e-12) - 1
+    for row, sign in ((x, 1), (s, -1)):
+        y[row, g] += sign * KNOWN["gm1"] * lag
+        y[row, s] -= sign * (KNOWN["gm1"] + KNOWN["gmb1"]) * lag
+    values = model.core_parameters(y, OMEGA)
+    assert values["c_m1"] == pytest.approx(KNOWN["gm1"] * 2e-12, rel=0.01)
+    assert values["c_mb1"] == pytest.approx(KNOWN["gmb1"] * 2e-12, rel=0.01)
+    assert values["c_gx"] == pytest.approx(KNOWN["c_gx"], rel=1e-9)
+    assert values["c_s"] == pytest.approx(KNOWN["c_s"], rel=0.01)
 
 
 def test_core_parameters_fail_on_a_negative_transconductance():
