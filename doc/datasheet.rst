@@ -210,8 +210,8 @@ is judged. The model row compares the Verilog-A model with the extracted circuit
      - extracted
    * - model against circuit, S21 at 2.44 GHz
      - at most 1 dB
-     - 0.38 dB
-     - ss_cold
+     - 0.014 dB
+     - ff_hot
      - model and extracted
    * - core current for the 300 uA reference
      - 2.7 to 3.3 mA
@@ -267,7 +267,7 @@ Frequency response
 ------------------
 
 The long records come from the Verilog-A model (model bench of ``signoff run
-signoff/lna.toml``), whose S21 lies 0.30 to 0.38 dB above the extracted circuit's at 2.44 GHz.
+signoff/lna.toml``), whose S21 lies within 0.015 dB of the extracted circuit's at 2.44 GHz.
 The peak in S21 near 1.1 GHz lies at the resonance of the testbench's 1 nH supply lead with the
 macro's 20 pF decoupling (1.13 GHz).
 
@@ -452,16 +452,17 @@ equations are those of the small-signal circuit:
 
 * the clamp network above at 0 V,
 * Cblk, its bottom plate, Rb to the mirror node, the wiring at the gate and the gate resistance,
-* M1 as Cgs, its couplings to its drain and to ld, gm with the body's transconductance, gds and a
-  drain noise current 4 k T gamma gm,
+* M1 as Cgs, its couplings to its drain and to ld, gm with the body's transconductance, their
+  transcapacitances, gds and a drain noise current 4 k T gamma gm,
 * the capacitance at M1's drain against the cascode, which is a current buffer with its own gm,
-  gds, noise and coupling to ld,
+  transcapacitance, gds, noise and coupling to ld,
 * Rd, Cout, Rbl, the wiring at ld and rfout, and Csup.
 
 The model bench (``python3 -m lna.model``) takes the parameters at each corner from the same
-extracted cells: the clamp fit, the admittance matrix of the biased core between g, s, M1's
-drain, d and iref at 2.44 GHz, the noise currents of M1 and M2 from a .noise run of the core, and
-each MIM and res_high_po of spice/lna.spice measured alone. It then runs the circuit and the
+extracted cells: the clamp fit, the admittance matrix of the core between g, s, M1's drain, d
+and iref at 2.44 GHz with its ports held at the circuit's operating point, the noise currents
+of M1 and M2 from a .noise run of the core, and each MIM and res_high_po of spice/lna.spice
+measured alone. It then runs the circuit and the
 model in benches/fixture.spice and compares S21.
 
 .. list-table::
@@ -478,27 +479,27 @@ model in benches/fixture.spice and compares S21.
      - 14.87 dB
      - 12.19 dB
    * - S21, model
-     - 14.23 dB
-     - 14.14 dB
-     - 15.25 dB
-     - 12.49 dB
+     - 13.88 dB
+     - 13.78 dB
+     - 14.87 dB
+     - 12.17 dB
    * - worst S11 in the band, model
-     - -26.7 dB
-     - -27.0 dB
-     - -22.9 dB
-     - -18.0 dB
+     - -27.4 dB
+     - -26.1 dB
+     - -23.1 dB
+     - -18.2 dB
    * - noise figure, model
-     - 2.25 dB
-     - 2.83 dB
-     - 1.77 dB
-     - 2.67 dB
+     - 2.32 dB
+     - 2.93 dB
+     - 1.83 dB
+     - 2.74 dB
    * - gm of M1
-     - 46.6 mS
-     - 41.7 mS
-     - 52.6 mS
-     - 41.1 mS
+     - 44.4 mS
+     - 39.9 mS
+     - 49.9 mS
+     - 39.4 mS
    * - gamma of M1
-     - 1.66
-     - 1.80
-     - 1.69
-     - 1.59
+     - 1.64
+     - 1.79
+     - 1.68
+     - 1.58

@@ -323,16 +323,113 @@ model/lna.va replaces the macro between the testbench's inductors, so the model 
 share Lg, Ls and Lt with their Q-of-10 losses, the pads and the supply lead. The model bench
 reads the core's elements from its admittance matrix between g, s, M1's drain x, d and iref at
 2.44 GHz. x is made a port by a copy of the extracted core's subcircuit with x added to its
-ports, so each element of M1 and M2 falls into one entry of the matrix. Within 2.9 to 3.2% of the
-matrix's largest entry, the elements read back the matrix that they came from
+ports, so each element of M1 and M2 falls into one entry of the matrix. vcas with Ccas lies
+inside the matrix, so the cascode gate's own impedance and M2's couplings to it are held there.
+
+The core's bench holds g, s, d, iref and vdd at the voltages that an operating point of the whole
+circuit in the fixture gives them. Ls's series resistance of 1.31 ohm carries M1's current, so
+M1's source sits about 4 mV above ground and M1 runs some 6% below the mirror's ratio. Each port
+is driven through 1 mF, since the round-off of a 1 F drive leaves about 25 uS on each port's own
+admittance.
+
+M1 and M2 each carry a transcapacitance beside their transconductance. The channel charge lags
+the gate, so Y(x, g), Y(x, s) and Y(d, x) hold susceptance beyond the couplings that the reverse
+entries show. c_m1 (83 to 96 fF over the corners) and c_m2 (72 to 95 fF) amount to a delay of
+about 2 ps in gm1 and gm2, and c_mb1 is the same lag in M1's body transconductance. The elements
+read back the matrix that they came from within 0.16 to 0.34% of its largest entry
 (core_reading_error_pct).
 
-From the model bench in ``signoff run signoff/lna.toml``, the model reads S21 0.30 to 0.38 dB
-above the extracted circuit at every corner, always in the same direction. The model keeps the
-real parts of the transconductances and drops their phase, and takes the cascode's gate as an
-ideal ground where the circuit has Ccas. The offset has not been traced to either of these. gamma reads 1.59 to 1.80
-for M1 and 1.27 to 1.46 for M2, from their noise currents into x in a .noise run of the core, and
-the model's noise figure lies within 0.11 dB of the circuit's at every corner.
+gamma reads 1.58 to 1.79 for M1 and 1.27 to 1.45 for M2, from their noise currents into x in a
+.noise run of the core. From the model bench and the noise bench (``signoff sim
+signoff/lna.toml model`` and ``noise``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21, circuit
+     - S21, model
+     - NF, circuit
+     - NF, model
+   * - tt
+     - 13.886 dB
+     - 13.882 dB
+     - 2.324 dB
+     - 2.325 dB
+   * - ss_hot
+     - 13.777 dB
+     - 13.783 dB
+     - 2.936 dB
+     - 2.929 dB
+   * - ss_cold
+     - 14.870 dB
+     - 14.873 dB
+     - 1.836 dB
+     - 1.834 dB
+   * - ff_hot
+     - 12.188 dB
+     - 12.174 dB
+     - 2.736 dB
+     - 2.742 dB
+
+The model once read S21 0.30 to 0.38 dB high at every corner. Each idealisation of the model
+was put into the extracted circuit one at a time, in the fixture, and S21 at 2.44 GHz compared
+with the circuit's. The exact admittance matrix in place of the core gives the circuit's S21
+within 0.0001 dB, so nothing outside the matrix's five ports is lost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the circuit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - core held with its source at 0 V and its drain at vdd
+     - +0.258 dB
+     - +0.257 dB
+     - +0.258 dB
+     - +0.235 dB
+   * - core's matrix measured through 1 F drives
+     - -0.014 dB
+     - -0.013 dB
+     - -0.014 dB
+     - +0.008 dB
+   * - core's matrix as read without transcapacitances
+     - +0.110 dB
+     - +0.134 dB
+     - +0.138 dB
+     - +0.069 dB
+   * - core's matrix as read with them
+     - -0.002 dB
+     - +0.004 dB
+     - +0.001 dB
+     - -0.011 dB
+   * - clamp as its fitted network at 0 V
+     - 0.000 dB
+     - +0.001 dB
+     - 0.000 dB
+     - 0.000 dB
+   * - kit MIMs and resistors as ideal elements of their centre values
+     - -0.001 dB
+     - +0.002 dB
+     - +0.001 dB
+     - -0.003 dB
+   * - core's vdd on an ideal supply
+     - 0.000 dB
+     - +0.001 dB
+     - 0.000 dB
+     - 0.000 dB
+   * - Ccas as an ideal ground, for scale
+     - +1.051 dB
+     - +0.989 dB
+     - +1.008 dB
+     - +1.035 dB
+
+The first three rows were the offset. The source at 0 V gave M1 6% more current than it has in
+the circuit, and the model dropped the phase of gm1 and gm2. Of the first row, the drain at vdd
+alone accounts for 0.008 to 0.014 dB. The last row is not an error of the model, whose matrix
+holds Ccas, but it shows that the cascode gate is far from an AC ground at 2.44 GHz.
 
 Crossings
 ---------

@@ -143,7 +143,7 @@ No limit of the specification was eased.
      - binding row model_s21
      - Lt's loss comes from the testbench's own inductor model, and the model carries M1's drain
        pole, Rbl and the gate resistance.
-     - model_s21 at every corner (0.30 to 0.38 dB), and the fault lg_ls_exchanged_model
+     - model_s21 at every corner (0.015 dB or less), and the fault lg_ls_exchanged_model
    * - 18
      - The extracted core has a BSIM4 instance for each finger, so the wake runs and the faults
        could take most of the CI time.

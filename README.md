@@ -59,7 +59,7 @@ which its row is judged (tt, ss_hot, ss_cold and ff_hot, defined in signoff/lna.
 | least mu, 10 MHz to 20 GHz | at least 1 | 1.020 | ss_hot |
 | S21 over 30 mismatch samples | at least 10 dB | 13.54 dB | tt |
 | IIP3 (stretch) | at least -12 dBm | 0.19 dBm | tt |
-| model against extracted S21 | at most 1 dB | 0.38 dB | ss_cold |
+| model against extracted S21 | at most 1 dB | 0.014 dB | ff_hot |
 
 These rows come from signoff/lna.toml. The drawn cells have rows of their own.
 
