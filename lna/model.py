@@ -26,6 +26,7 @@ SENSE_OHMS = 1.0
 # A drive of 1 F leaves some 25 uS of round-off on each port's own admittance, 0.3% of the gate's, so the core's
 # ports are driven through 1 mF, still 65 nohm at the centre.
 DRIVE_FARADS = 1e-3
+WIRING_ROUNDING = 1e-17
 
 # lna.spice elements that the model carries, each with its parameter and its nodes
 PASSIVES = {
@@ -98,6 +99,63 @@ def check_topology(elements):
                            f"{' and '.join(sorted(nodes))}")
 
 
+# wiring of the drawn macro
+
+def read_netlist(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"can't read the netlist {path} ({error})") from error
+
+
+def net_capacitance(netlist, cell):
+    """Total capacitance of a subcircuit's capacitors on each of its nets, to every other net."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", read_netlist(netlist))
+    if not body:
+        raise FitError(f"{netlist} holds no subcircuit {cell}")
+    totals = {}
+    for line in re.sub(r"\n\+", " ", body[1]).splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise FitError(f"{netlist}: the capacitor {words[0]} of {cell} has no value")
+        value = clamp_fit.spice_number(words[3])
+        if value < 0:
+            raise FitError(f"{netlist}: the capacitor {words[0]} of {cell} is negative")
+        first, second = words[1].lower(), words[2].lower()
+        if first != second:
+            for net in (first, second):
+                totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def macro_wiring(flat_netlist, leaf_netlist, net, instances, cell="lna"):
+    """The macro's own wiring on a net: the flat macro's capacitance on it less each leaf's own on the port that
+    the net reaches.
+
+    instances are the leaves' instance lines in the macro, split into words, as in xcore g ls ld vcas iref en vdd vss
+    lna_core, and leaf_netlist holds each leaf's own extraction.
+    """
+    net = net.lower()
+    flat = net_capacitance(flat_netlist, cell)
+    if net not in flat:
+        raise FitError(f"{cell} in {flat_netlist} holds no capacitance on {net}")
+    wiring = flat[net]
+    for words in instances:
+        leaf = words[-1]
+        ports = subcircuit_ports(leaf_netlist, leaf)
+        nodes = [word.lower() for word in words[1:-1]]
+        if len(nodes) != len(ports):
+            raise FitError(f"{words[0]} has {len(nodes)} nodes, but {leaf} has {len(ports)} ports")
+        own = net_capacitance(leaf_netlist, leaf)
+        wiring -= sum(own.get(port, 0.0) for port, node in zip(ports, nodes) if node == net)
+    # both extractions round each capacitor to six figures, so a net without wiring of its own can end just below zero
+    if wiring < -WIRING_ROUNDING:
+        raise FitError(f"the flat {cell} holds {-wiring:.4g} F less on {net} than its leaves do")
+    return max(wiring, 0.0)
+
+
 # decks
 
 def run(title, folder, lines, environment, outputs):
@@ -158,7 +216,7 @@ def probe_netlist(netlist, cell="lna_core", node="x"):
 
 
 def subcircuit_ports(netlist, cell):
-    match = re.search(rf"(?im)^\.subckt\s+{cell}\b([^\n]*)", Path(netlist).read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\b([^\n]*)", read_netlist(netlist))
     if not match:
         raise FitError(f"{netlist} holds no subcircuit {cell}")
     return [word.lower() for word in match[1].split() if "=" not in word]

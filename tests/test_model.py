@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -143,3 +144,41 @@ def test_bias_vectors_fail_on_a_core_without_its_supply(tmp_path):
     path.write_text(".subckt lna_core g s d vcas iref en supply vss\n.ends\n")
     with pytest.raises(FitError, match="vdd"):
         model.bias_vectors(model.macro_elements(), path)
+
+
+WIRING = Path(__file__).parent / "cases" / "wiring"
+TOY_INSTANCES = [["xleaf", "in", "mid", "vss", "toy_leaf"]]
+
+
+def test_net_capacitance_sums_every_capacitor_on_a_net():
+    totals = model.net_capacitance(WIRING / "leaf.spice", "toy_leaf")
+    assert totals == pytest.approx({"a": 32e-15, "b": 7e-15, "n": 13e-15, "vss": 28e-15}, abs=1e-21)
+
+
+def test_macro_wiring_counts_the_leaf_once():
+    # in holds the leaf's 32 fF on a and 13 fF of the macro's own, mid 7 fF of b and 4 fF, out only its own 7 fF
+    wiring = {net: model.macro_wiring(WIRING / "flat.spice", WIRING / "leaf.spice", net, TOY_INSTANCES, cell="toy")
+              for net in ("in", "mid", "out", "vss")}
+    assert wiring == pytest.approx({"in": 13e-15, "mid": 4e-15, "out": 7e-15, "vss": 22e-15}, abs=1e-21)
+
+
+def test_macro_wiring_fails_on_a_missing_or_garbled_netlist(tmp_path):
+    with pytest.raises(FitError):
+        model.macro_wiring(tmp_path / "none.spice", WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+    with pytest.raises(FitError):
+        model.macro_wiring(WIRING / "flat.spice", tmp_path / "none.spice", "in", TOY_INSTANCES, cell="toy")
+    text = (WIRING / "flat.spice").read_text()
+    for garbled in (text.replace("Cw8 out vss 6f", "Cw8 out vss"), text.replace("6f", "six"),
+                    text.replace(".ends toy", "")):
+        path = tmp_path / "flat.spice"
+        path.write_text(garbled)
+        with pytest.raises(FitError):
+            model.macro_wiring(path, WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+
+
+def test_macro_wiring_fails_when_the_leaf_holds_more_than_the_macro(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text((WIRING / "flat.spice").read_text().replace("Cw1 in vss 2e-14", "Cw1 in vss 2e-15"))
+    with pytest.raises(FitError, match="less on in"):
+        model.macro_wiring(path, WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+
