@@ -456,7 +456,8 @@ equations are those of the small-signal circuit:
   transcapacitances, gds and a drain noise current 4 k T gamma gm,
 * the capacitance at M1's drain against the cascode, which is a current buffer with its own gm,
   transcapacitance, gds, noise and coupling to ld,
-* Rd, Cout, Rbl, the wiring at ld and rfout, and Csup.
+* Rd, Cout, Rbl, the wiring at ld and rfout, and Csup with the damping branch beside it, a
+  resistor and its noise in series with a capacitor, where the netlist has one.
 
 The model bench (``python3 -m lna.model``) takes the parameters at each corner from the same
 extracted cells: the clamp fit, the admittance matrix of the core between g, s, M1's drain, d

@@ -339,6 +339,19 @@ about 2 ps in gm1 and gm2, and c_mb1 is the same lag in M1's body transconductan
 read back the matrix that they came from within 0.16 to 0.34% of its largest entry
 (core_reading_error_pct).
 
+The model's table of passives (PASSIVES in lna/model.py) follows the drawn macro's netlist, in
+which Cblk and Rb meet at the core's g pin and a damping branch of res_generic_po and MIM lies
+across Csup. The model carries that branch as r_damp with its thermal noise in series with
+c_damp, and its gate resistance r_gate in potential form, so that the drawn macro's r_gate of 0
+joins gate_outer to the gate. While spice/lna.spice still holds the gate resistance estimate, the
+wiring estimates and no damping branch, the bench reads it by ESTIMATED_PASSIVES instead, chosen
+by the estimates' names.
+
+The drawn macro's own wiring on a net is the flat extraction's total capacitance on that net less
+the leaf extraction's on the port that the net reaches (macro_wiring). The core alone holds
+81.2 fF on g, 73.2 fF on s and 75.3 fF on d, and the clamp 42.9 fF on its pad, so a flat total
+taken whole would count these twice.
+
 gamma reads 1.58 to 1.79 for M1 and 1.27 to 1.45 for M2, from their noise currents into x in a
 .noise run of the core. From the model bench and the noise bench (``signoff sim
 signoff/lna.toml model`` and ``noise``):

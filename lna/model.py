@@ -30,6 +30,18 @@ WIRING_ROUNDING = 1e-17
 
 # lna.spice elements that the model carries, each with its parameter and its nodes
 PASSIVES = {
+    "xcblk": ("c_block", {"g", "lg"}),
+    "xrb": ("r_bias", {"iref", "g"}),
+    "xrd": ("r_d", {"ld", "vdd"}),
+    "xcout": ("c_out", {"rfout", "ld"}),
+    "xrbl": ("r_bleed", {"rfout", "vss"}),
+    "xcsup": ("c_supply", {"vdd", "vss"}),
+    "xrdamp": ("r_damp", {"vdd", "damp"}),
+    "xcdamp": ("c_damp", {"damp", "vss"}),
+}
+# An lna.spice drawn around the leaves alone meets Cblk and Rb at gext, reaches the core's gate through
+# the gate resistance estimate, estimates the wiring and the bottom plates, and has no damping branch.
+ESTIMATED_PASSIVES = {
     "xcblk": ("c_block", {"gext", "lg"}),
     "xrb": ("r_bias", {"iref", "gext"}),
     "rgate_estimate": ("r_gate", {"gext", "gate"}),
@@ -55,6 +67,12 @@ BIASED_PORTS = ("g", "s", "d", "iref", "vdd")
 
 # netlist of the macro
 
+def passive_table(elements):
+    """PASSIVES, or ESTIMATED_PASSIVES for an lna.spice that still holds the estimates."""
+    estimates = set(ESTIMATED_PASSIVES) - set(PASSIVES)
+    return ESTIMATED_PASSIVES if estimates & set(elements) else PASSIVES
+
+
 def macro_elements(path=MACRO):
     """Element lines of the lna subcircuit, split into words, by lower-case name."""
     text = Path(path).read_text()
@@ -66,7 +84,7 @@ def macro_elements(path=MACRO):
         words = line.split()
         if words and not words[0].startswith("*"):
             elements[words[0].lower()] = words
-    known = set(PASSIVES) | set(CORE_SURROUNDINGS) | set(CELLS)
+    known = set(passive_table(elements)) | set(CORE_SURROUNDINGS) | set(CELLS)
     unknown = sorted(set(elements) - known)
     if unknown:
         raise FitError(f"the model has no place for {', '.join(unknown)} of {path}")
@@ -76,13 +94,17 @@ def macro_elements(path=MACRO):
     return elements
 
 
-def element_nodes(words):
+def device_nodes(words):
+    """All nodes of an element, the substrate terminal of a kit resistor included."""
     if words[0][0].lower() == "x":
         plain = [index for index, word in enumerate(words) if "=" not in word]
-        nodes = words[1:plain[-1]]
-        # the kit's resistors have a third terminal on the substrate
-        return nodes[:2]
+        return words[1:plain[-1]]
     return words[1:3]
+
+
+def element_nodes(words):
+    # the kit's high-resistance poly has a third terminal on the substrate
+    return device_nodes(words)[:2]
 
 
 def device_part(words):
@@ -92,7 +114,7 @@ def device_part(words):
 
 
 def check_topology(elements):
-    for name, (parameter, nodes) in PASSIVES.items():
+    for name, (parameter, nodes) in passive_table(elements).items():
         found = {node.lower() for node in element_nodes(elements[name])}
         if found != nodes:
             raise FitError(f"{name} joins {' and '.join(sorted(found))}, but the model's {parameter} joins "
@@ -181,8 +203,7 @@ def passive_values(elements, includes, folder, environment):
     for name, words in elements.items():
         if name in CELLS or not name.startswith("x"):
             continue
-        is_resistor = "res_" in device_part(words)[0].lower()
-        terminals = "0 0" if is_resistor else "0"
+        terminals = " ".join("0" for _ in device_nodes(words)[1:])
         lines += [f"v_{name} node_{name} 0 dc 0 ac 1", f"{name} node_{name} {terminals} {' '.join(device_part(words))}"]
         vectors[name] = f"-i(v_{name})"
     lines += [".control", "set num_threads=1", "set filetype=binary", f"ac lin 1 {CENTER:g} {CENTER:g}"]
@@ -416,9 +437,9 @@ def clamp_parameters(network):
             "g_clamp_junction": max(network.junction_conductance(0.0), 0.0)}
 
 
-def passive_parameters(values):
+def passive_parameters(values, table):
     parameters = {}
-    for name, (parameter, _) in PASSIVES.items():
+    for name, (parameter, _) in table.items():
         parameters[parameter] = parameters.get(parameter, 0.0) + values[name]
     return parameters
 
@@ -505,7 +526,7 @@ def build_model(header, netlist, vdd, kelvin, folder):
     core = core_parameters(admittance, omega)
     groups = core_noise(elements, bias, includes, probe_path.read_text(), folder / "core", environment)
     core |= noise_factors(groups, admittance, core, kelvin)
-    parameters = clamp_parameters(network) | passive_parameters(passives) | core
+    parameters = clamp_parameters(network) | passive_parameters(passives, passive_table(elements)) | core
     reading = model_admittance(core, omega)
     measured = admittance[:4, :4]
     scale = np.max(np.abs(measured))

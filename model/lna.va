@@ -4,7 +4,7 @@
 module lna_model(rfin, lg, ls, ld, rfout, iref, vdd, vss);
 inout rfin, lg, ls, ld, rfout, iref, vdd, vss;
 electrical rfin, lg, ls, ld, rfout, iref, vdd, vss;
-electrical clamp_drain, clamp_junction, gate_outer, gate, m1_drain;
+electrical clamp_drain, clamp_junction, gate_outer, gate, m1_drain, damp;
 
 // clamp at the pad's bias of 0 V
 parameter real c_clamp_wire = 40e-15 from [0:inf);
@@ -16,10 +16,10 @@ parameter real g_clamp_junction = 1e-9 from [0:inf);
 
 // input coupling and gate bias
 parameter real c_block = 3e-12 from (0:inf);
-parameter real c_lg = 25e-15 from [0:inf);
+parameter real c_lg = 0 from [0:inf);
 parameter real r_bias = 10e3 from (0:inf);
-parameter real c_gate_outer = 10e-15 from [0:inf);
-parameter real r_gate = 1.67 from (0:inf);
+parameter real c_gate_outer = 0 from [0:inf);
+parameter real r_gate = 0 from [0:inf);
 parameter real r_mirror = 2.7e3 from (0:inf);
 parameter real c_mirror = 3e-12 from [0:inf);
 
@@ -49,11 +49,15 @@ parameter real c_d = 200e-15 from [0:inf);
 
 // tank and output
 parameter real r_d = 1.4e3 from (0:inf);
-parameter real c_ld = 15e-15 from [0:inf);
+parameter real c_ld = 0 from [0:inf);
 parameter real c_out = 450e-15 from (0:inf);
 parameter real r_bleed = 2e3 from (0:inf);
-parameter real c_rfout = 5e-15 from [0:inf);
+parameter real c_rfout = 0 from [0:inf);
+
+// supply decoupling and its damping
 parameter real c_supply = 20e-12 from [0:inf);
+parameter real r_damp = 7.5 from (0:inf);
+parameter real c_damp = 0 from [0:inf);
 
 real four_kt;
 
@@ -76,8 +80,10 @@ analog begin
     I(gate_outer, vss) <+ ddt(c_gate_outer * V(gate_outer, vss));
     I(gate_outer, iref) <+ V(gate_outer, iref) / r_bias;
     I(gate_outer, iref) <+ white_noise(four_kt / r_bias, "rb");
-    I(gate_outer, gate) <+ V(gate_outer, gate) / r_gate;
-    I(gate_outer, gate) <+ white_noise(four_kt / r_gate, "rgate");
+    // The gate resistance is written in potential form, so that an r_gate of 0 joins gate_outer to the gate as
+    // in the drawn macro. A switch branch with its noise inside moved OpenVAF's small-signal S21 by 0.006 dB.
+    V(gate_outer, gate) <+ r_gate * I(gate_outer, gate);
+    V(gate_outer, gate) <+ white_noise(four_kt * r_gate, "rgate");
     I(iref, vss) <+ V(iref, vss) / r_mirror + ddt(c_mirror * V(iref, vss));
 
     // m1
@@ -107,6 +113,11 @@ analog begin
     I(ld, rfout) <+ ddt(c_out * V(ld, rfout));
     I(rfout, vss) <+ V(rfout, vss) / r_bleed + ddt(c_rfout * V(rfout, vss));
     I(rfout, vss) <+ white_noise(four_kt / r_bleed, "rbl");
+
+    // supply decoupling
     I(vdd, vss) <+ ddt(c_supply * V(vdd, vss));
+    I(vdd, damp) <+ V(vdd, damp) / r_damp;
+    I(vdd, damp) <+ white_noise(four_kt / r_damp, "rdamp");
+    I(damp, vss) <+ ddt(c_damp * V(damp, vss));
 end
 endmodule

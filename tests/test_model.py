@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -182,3 +183,34 @@ def test_macro_wiring_fails_when_the_leaf_holds_more_than_the_macro(tmp_path):
     with pytest.raises(FitError, match="less on in"):
         model.macro_wiring(path, WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
 
+
+DRAWN_MACRO = Path(__file__).parent / "cases" / "macro" / "lna.spice"
+
+
+def test_macro_elements_of_the_drawn_macro():
+    elements = model.macro_elements(DRAWN_MACRO)
+    model.check_topology(elements)
+    assert model.passive_table(elements) is model.PASSIVES
+    assert model.element_nodes(elements["xrb"]) == ["iref", "g"]
+    assert model.element_nodes(elements["xrdamp"]) == ["vdd", "damp"]
+    assert model.device_nodes(elements["xrdamp"]) == ["vdd", "damp"]
+    assert model.device_nodes(elements["xrb"]) == ["iref", "g", "vss"]
+    assert model.device_part(elements["xcdamp"])[-1] == "m=33"
+
+
+def test_the_committed_macro_still_holds_the_estimates():
+    assert model.passive_table(model.macro_elements()) is model.ESTIMATED_PASSIVES
+
+
+def test_macro_elements_fail_on_an_estimate_beside_the_damping(tmp_path):
+    path = tmp_path / "lna.spice"
+    path.write_text(DRAWN_MACRO.read_text().replace(".ends lna", "cwire_ld ld vss 10f\n.ends lna"))
+    with pytest.raises(FitError, match="xrdamp"):
+        model.macro_elements(path)
+
+
+def test_every_parameter_of_the_passives_is_one_of_the_model():
+    text = (model.ROOT / "model" / "lna.va").read_text()
+    declared = set(re.findall(r"(?m)^parameter real (\w+)", text))
+    for table in (model.PASSIVES, model.ESTIMATED_PASSIVES):
+        assert {parameter for parameter, _ in table.values()} <= declared
