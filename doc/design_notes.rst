@@ -444,6 +444,12 @@ the circuit, and the model dropped the phase of gm1 and gm2. Of the first row, t
 alone accounts for 0.008 to 0.014 dB. The last row is not an error of the model, whose matrix
 holds Ccas, but it shows that the cascode gate is far from an AC ground at 2.44 GHz.
 
+With Lg and Ls exchanged in the match file, the source inductor's 11.8 ohm takes about a third
+of M1's current. The model bench used to catch that slip only because its core stayed at the
+designed bias, and it now follows the circuit within 0.006 to 0.19 dB, so the slip is left to
+the s11 row. model_s21 catches a slip in the model itself instead: Cblk and Cout exchanged in its
+equations put its S21 6.9 to 7.2 dB below the circuit's at every corner.
+
 Crossings
 ---------
 

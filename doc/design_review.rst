@@ -143,7 +143,7 @@ No limit of the specification was eased.
      - binding row model_s21
      - Lt's loss comes from the testbench's own inductor model, and the model carries M1's drain
        pole, Rbl and the gate resistance.
-     - model_s21 at every corner (0.015 dB or less), and the fault lg_ls_exchanged_model
+     - model_s21 at every corner (0.015 dB or less), and the fault cblk_cout_exchanged_model
    * - 18
      - The extracted core has a BSIM4 instance for each finger, so the wake runs and the faults
        could take most of the CI time.
@@ -176,8 +176,7 @@ Those runs are not kept.
      - none
      - None. The deck was the trial run of the planted fault lg_ls_exchanged, and the committed
        spice/match.spice holds the designed values.
-     - [[rebuilt]] of spice/match.spice, and the faults lg_ls_exchanged and
-       lg_ls_exchanged_model caught by s11 and model_s21
+     - [[rebuilt]] of spice/match.spice, and the fault lg_ls_exchanged caught by s11
    * - 20
      - Mismatch of MB (sigma of Vth about 2 mV) spreads the core current by a sigma of 81 to
        93 uA. Over 60 seeds 8% fall below 2.7 mA at ss, 1.62 V, -40 C and 3% rise above 3.3 mA at
