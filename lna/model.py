@@ -21,12 +21,27 @@ BAND = (2.40e9, 2.48e9)
 BAND_POINTS = 33
 SWEEP = (1e9, 5e9)
 SWEEP_POINTS = 201
-REFERENCE_CURRENT = 300e-6
 BOLTZMANN = 1.380649e-23
 SENSE_OHMS = 1.0
+# A drive of 1 F leaves some 25 uS of round-off on each port's own admittance, 0.3% of the gate's, so the core's
+# ports are driven through 1 mF, still 65 nohm at the centre.
+DRIVE_FARADS = 1e-3
+WIRING_ROUNDING = 1e-17
 
 # lna.spice elements that the model carries, each with its parameter and its nodes
 PASSIVES = {
+    "xcblk": ("c_block", {"g", "lg"}),
+    "xrb": ("r_bias", {"iref", "g"}),
+    "xrd": ("r_d", {"ld", "vdd"}),
+    "xcout": ("c_out", {"rfout", "ld"}),
+    "xrbl": ("r_bleed", {"rfout", "vss"}),
+    "xcsup": ("c_supply", {"vdd", "vss"}),
+    "xrdamp": ("r_damp", {"vdd", "damp"}),
+    "xcdamp": ("c_damp", {"damp", "vss"}),
+}
+# An lna.spice drawn around the leaves alone meets Cblk and Rb at gext, reaches the core's gate through
+# the gate resistance estimate, estimates the wiring and the bottom plates, and has no damping branch.
+ESTIMATED_PASSIVES = {
     "xcblk": ("c_block", {"gext", "lg"}),
     "xrb": ("r_bias", {"iref", "gext"}),
     "rgate_estimate": ("r_gate", {"gext", "gate"}),
@@ -41,14 +56,22 @@ PASSIVES = {
     "cwire_rfout": ("c_rfout", {"rfout", "vss"}),
 }
 # bias decoupling that the core's bench puts around the core as lna.spice does
-CORE_SURROUNDINGS = ("xcbias", "xccas", "xrb")
+CORE_SURROUNDINGS = ("xcbias", "xccas")
 CELLS = ("xclamp", "xcore")
 
 # the core's probed ports, in the order of the admittance matrix
 PORTS = ("g", "s", "x", "d", "iref")
+# the core's ports that its bench holds at the circuit's operating point, with en on the drive's vdd as there
+BIASED_PORTS = ("g", "s", "d", "iref", "vdd")
 
 
 # netlist of the macro
+
+def passive_table(elements):
+    """PASSIVES, or ESTIMATED_PASSIVES for an lna.spice that still holds the estimates."""
+    estimates = set(ESTIMATED_PASSIVES) - set(PASSIVES)
+    return ESTIMATED_PASSIVES if estimates & set(elements) else PASSIVES
+
 
 def macro_elements(path=MACRO):
     """Element lines of the lna subcircuit, split into words, by lower-case name."""
@@ -61,7 +84,7 @@ def macro_elements(path=MACRO):
         words = line.split()
         if words and not words[0].startswith("*"):
             elements[words[0].lower()] = words
-    known = set(PASSIVES) | set(CORE_SURROUNDINGS) | set(CELLS)
+    known = set(passive_table(elements)) | set(CORE_SURROUNDINGS) | set(CELLS)
     unknown = sorted(set(elements) - known)
     if unknown:
         raise FitError(f"the model has no place for {', '.join(unknown)} of {path}")
@@ -71,13 +94,17 @@ def macro_elements(path=MACRO):
     return elements
 
 
-def element_nodes(words):
+def device_nodes(words):
+    """All nodes of an element, the substrate terminal of a kit resistor included."""
     if words[0][0].lower() == "x":
         plain = [index for index, word in enumerate(words) if "=" not in word]
-        nodes = words[1:plain[-1]]
-        # the kit's resistors have a third terminal on the substrate
-        return nodes[:2]
+        return words[1:plain[-1]]
     return words[1:3]
+
+
+def element_nodes(words):
+    # the kit's high-resistance poly has a third terminal on the substrate
+    return device_nodes(words)[:2]
 
 
 def device_part(words):
@@ -87,11 +114,68 @@ def device_part(words):
 
 
 def check_topology(elements):
-    for name, (parameter, nodes) in PASSIVES.items():
+    for name, (parameter, nodes) in passive_table(elements).items():
         found = {node.lower() for node in element_nodes(elements[name])}
         if found != nodes:
             raise FitError(f"{name} joins {' and '.join(sorted(found))}, but the model's {parameter} joins "
                            f"{' and '.join(sorted(nodes))}")
+
+
+# wiring of the drawn macro
+
+def read_netlist(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"can't read the netlist {path} ({error})") from error
+
+
+def net_capacitance(netlist, cell):
+    """Total capacitance of a subcircuit's capacitors on each of its nets, to every other net."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", read_netlist(netlist))
+    if not body:
+        raise FitError(f"{netlist} holds no subcircuit {cell}")
+    totals = {}
+    for line in re.sub(r"\n\+", " ", body[1]).splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise FitError(f"{netlist}: the capacitor {words[0]} of {cell} has no value")
+        value = clamp_fit.spice_number(words[3])
+        if value < 0:
+            raise FitError(f"{netlist}: the capacitor {words[0]} of {cell} is negative")
+        first, second = words[1].lower(), words[2].lower()
+        if first != second:
+            for net in (first, second):
+                totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def macro_wiring(flat_netlist, leaf_netlist, net, instances, cell="lna"):
+    """The macro's own wiring on a net: the flat macro's capacitance on it less each leaf's own on the port that
+    the net reaches.
+
+    instances are the leaves' instance lines in the macro, split into words, as in xcore g ls ld vcas iref en vdd vss
+    lna_core, and leaf_netlist holds each leaf's own extraction.
+    """
+    net = net.lower()
+    flat = net_capacitance(flat_netlist, cell)
+    if net not in flat:
+        raise FitError(f"{cell} in {flat_netlist} holds no capacitance on {net}")
+    wiring = flat[net]
+    for words in instances:
+        leaf = words[-1]
+        ports = subcircuit_ports(leaf_netlist, leaf)
+        nodes = [word.lower() for word in words[1:-1]]
+        if len(nodes) != len(ports):
+            raise FitError(f"{words[0]} has {len(nodes)} nodes, but {leaf} has {len(ports)} ports")
+        own = net_capacitance(leaf_netlist, leaf)
+        wiring -= sum(own.get(port, 0.0) for port, node in zip(ports, nodes) if node == net)
+    # both extractions round each capacitor to six figures, so a net without wiring of its own can end just below zero
+    if wiring < -WIRING_ROUNDING:
+        raise FitError(f"the flat {cell} holds {-wiring:.4g} F less on {net} than its leaves do")
+    return max(wiring, 0.0)
 
 
 # decks
@@ -119,8 +203,7 @@ def passive_values(elements, includes, folder, environment):
     for name, words in elements.items():
         if name in CELLS or not name.startswith("x"):
             continue
-        is_resistor = "res_" in device_part(words)[0].lower()
-        terminals = "0 0" if is_resistor else "0"
+        terminals = " ".join("0" for _ in device_nodes(words)[1:])
         lines += [f"v_{name} node_{name} 0 dc 0 ac 1", f"{name} node_{name} {terminals} {' '.join(device_part(words))}"]
         vectors[name] = f"-i(v_{name})"
     lines += [".control", "set num_threads=1", "set filetype=binary", f"ac lin 1 {CENTER:g} {CENTER:g}"]
@@ -153,35 +236,80 @@ def probe_netlist(netlist, cell="lna_core", node="x"):
     return f".subckt {cell}_probe{body[1]} {node}\n{body[2]}\n"
 
 
-def core_copy(copy, elements, drive):
-    """The core biased as in the macro, with each probed port held at its bias through 1 F to a source of its own."""
+def subcircuit_ports(netlist, cell):
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\b([^\n]*)", read_netlist(netlist))
+    if not match:
+        raise FitError(f"{netlist} holds no subcircuit {cell}")
+    return [word.lower() for word in match[1].split() if "=" not in word]
+
+
+def bias_vectors(elements, netlist, copy="op"):
+    """The fixture's vector for each of the core's ports that its bench holds at the circuit's bias."""
+    core_ports = subcircuit_ports(netlist, "lna_core")
+    macro_nodes = [word.lower() for word in elements["xcore"][1:-1]]
+    if len(macro_nodes) != len(core_ports):
+        raise FitError(f"xcore has {len(macro_nodes)} nodes, but lna_core has {len(core_ports)} ports")
+    missing = sorted(set(BIASED_PORTS) - set(core_ports))
+    if missing:
+        raise FitError(f"lna_core has no port {', '.join(missing)}")
+    macro_ports = subcircuit_ports(MACRO, "lna")
+    _, _, fixture = clamp_fit.fixture_elements()
+    instance = next((words for words in fixture if words[0].lower() == "xlna"), [])
+    if len(instance) != len(macro_ports) + 2:
+        raise FitError("the fixture's xlna does not match the ports of lna")
+    outside = dict(zip(macro_ports, (node.lower() for node in instance[1:-1])))
+    return {port: f"v(xfixture_{copy}.{outside.get(node, 'xlna.' + node)})"
+            for port, node in zip(core_ports, macro_nodes) if port in BIASED_PORTS}
+
+
+def core_bias(elements, includes, netlist, folder, environment):
+    """Voltage on each of the core's ports where the whole circuit sits in the fixture.
+
+    Ls's series resistance lifts M1's source by about 4 mV at 3 mA, which takes some 6% of M1's current against
+    the mirror. A bench that held the source at 0 V would read gm1 that much high, so every port is held where the
+    circuit puts it.
+    """
+    vectors = bias_vectors(elements, netlist)
+    lines = [f".include {path}" for path in includes] + fixture_lines("op")
+    lines += [".control", "set num_threads=1", "op", *(f"print {vector}" for vector in vectors.values()), ".endc"]
+    log = run("operating point", folder, lines, environment, [])
+    bias = {}
+    for port, vector in vectors.items():
+        printed = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)", log)
+        if not printed:
+            raise FitError(f"the operating point prints no {vector}")
+        bias[port] = float(printed[1])
+    return bias
+
+
+def core_copy(copy, elements, bias, drive):
+    """The core at the circuit's operating point, each probed port held at its bias and driven through a capacitor
+    from a source of its own."""
     ports = {port: f"{port}_{copy}" for port in PORTS}
-    lines = [f"vsupply_{copy} supply_{copy} 0 {{vdd}}",
+    lines = [f"vsupply_{copy} supply_{copy} 0 {bias['vdd']:.9g}",
              f"venable_{copy} en_{copy} 0 {{vdd}}",
-             f"ireference_{copy} supply_{copy} iref_{copy} {REFERENCE_CURRENT:g}",
              f"xcbias_{copy} iref_{copy} 0 {' '.join(device_part(elements['xcbias']))}",
              f"xccas_{copy} vcas_{copy} 0 {' '.join(device_part(elements['xccas']))}",
-             f"xrb_{copy} iref_{copy} gbias_{copy} 0 {' '.join(device_part(elements['xrb']))}",
-             # dc feeds that are open at rf
-             f"lfeed_g_{copy} gbias_{copy} g_{copy} 1k",
-             f"lfeed_s_{copy} s_{copy} 0 1k",
-             f"lfeed_d_{copy} d_{copy} supply_{copy} 1k",
              f"xcore_{copy} g_{copy} s_{copy} d_{copy} vcas_{copy} iref_{copy} en_{copy} supply_{copy} 0 x_{copy} "
              "lna_core_probe"]
+    # dc feeds that are open at rf
+    for port in ("g", "s", "d", "iref"):
+        lines += [f"vbias_{port}_{copy} bias_{port}_{copy} 0 {bias[port]:.9g}",
+                  f"lfeed_{port}_{copy} bias_{port}_{copy} {port}_{copy} 1k"]
     for port, node in ports.items():
         level = 1 if port == drive else 0
-        lines += [f"cdrive_{port}_{copy} {node} drive_{port}_{copy} 1",
+        lines += [f"cdrive_{port}_{copy} {node} drive_{port}_{copy} {DRIVE_FARADS:g}",
                   f"vport_{port}_{copy} drive_{port}_{copy} 0 dc 0 ac {level}"]
     return lines
 
 
-def core_admittance(elements, includes, folder, environment):
+def core_admittance(elements, bias, includes, folder, environment):
     """Admittance matrix of the biased core between g, s, x, d and iref at the centre."""
     lines = [f".include {path}" for path in includes]
     vectors = {}
     for index, port in enumerate(PORTS):
         copy = f"p{index}"
-        lines += core_copy(copy, elements, port)
+        lines += core_copy(copy, elements, bias, port)
         for row, other in enumerate(PORTS):
             vectors[f"y{row}{index}"] = f"-i(vport_{other}_{copy})"
     lines += [".control", "set num_threads=1", "set filetype=binary", f"ac lin 1 {CENTER:g} {CENTER:g}"]
@@ -192,11 +320,11 @@ def core_admittance(elements, includes, folder, environment):
     return np.array([[complex(result[f"y{row}{column}"][1][0]) for column in range(size)] for row in range(size)])
 
 
-def core_noise(elements, includes, probe, folder, environment):
+def core_noise(elements, bias, includes, probe, folder, environment):
     """Noise current of each group of the core's devices into x, shorted to ac ground through 1 ohm."""
     lines = [f".include {path}" for path in includes] + [".options sparse"]
-    lines += [line for line in core_copy("n", elements, None) if not line.startswith(("cdrive_x_n", "vport_x_n"))]
-    lines += ["cdrive_x_n x_n sense_n 1", f"rsense_n sense_n 0 {SENSE_OHMS:g} noisy=0"]
+    lines += [line for line in core_copy("n", elements, bias, None) if not line.startswith(("cdrive_x_n", "vport_x_n"))]
+    lines += [f"cdrive_x_n x_n sense_n {DRIVE_FARADS:g}", f"rsense_n sense_n 0 {SENSE_OHMS:g} noisy=0"]
     lines += [".control", "set num_threads=1", f"noise v(sense_n) vport_g_n lin 1 {CENTER:g} {CENTER:g} 1",
               "setplot noise1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
               f"wrdata {Path(folder) / 'core_noise.txt'} all", ".endc"]
@@ -221,9 +349,12 @@ def core_noise(elements, includes, probe, folder, environment):
 def core_parameters(admittance, omega):
     """Small-signal elements of M1, M2 and the wiring between g, s, x and d, read from the admittance matrix.
 
-    The capacitances come from the gate's row and the off-diagonal terms, the transconductances from the real
-    parts that the model's controlled sources give: I(x) = gm1 Vg - (gm1 + gmb1 + gds1) Vs + ...,
-    I(d) = gds2 Vd - (gm2 + gds2) Vx.
+    The capacitances come from the gate's row and the off-diagonal terms above the controlled sources, and the
+    transconductances from the real parts that the model's controlled sources give:
+    I(x) = gm1 Vg - (gm1 + gmb1 + gds1) Vs + ..., I(d) = gds2 Vd - (gm2 + gds2) Vx.
+    The channel charge does not follow the gate at once, so each controlled source has a transcapacitance as well,
+    the imaginary part of its entry beyond the coupling that the reverse entry shows:
+    I(x) = -jw (c_gx + c_m1) Vg + jw (c_m1 + c_mb1 - c_sx) Vs + ..., I(d) = jw (c_m2 - c_xd) Vx + ....
     """
     y = np.asarray(admittance)
     g, s, x, d, iref = range(len(PORTS))
@@ -241,9 +372,13 @@ def core_parameters(admittance, omega):
         "gds2": gds2, "gm2": -y[d, x].real - gds2,
         "r_mirror": 1 / y[iref, iref].real, "c_mirror": y[iref, iref].imag / omega,
     }
+    values["c_m1"] = mutual(x, g) - values["c_gx"]
+    values["c_mb1"] = -mutual(x, s) + values["c_sx"] - values["c_m1"]
+    values["c_m2"] = -mutual(d, x) + values["c_xd"]
     values["c_g"] = y[g, g].imag / omega - values["c_gs"] - values["c_gx"] - values["c_gd"]
-    values["c_s"] = y[s, s].imag / omega - values["c_gs"] - values["c_sx"] - values["c_sd"]
-    values["c_x"] = y[x, x].imag / omega - values["c_gx"] - values["c_sx"] - values["c_xd"]
+    values["c_s"] = (y[s, s].imag / omega - values["c_gs"] - values["c_sx"] - values["c_sd"] + values["c_m1"]
+                     + values["c_mb1"])
+    values["c_x"] = y[x, x].imag / omega - values["c_gx"] - values["c_sx"] - values["c_xd"] + values["c_m2"]
     values["c_d"] = y[d, d].imag / omega - values["c_gd"] - values["c_sd"] - values["c_xd"]
     # coupling that the extraction splits unevenly can read a few aF below zero
     for name, value in values.items():
@@ -269,16 +404,20 @@ def model_admittance(values, omega):
         y[b, a] -= w * v[name]
     for node, name in ((g, "c_g"), (s, "c_s"), (x, "c_x"), (d, "c_d")):
         y[node, node] += w * v[name]
-    y[x, g] += v["gm1"]
-    y[x, s] -= v["gm1"] + v["gmb1"] + v["gds1"]
-    y[x, x] += v["gds1"]
-    y[s, g] -= v["gm1"]
-    y[s, s] += v["gm1"] + v["gmb1"] + v["gds1"]
-    y[s, x] -= v["gds1"]
-    y[d, d] += v["gds2"]
-    y[d, x] -= v["gm2"] + v["gds2"]
-    y[x, x] += v["gm2"] + v["gds2"]
-    y[x, d] -= v["gds2"]
+
+    # m1 from x to s
+    gate = v["gm1"] - w * v["c_m1"]
+    source = -(v["gm1"] + v["gmb1"] + v["gds1"]) + w * (v["c_m1"] + v["c_mb1"])
+    for row, sign in ((x, 1), (s, -1)):
+        y[row, g] += sign * gate
+        y[row, s] += sign * source
+        y[row, x] += sign * v["gds1"]
+
+    # m2 from d to x
+    control = -(v["gm2"] + v["gds2"]) + w * v["c_m2"]
+    for row, sign in ((d, 1), (x, -1)):
+        y[row, x] += sign * control
+        y[row, d] += sign * v["gds2"]
     return y
 
 
@@ -298,9 +437,9 @@ def clamp_parameters(network):
             "g_clamp_junction": max(network.junction_conductance(0.0), 0.0)}
 
 
-def passive_parameters(values):
+def passive_parameters(values, table):
     parameters = {}
-    for name, (parameter, _) in PASSIVES.items():
+    for name, (parameter, _) in table.items():
         parameters[parameter] = parameters.get(parameter, 0.0) + values[name]
     return parameters
 
@@ -378,15 +517,16 @@ def build_model(header, netlist, vdd, kelvin, folder):
     check_topology(elements)
     network, _, _ = clamp_fit.sweep_and_fit([header, netlist], netlist, vdd, folder / "clamp", environment)
     passives = passive_values(elements, [header], folder / "passives", environment)
+    bias = core_bias(elements, [header, netlist, *LEVELS_ABOVE], netlist, folder / "core", environment)
     probe_path = folder / "core_probe.spice"
     probe_path.write_text(probe_netlist(netlist))
     includes = [header, netlist, probe_path]
-    admittance = core_admittance(elements, includes, folder / "core", environment)
+    admittance = core_admittance(elements, bias, includes, folder / "core", environment)
     omega = 2 * math.pi * CENTER
     core = core_parameters(admittance, omega)
-    groups = core_noise(elements, includes, probe_path.read_text(), folder / "core", environment)
+    groups = core_noise(elements, bias, includes, probe_path.read_text(), folder / "core", environment)
     core |= noise_factors(groups, admittance, core, kelvin)
-    parameters = clamp_parameters(network) | passive_parameters(passives) | core
+    parameters = clamp_parameters(network) | passive_parameters(passives, passive_table(elements)) | core
     reading = model_admittance(core, omega)
     measured = admittance[:4, :4]
     scale = np.max(np.abs(measured))
@@ -447,7 +587,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["core_reading_error_pct"] = 100 * fit
-    for name in ("gm1", "gm2", "c_gs", "c_x", "gamma1", "gamma2"):
+    for name in ("gm1", "gm2", "c_gs", "c_x", "c_m1", "c_m2", "gamma1", "gamma2"):
         figures[name] = parameters[name]
     return clamp_fit.print_figures("model", figures)
 

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +11,8 @@ from lna.clamp_fit import FitError
 OMEGA = 2 * math.pi * 2.44e9
 KNOWN = {"c_gs": 330e-15, "c_gx": 27e-15, "c_gd": 2e-15, "c_g": 25e-15, "c_s": 15e-15, "c_sx": 35e-15,
          "c_sd": 1e-15, "c_x": 500e-15, "c_xd": 36e-15, "c_d": 40e-15,
-         "gm1": 47e-3, "gmb1": 6e-3, "gds1": 2e-3, "gm2": 48e-3, "gds2": 0.3e-3}
+         "gm1": 47e-3, "gmb1": 6e-3, "gds1": 2e-3, "gm2": 48e-3, "gds2": 0.3e-3,
+         "c_m1": 90e-15, "c_mb1": 20e-15, "c_m2": 80e-15}
 
 
 def known_admittance(r_mirror=120.0, c_mirror=3e-12):
@@ -33,9 +36,30 @@ def test_core_parameters_keep_the_cascode_gain_apart_from_its_phase():
     y = known_admittance()
     x, d = 2, 3
     y[d, x] += 1j * 0.01 * KNOWN["gm2"]
+    y[x, x] -= 1j * 0.01 * KNOWN["gm2"]
     values = model.core_parameters(y, OMEGA)
     assert values["c_xd"] == pytest.approx(KNOWN["c_xd"], rel=1e-9)
     assert values["gm2"] == pytest.approx(KNOWN["gm2"], rel=1e-9)
+    assert values["c_m2"] == pytest.approx(KNOWN["c_m2"] + 0.01 * KNOWN["gm2"] / OMEGA, rel=1e-9)
+    assert values["c_x"] == pytest.approx(KNOWN["c_x"], rel=1e-9)
+
+
+def test_core_parameters_read_a_delayed_input_transconductance_as_its_transcapacitance():
+    # gm1 and gmb1 delayed by 2 ps: I(x) = (gm1 Vgs - gmb1 Vs) exp(-jw 2 ps), drawn from s
+    known = KNOWN | {"c_m1": 0.0, "c_mb1": 0.0}
+    y = np.zeros((5, 5), complex)
+    y[:4, :4] = model.model_admittance(known, OMEGA)
+    y[4, 4] = 1 / 120.0
+    g, s, x = 0, 1, 2
+    lag = np.exp(-1j * OMEGA * 2e-12) - 1
+    for row, sign in ((x, 1), (s, -1)):
+        y[row, g] += sign * KNOWN["gm1"] * lag
+        y[row, s] -= sign * (KNOWN["gm1"] + KNOWN["gmb1"]) * lag
+    values = model.core_parameters(y, OMEGA)
+    assert values["c_m1"] == pytest.approx(KNOWN["gm1"] * 2e-12, rel=0.01)
+    assert values["c_mb1"] == pytest.approx(KNOWN["gmb1"] * 2e-12, rel=0.01)
+    assert values["c_gx"] == pytest.approx(KNOWN["c_gx"], rel=1e-9)
+    assert values["c_s"] == pytest.approx(KNOWN["c_s"], rel=0.01)
 
 
 def test_core_parameters_fail_on_a_negative_transconductance():
@@ -106,3 +130,87 @@ def test_main_fails_without_the_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 2
+
+
+def test_bias_vectors_follow_the_core_through_the_macro_to_the_fixture(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core g s d vcas iref en vdd vss\n.ends\n")
+    vectors = model.bias_vectors(model.macro_elements(), path)
+    assert vectors == {"g": "v(xfixture_op.xlna.gate)", "s": "v(xfixture_op.ls)", "d": "v(xfixture_op.ld)",
+                       "iref": "v(xfixture_op.iref)", "vdd": "v(xfixture_op.vdd)"}
+
+
+def test_bias_vectors_fail_on_a_core_without_its_supply(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core g s d vcas iref en supply vss\n.ends\n")
+    with pytest.raises(FitError, match="vdd"):
+        model.bias_vectors(model.macro_elements(), path)
+
+
+WIRING = Path(__file__).parent / "cases" / "wiring"
+TOY_INSTANCES = [["xleaf", "in", "mid", "vss", "toy_leaf"]]
+
+
+def test_net_capacitance_sums_every_capacitor_on_a_net():
+    totals = model.net_capacitance(WIRING / "leaf.spice", "toy_leaf")
+    assert totals == pytest.approx({"a": 32e-15, "b": 7e-15, "n": 13e-15, "vss": 28e-15}, abs=1e-21)
+
+
+def test_macro_wiring_counts_the_leaf_once():
+    # in holds the leaf's 32 fF on a and 13 fF of the macro's own, mid 7 fF of b and 4 fF, out only its own 7 fF
+    wiring = {net: model.macro_wiring(WIRING / "flat.spice", WIRING / "leaf.spice", net, TOY_INSTANCES, cell="toy")
+              for net in ("in", "mid", "out", "vss")}
+    assert wiring == pytest.approx({"in": 13e-15, "mid": 4e-15, "out": 7e-15, "vss": 22e-15}, abs=1e-21)
+
+
+def test_macro_wiring_fails_on_a_missing_or_garbled_netlist(tmp_path):
+    with pytest.raises(FitError):
+        model.macro_wiring(tmp_path / "none.spice", WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+    with pytest.raises(FitError):
+        model.macro_wiring(WIRING / "flat.spice", tmp_path / "none.spice", "in", TOY_INSTANCES, cell="toy")
+    text = (WIRING / "flat.spice").read_text()
+    for garbled in (text.replace("Cw8 out vss 6f", "Cw8 out vss"), text.replace("6f", "six"),
+                    text.replace(".ends toy", "")):
+        path = tmp_path / "flat.spice"
+        path.write_text(garbled)
+        with pytest.raises(FitError):
+            model.macro_wiring(path, WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+
+
+def test_macro_wiring_fails_when_the_leaf_holds_more_than_the_macro(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text((WIRING / "flat.spice").read_text().replace("Cw1 in vss 2e-14", "Cw1 in vss 2e-15"))
+    with pytest.raises(FitError, match="less on in"):
+        model.macro_wiring(path, WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+
+
+DRAWN_MACRO = Path(__file__).parent / "cases" / "macro" / "lna.spice"
+
+
+def test_macro_elements_of_the_drawn_macro():
+    elements = model.macro_elements(DRAWN_MACRO)
+    model.check_topology(elements)
+    assert model.passive_table(elements) is model.PASSIVES
+    assert model.element_nodes(elements["xrb"]) == ["iref", "g"]
+    assert model.element_nodes(elements["xrdamp"]) == ["vdd", "damp"]
+    assert model.device_nodes(elements["xrdamp"]) == ["vdd", "damp"]
+    assert model.device_nodes(elements["xrb"]) == ["iref", "g", "vss"]
+    assert model.device_part(elements["xcdamp"])[-1] == "m=33"
+
+
+def test_the_committed_macro_still_holds_the_estimates():
+    assert model.passive_table(model.macro_elements()) is model.ESTIMATED_PASSIVES
+
+
+def test_macro_elements_fail_on_an_estimate_beside_the_damping(tmp_path):
+    path = tmp_path / "lna.spice"
+    path.write_text(DRAWN_MACRO.read_text().replace(".ends lna", "cwire_ld ld vss 10f\n.ends lna"))
+    with pytest.raises(FitError, match="xrdamp"):
+        model.macro_elements(path)
+
+
+def test_every_parameter_of_the_passives_is_one_of_the_model():
+    text = (model.ROOT / "model" / "lna.va").read_text()
+    declared = set(re.findall(r"(?m)^parameter real (\w+)", text))
+    for table in (model.PASSIVES, model.ESTIMATED_PASSIVES):
+        assert {parameter for parameter, _ in table.values()} <= declared
