@@ -66,13 +66,13 @@ pictures: $(GDS)
 build/extracted/%.spice: build/gds/%.gds spice/%.spice
 	signoff extract signoff/lna.toml $*
 
-# the match is designed on the extracted cells
+# the match is designed on the extracted macro and its leaves
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 match: $(VENV)/ready $(EXTRACTED)
 	$(PYTHON) -m lna.match --netlists build/extracted --output spice/match.spice
 
-build/match.spice: $(VENV)/ready $(EXTRACTED) spice/lna.spice spice/inductor.spice benches/fixture.spice lna/match.py lna/clamp_fit.py
+build/match.spice: $(VENV)/ready $(EXTRACTED) spice/inductor.spice benches/fixture.spice signoff/lna.limits.toml lna/match.py lna/clamp_fit.py
 	$(PYTHON) -m lna.match --netlists build/extracted --output $@
 
 # the small-signal model, compiled for ngspice
@@ -95,8 +95,8 @@ signoff: $(VENV)/ready
 
 test: build pytest signoff
 
-# sp, tran, pd and the core's bias once at the corners beyond the sign-off's, and sp with
-# other pads, outside CI
+# sp, tran, pd, the core's bias and the supply ripple once at the corners beyond the
+# sign-off's, and sp with other pads, outside CI
 CROSSING_CORNERS := ff_cold ff_low_supply_hot ss_low_rc_hot ff_high_rc_hot sf fs ss_high_supply_cold
 PAD_CORNERS := tt_pad_50 tt_pad_200
 
@@ -106,6 +106,7 @@ crossings: $(VENV)/ready layout
 	    signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \
 	  signoff sim crossings/lna_core.toml bias --corner $$corner || status=1; \
+	  signoff sim crossings/lna_macro.toml supply --corner $$corner || status=1; \
 	done; \
 	for corner in $(PAD_CORNERS); do \
 	  signoff sim crossings/lna.toml sp_pad --corner $$corner --samples 0 || status=1; \

@@ -340,38 +340,77 @@ BOLTZMANN = 1.380649e-23
 NOISE_REFERENCE_K = 290.0
 
 
+def subcircuit_devices(netlist, cell):
+    """Each device line of a subcircuit as its name, its nets and its model, in lower case."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", netlist)
+    if not body:
+        raise MeasurementError(f"the netlist holds no subcircuit {cell}")
+    devices = []
+    for line in re.sub(r"\n\+", " ", body[1]).splitlines():
+        words = line.lower().split()
+        if words and words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            devices.append((words[0], plain[:-1], plain[-1]))
+    return devices
+
+
+# the macro's own resistors, by the nets at their ends
+MACRO_RESISTORS = {frozenset(("iref", "g")): "rb", frozenset(("d", "vdd")): "rd", frozenset(("rfout", "vss")): "rbl",
+                   frozenset(("vdd", "damp")): "rdamp"}
+
+
+def device_role(name, nets, model, cell):
+    """Noise group of one device, from the nets it touches as the core names them."""
+    if "res_" in model:
+        return MACRO_RESISTORS.get(frozenset(nets[:2]), "cascode_bias")
+    if "cap_" in model:
+        return None
+    if "fet_" not in model or len(nets) != 4:
+        raise MeasurementError(f"{name} in {cell} is not a device the noise groups know")
+    drain, gate, source, _ = nets
+    if "rfin" in (drain, source):
+        return "clamp"
+    if gate == "g":
+        return "m1"
+    if gate == "vcas" and "d" in (drain, source):
+        return "m2"
+    if "mirror" in (drain, source):
+        return "mirror"
+    if gate == "replica":
+        return "cascode_bias"
+    return "switches"
+
+
 def core_roles(netlist, cell="lna_core"):
     """Noise group of every device of the core, told by the nets that it touches.
 
     The extracted core renumbers its devices, so the groups come from the nets, which both the
     schematic and the extraction name alike.
     """
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", netlist)
-    if not body:
-        raise MeasurementError(f"the netlist holds no subcircuit {cell}")
+    roles = {name: device_role(name, nets, model, cell) for name, nets, model in subcircuit_devices(netlist, cell)}
+    if "m1" not in roles.values():
+        raise MeasurementError(f"no device of {cell} has its gate on g")
+    return roles
+
+
+def macro_roles(netlist, cell="lna"):
+    """Noise group of every device of the macro, by its path below the macro's instance.
+
+    A schematic macro holds the core as xcore, whose devices take core_roles, and its own
+    passives by name. The flat extraction holds every device at one level, renumbered, with the
+    core's inner nets named xcore_NET and its ports on the macro's nets.
+    """
+    devices = subcircuit_devices(netlist, cell)
+    core = [name for name, _, model in devices if model == "lna_core"]
+    if core:
+        roles = {name: None if "cap_" in model else name.removeprefix("x") for name, _, model in devices
+                 if model not in ("lna_core", "lna_clamp")}
+        return roles | {f"{core[0]}.{name}": role for name, role in core_roles(netlist).items()}
+    local = {"ls": "s", "ld": "d"}
     roles = {}
-    for line in re.sub(r"\n\+", " ", body[1]).splitlines():
-        words = line.lower().split()
-        if not words or not words[0].startswith("x"):
-            continue
-        plain = [word for word in words[1:] if "=" not in word]
-        nets, model = plain[:-1], plain[-1]
-        if "res_" in model:
-            roles[words[0]] = "cascode_bias"
-            continue
-        if "fet_" not in model or len(nets) != 4:
-            raise MeasurementError(f"{words[0]} in {cell} is not a device the noise groups know")
-        drain, gate, source, _ = nets
-        if gate == "g":
-            roles[words[0]] = "m1"
-        elif gate == "vcas" and "d" in (drain, source):
-            roles[words[0]] = "m2"
-        elif "mirror" in (drain, source):
-            roles[words[0]] = "mirror"
-        elif gate == "replica":
-            roles[words[0]] = "cascode_bias"
-        else:
-            roles[words[0]] = "switches"
+    for name, nets, model in devices:
+        nets = [local.get(net, net.removeprefix("xcore_")) for net in nets]
+        roles[name] = device_role(name, nets, model, cell)
     if "m1" not in roles.values():
         raise MeasurementError(f"no device of {cell} has its gate on g")
     return roles
@@ -380,7 +419,7 @@ def core_roles(netlist, cell="lna_core"):
 def noise_group(vector, roles):
     """Group of a device's output noise vector, or None for a partial or summary vector.
 
-    roles maps the core's device names to their groups (core_roles).
+    roles maps the devices' paths below the macro's instance to their groups (macro_roles).
     """
     if vector.startswith("onoise.m."):
         path = vector[len("onoise.m."):]
@@ -391,8 +430,8 @@ def noise_group(vector, roles):
         device = vector[len("onoise_r."):]
         if device.endswith(("_1overf", "_thermal")):
             return None
-        # kit resistors are a body and two heads inside a subcircuit of their own
-        for part in (".x0.rbody", ".x0.rhead"):
+        # kit resistors are a body and two heads, or one resistor, inside a subcircuit of their own
+        for part in (".x0.rbody", ".x0.rhead", ".rsky130_fd_pr__res_generic_po"):
             if device.endswith(part):
                 device = device[: -len(part)]
     else:
@@ -408,11 +447,12 @@ def noise_group(vector, roles):
         raise MeasurementError(f"noise vector {vector} names the macro but no device")
     if parts[1] == "xclamp":
         return "clamp"
-    if parts[1] == "xcore":
-        if len(parts) < 3 or parts[2] not in roles:
-            raise MeasurementError(f"noise vector {vector} names no device of the core's netlist")
-        return roles[parts[2]]
-    return parts[1].removeprefix("x")
+    path = ".".join(parts[1:])
+    if path not in roles:
+        raise MeasurementError(f"noise vector {vector} names no device of the macro's netlist")
+    if roles[path] is None:
+        raise MeasurementError(f"noise vector {vector} names a device that makes no noise")
+    return roles[path]
 
 
 def noise_contributions(columns, frequency, roles, source_ohms=50.0):

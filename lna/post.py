@@ -71,7 +71,7 @@ def noise(folder):
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise MeasurementError(f"{folder} holds no cells.spice, so the core's devices can't be grouped")
-    roles = measure.core_roles(cells.read_text())
+    roles = measure.macro_roles(cells.read_text())
     excess, contributions = measure.noise_contributions(columns, measure.TONE_HZ, roles)
     figures = [("excess_noise_factor", excess)]
     figures += [(f"contribution_{group}", share)

@@ -542,7 +542,9 @@ def test_noise_contributions_split_the_excess_by_power():
     assert shares == {"lg": pytest.approx(0.75, rel=1e-9), "m1": pytest.approx(0.25, rel=1e-9)}
 
 
-SCHEMATIC_ROLES = measure.core_roles((ROOT / "spice" / "lna_core.spice").read_text())
+CORE_ROLES = measure.core_roles((ROOT / "spice" / "lna_core.spice").read_text())
+SCHEMATIC_ROLES = measure.macro_roles("".join((ROOT / "spice" / name).read_text()
+                                              for name in ("lna.spice", "lna_core.spice", "lna_clamp.spice")))
 
 
 def test_noise_groups_of_the_macro():
@@ -553,7 +555,7 @@ def test_noise_groups_of_the_macro():
     assert group("onoise.m.xfixture.xlna.xcore.xmdiv.msky130_fd_pr__nfet_01v8") == "switches"
     assert group("onoise_r.xfixture.xlna.xrb.x0.rbody") == "rb"
     assert group("onoise_r.xfixture.xlna.xrb.x0.rhead") == "rb"
-    assert group("onoise_r.xfixture.xlna.rgate_estimate") == "rgate_estimate"
+    assert group("onoise_r.xfixture.xlna.xrdamp.rsky130_fd_pr__res_generic_po") == "rdamp"
     assert group("onoise_r.xfixture.renable") == "bench"
     assert group("onoise_r.xfixture.xlna.xrb.x0.rbody_thermal") is None
     assert group("onoise_spectrum") is None
@@ -578,17 +580,16 @@ def test_noise_vector_outside_the_fixture_fails():
 
 
 def test_core_roles_of_the_schematic():
-    assert SCHEMATIC_ROLES["xm1"] == "m1"
-    assert SCHEMATIC_ROLES["xm2"] == "m2"
-    assert SCHEMATIC_ROLES["xmb"] == "mirror"
-    assert SCHEMATIC_ROLES["xmbc"] == "mirror"
-    assert SCHEMATIC_ROLES["xmrep"] == "cascode_bias"
-    assert SCHEMATIC_ROLES["xrtop"] == "cascode_bias"
-    assert SCHEMATIC_ROLES["xmgate"] == "switches"
+    assert CORE_ROLES["xm1"] == "m1"
+    assert CORE_ROLES["xm2"] == "m2"
+    assert CORE_ROLES["xmb"] == "mirror"
+    assert CORE_ROLES["xmbc"] == "mirror"
+    assert CORE_ROLES["xmrep"] == "cascode_bias"
+    assert CORE_ROLES["xrtop"] == "cascode_bias"
+    assert CORE_ROLES["xmgate"] == "switches"
 
 
-def test_core_roles_of_renumbered_devices():
-    netlist = """.subckt lna_core g s d vcas iref en vdd vss
+RENUMBERED_CORE = """.subckt lna_core g s d vcas iref en vdd vss
 X0 x g s vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 w=5 l=0.15
 X1 x vcas d vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X2 vss iref mirror vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
@@ -598,9 +599,46 @@ X4 g en vss vss sky130_fd_pr__nfet_01v8 w=0.42
 C0 x d 35f
 .ends
 """
-    roles = measure.core_roles(netlist)
+
+
+def test_core_roles_of_renumbered_devices():
+    roles = measure.core_roles(RENUMBERED_CORE)
     assert roles == {"x0": "m1", "x1": "m2", "x2": "mirror", "x3": "cascode_bias", "x4": "switches"}
+    macro = ".subckt lna rfin lg ls ld rfout en iref vdd vss\nxcore g ls ld vcas iref en vdd vss lna_core\n.ends\n"
+    roles = measure.macro_roles(macro + RENUMBERED_CORE)
     assert measure.noise_group("onoise.m.xfixture.xlna.xcore.x1.msky130_fd_pr__nfet_01v8", roles) == "m2"
+
+
+def test_macro_roles_of_a_flat_extraction():
+    netlist = """.subckt lna rfin lg ls ld rfout en iref vdd vss
+X0 xcore_x g ls vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X1 ld vcas xcore_x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 rfin vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18
+X3 g iref vss sky130_fd_pr__res_high_po_0p35 l=9.1
+X4 damp vdd sky130_fd_pr__res_generic_po w=20 l=3.1
+X5 xcore_top vcas vss sky130_fd_pr__res_high_po_0p35 l=28
+X6 xcore_mirror iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X7 g lg sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+X8 vdd ld vss sky130_fd_pr__res_high_po_1p41 l=4.9
+X9 xcore_enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+Cw0 g vss 20f
+.ends
+"""
+    roles = measure.macro_roles(netlist)
+    assert roles == {"x0": "m1", "x1": "m2", "x2": "clamp", "x3": "rb", "x4": "rdamp", "x5": "cascode_bias",
+                     "x6": "mirror", "x7": None, "x8": "rd", "x9": "switches"}
+    assert measure.noise_group("onoise.m.xfixture.xlna.x0.msky130_fd_pr__nfet_01v8", roles) == "m1"
+    assert measure.noise_group("onoise_r.xfixture.xlna.x4.rsky130_fd_pr__res_generic_po", roles) == "rdamp"
+    assert measure.noise_group("onoise_r.xfixture.xlna.x3.x0.rbody", roles) == "rb"
+    with pytest.raises(MeasurementError, match="no noise"):
+        measure.noise_group("onoise_r.xfixture.xlna.x7.x0.rbody", roles)
+    with pytest.raises(MeasurementError, match="macro's netlist"):
+        measure.noise_group("onoise.m.xfixture.xlna.x99.msky130_fd_pr__nfet_01v8", roles)
+
+
+def test_macro_roles_fail_without_the_input_device():
+    with pytest.raises(MeasurementError, match="gate on g"):
+        measure.macro_roles(".subckt lna rfin vss\nX0 rfin vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18\n.ends\n")
 
 
 def test_core_roles_fail_without_the_core():
@@ -609,7 +647,7 @@ def test_core_roles_fail_without_the_core():
 
 
 def test_noise_vector_of_an_unknown_core_device_fails():
-    with pytest.raises(MeasurementError, match="core"):
+    with pytest.raises(MeasurementError, match="macro's netlist"):
         measure.noise_group("onoise.m.xfixture.xlna.xcore.x99.msky130_fd_pr__nfet_01v8", SCHEMATIC_ROLES)
 
 
