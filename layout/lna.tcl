@@ -199,19 +199,23 @@ rect m2 $rb_iref [expr {$rb_y - 0.2}] $iref_x [expr {$rb_y + 0.2}]
 point $iref_x $rb_y m2 m4
 
 # Cbias and Ccas
+# Ccas fills the rest of the width in two columns of two units, as tall as the space below
+# the vdd bus allows. One metal3 sheet joins its bottom plates to each other and to Cbias's.
 set cbias_side 27.3
-set ccas_side 22.3
+set ccas_width 22.67
+set ccas_height 27.6
 set cap_bottom [expr {$core_top + 0.5}]
 set cbias_x 66.0
+set cbias_right [expr {$cbias_x + [plate_width $cbias_side] / 2}]
 set cbias_top [expr {$cap_bottom + [column_height $cbias_side 2]}]
 place cbias $cbias_x [expr {($cap_bottom + $cbias_top) / 2}] \
     sky130_fd_pr__cap_mim_m3_1 w $cbias_side l $cbias_side ny 2
-set ccas_x [expr {$cbias_x + [plate_width $cbias_side] / 2 + [plate_width $ccas_side] / 2 + 0.2}]
-set ccas_top [expr {$cap_bottom + [column_height $ccas_side 2]}]
-place ccas $ccas_x [expr {($cap_bottom + $ccas_top) / 2}] \
-    sky130_fd_pr__cap_mim_m3_1 w $ccas_side l $ccas_side ny 2
-rect m3 [expr {$cbias_x + [plate_width $cbias_side] / 2}] $cap_bottom \
-    [expr {$ccas_x - [plate_width $ccas_side] / 2}] $cbias_top
+set ccas_left [expr {$cbias_right + 0.2}]
+set ccas_right [expr {$ccas_left + 2 * [plate_width $ccas_width] + 1.2}]
+set ccas_top [expr {$cap_bottom + [column_height $ccas_height 2]}]
+place ccas [expr {($ccas_left + $ccas_right) / 2}] [expr {($cap_bottom + $ccas_top) / 2}] \
+    sky130_fd_pr__cap_mim_m3_1 w $ccas_width l $ccas_height nx 2 ny 2
+rect m3 $cbias_right $cap_bottom $ccas_right $ccas_top
 
 # iref, vcas and en
 # The en strap is too narrow for a metal3 pad, so its via3 stands alone.
@@ -221,6 +225,12 @@ centred via3 $vcas_x $vcas_y 0.32 0.32
 rect m4 [expr {$vcas_x - 0.25}] [expr {$vcas_y - 0.25}] [expr {$vcas_x + 0.25}] [expr {$cap_bottom + 1.0}]
 centred via3 $en_x $en_y 0.32 0.32
 rect m4 [expr {$en_x - 0.25}] 0 [expr {$en_x + 0.25}] [expr {$en_y + 0.25}]
+
+# The vcas line enters Ccas's left column and turns right below the plates, clear of the
+# ends of the left column's bottom plate strip, to rise into the right column.
+set vcas_right [expr {$ccas_left + [plate_width $ccas_width] + 1.2 + 1.0}]
+rect m4 [expr {$vcas_x - 0.25}] [expr {$cap_bottom - 1.5}] [expr {$vcas_right + 0.25}] [expr {$cap_bottom - 1.0}]
+rect m4 [expr {$vcas_right - 0.25}] [expr {$cap_bottom - 1.5}] [expr {$vcas_right + 0.25}] [expr {$cap_bottom + 1.0}]
 
 # ls
 # ls leaves the whole right part of the s bus straight down to its pin.
@@ -264,7 +274,7 @@ set rd_y [expr {$ld_y + $rd_length / 2 + 1.0}]
 set rd_vdd [expr {$rd_y + $rd_length / 2 + 1.0}]
 place rd $rd_x $rd_y sky130_fd_pr__res_high_po_1p41 l $rd_length
 head $rd_x $ld_y 0.9
-head $rd_x $rd_vdd 0.9
+head $rd_x $rd_vdd 0.9 m2
 
 # supply band
 # vdd runs on a metal4 bus along the band and vss on metal3 under it, so that the bus also
@@ -283,7 +293,10 @@ set vdd_line 50.0
 stack [expr {$core_x + 5.1}] [expr {$vdd_y - 0.16}] [expr {$core_x + 6.2}] [expr {$vdd_y + 0.16}]
 rect m4 $vdd_line [expr {$vdd_y - 0.35}] [expr {$core_x + 6.35}] [expr {$vdd_y + 0.35}]
 rect m4 $vdd_line [expr {$vdd_y - 0.35}] [expr {$vdd_line + 1.0}] $band_bottom
-rect m4 [expr {$rd_x - 0.5}] $rd_vdd [expr {$rd_x + 0.5}] $band_bottom
+
+# Rd's line runs on metal2 under Ccas to the foot of Rdamp's lower stack, which stands on
+# the vdd bus, because Ccas covers metal3 and metal4 up to the right edge.
+rect m2 [expr {$rd_x - 0.6}] $rd_vdd [expr {$rd_x + 0.6}] [expr {$damp_y - 2.5}]
 
 # vss
 # The clamp's return on metal3 and the core's vss riser join the band's metal3, the latter
@@ -291,8 +304,6 @@ rect m4 [expr {$rd_x - 0.5}] $rd_vdd [expr {$rd_x + 0.5}] $band_bottom
 set vss_right [expr {$damp_x - 10.6}]
 rect m3 0 $cbias_top $vss_right $decoupling_bottom
 rect m3 0 $return_bottom $clamp_right $cbias_top
-rect m3 [expr {$ccas_x - [plate_width $ccas_side] / 2}] $ccas_top \
-    [expr {$ccas_x + [plate_width $ccas_side] / 2}] $cbias_top
 rect m1 [expr {$vss_riser_x - 0.2}] $vss_riser_top [expr {$vss_riser_x + 0.2}] [expr {$cap_bottom - 0.2}]
 point $vss_riser_x [expr {$cap_bottom - 0.5}] m1 m3
 rect m3 [expr {$vss_riser_x - 0.31}] [expr {$cap_bottom - 0.81}] [expr {$vss_riser_x + 0.31}] [expr {$cap_bottom + 0.5}]

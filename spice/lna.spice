@@ -24,8 +24,9 @@ xcout rfout ld sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 xrbl rfout vss vss sky130_fd_pr__res_high_po_0p69 l=3.2
 
 * cascode gate
-* ccas: 2 pF, 33 ohm at 2.44 GHz on m2's gate
-xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
+* ccas: 5 pF, 13 ohm at 2.44 GHz, holds m2's gate near an ac ground, and the cascode divider
+* still charges it within the wake-up budget
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.67 l=27.6 m=4
 
 * supply decoupling
 * csup: 20 pF against the 1 nH supply lead
