@@ -13,8 +13,7 @@ from lna.clamp_fit import FitError
 ROOT = clamp_fit.ROOT
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 MACRO = ROOT / "spice" / "lna.spice"
-LEVELS_ABOVE = [ROOT / "spice" / "lna.spice", ROOT / "spice" / "inductor.spice", ROOT / "spice" / "match.spice",
-                ROOT / "benches" / "fixture.spice"]
+LEVELS_ABOVE = [ROOT / "spice" / "inductor.spice", ROOT / "spice" / "match.spice", ROOT / "benches" / "fixture.spice"]
 
 CENTER = 2.44e9
 BAND = (2.40e9, 2.48e9)
@@ -27,6 +26,7 @@ SENSE_OHMS = 1.0
 # ports are driven through 1 mF, still 65 nohm at the centre.
 DRIVE_FARADS = 1e-3
 WIRING_ROUNDING = 1e-17
+NEGLIGIBLE_COUPLING = 1e-15
 
 # lna.spice elements that the model carries, each with its parameter and its nodes
 PASSIVES = {
@@ -39,22 +39,6 @@ PASSIVES = {
     "xrdamp": ("r_damp", {"vdd", "damp"}),
     "xcdamp": ("c_damp", {"damp", "vss"}),
 }
-# An lna.spice drawn around the leaves alone meets Cblk and Rb at gext, reaches the core's gate through
-# the gate resistance estimate, estimates the wiring and the bottom plates, and has no damping branch.
-ESTIMATED_PASSIVES = {
-    "xcblk": ("c_block", {"gext", "lg"}),
-    "xrb": ("r_bias", {"iref", "gext"}),
-    "rgate_estimate": ("r_gate", {"gext", "gate"}),
-    "xrd": ("r_d", {"ld", "vdd"}),
-    "xcout": ("c_out", {"rfout", "ld"}),
-    "xrbl": ("r_bleed", {"rfout", "vss"}),
-    "xcsup": ("c_supply", {"vdd", "vss"}),
-    "cbottom_cblk": ("c_lg", {"lg", "vss"}),
-    "cbottom_cout": ("c_ld", {"ld", "vss"}),
-    "cwire_gate": ("c_gate_outer", {"gext", "vss"}),
-    "cwire_ld": ("c_ld", {"ld", "vss"}),
-    "cwire_rfout": ("c_rfout", {"rfout", "vss"}),
-}
 # bias decoupling that the core's bench puts around the core as lna.spice does
 CORE_SURROUNDINGS = ("xcbias", "xccas")
 CELLS = ("xclamp", "xcore")
@@ -63,15 +47,29 @@ CELLS = ("xclamp", "xcore")
 PORTS = ("g", "s", "x", "d", "iref")
 # the core's ports that its bench holds at the circuit's operating point, with en on the drive's vdd as there
 BIASED_PORTS = ("g", "s", "d", "iref", "vdd")
+# each leaf's nets whose capacitance the model takes from the leaf's own bench
+LEAF_NETS = {"lna_clamp": ("pad",), "lna_core": PORTS}
+
+# Each net of the flat macro that swings at rf has the model's parameter for its wiring to ac ground. The flat
+# macro names a leaf's inner net after its instance, so M1's drain is xcore_x.
+SIGNAL_WIRING = {"rfin": "c_rfin_wire", "lg": "c_lg_wire", "g": "c_gate_wire", "ls": "c_ls_wire", "xcore_x": "c_x",
+                 "ld": "c_ld_wire", "rfout": "c_rfout_wire"}
+# quiet nets, ac ground to the signal nets, each with the model's parameter for its own wiring to vss
+QUIET_WIRING = {"iref": "c_iref_wire", "vdd": "c_supply_wire", "damp": "c_damp_wire"}
+# couplings between signal nets that the model holds as elements
+COUPLINGS = {
+    frozenset({"g", "lg"}): "c_block_wire",
+    frozenset({"ld", "rfout"}): "c_out_wire",
+    frozenset({"g", "ls"}): "c_gs",
+    frozenset({"g", "xcore_x"}): "c_gx",
+    frozenset({"g", "ld"}): "c_gd",
+    frozenset({"ls", "xcore_x"}): "c_sx",
+    frozenset({"ls", "ld"}): "c_sd",
+    frozenset({"xcore_x", "ld"}): "c_xd",
+}
 
 
 # netlist of the macro
-
-def passive_table(elements):
-    """PASSIVES, or ESTIMATED_PASSIVES for an lna.spice that still holds the estimates."""
-    estimates = set(ESTIMATED_PASSIVES) - set(PASSIVES)
-    return ESTIMATED_PASSIVES if estimates & set(elements) else PASSIVES
-
 
 def macro_elements(path=MACRO):
     """Element lines of the lna subcircuit, split into words, by lower-case name."""
@@ -84,7 +82,7 @@ def macro_elements(path=MACRO):
         words = line.split()
         if words and not words[0].startswith("*"):
             elements[words[0].lower()] = words
-    known = set(passive_table(elements)) | set(CORE_SURROUNDINGS) | set(CELLS)
+    known = set(PASSIVES) | set(CORE_SURROUNDINGS) | set(CELLS)
     unknown = sorted(set(elements) - known)
     if unknown:
         raise FitError(f"the model has no place for {', '.join(unknown)} of {path}")
@@ -114,7 +112,7 @@ def device_part(words):
 
 
 def check_topology(elements):
-    for name, (parameter, nodes) in passive_table(elements).items():
+    for name, (parameter, nodes) in PASSIVES.items():
         found = {node.lower() for node in element_nodes(elements[name])}
         if found != nodes:
             raise FitError(f"{name} joins {' and '.join(sorted(found))}, but the model's {parameter} joins "
@@ -130,12 +128,12 @@ def read_netlist(path):
         raise FitError(f"can't read the netlist {path} ({error})") from error
 
 
-def net_capacitance(netlist, cell):
-    """Total capacitance of a subcircuit's capacitors on each of its nets, to every other net."""
+def pair_capacitance(netlist, cell):
+    """Total capacitance of a subcircuit's capacitors between each pair of its nets."""
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", read_netlist(netlist))
     if not body:
         raise FitError(f"{netlist} holds no subcircuit {cell}")
-    totals = {}
+    pairs = {}
     for line in re.sub(r"\n\+", " ", body[1]).splitlines():
         words = line.split()
         if not words or words[0][0].lower() != "c":
@@ -145,44 +143,70 @@ def net_capacitance(netlist, cell):
         value = clamp_fit.spice_number(words[3])
         if value < 0:
             raise FitError(f"{netlist}: the capacitor {words[0]} of {cell} is negative")
-        first, second = words[1].lower(), words[2].lower()
-        if first != second:
-            for net in (first, second):
-                totals[net] = totals.get(net, 0.0) + value
-    return totals
+        pair = frozenset(word.lower() for word in words[1:3])
+        if len(pair) == 2:
+            pairs[pair] = pairs.get(pair, 0.0) + value
+    return pairs
 
 
-def macro_wiring(flat_netlist, leaf_netlist, net, instances, cell="lna"):
-    """The macro's own wiring on a net: the flat macro's capacitance on it less each leaf's own on the port that
-    the net reaches.
+def macro_wiring(flat_netlist, leaf_netlist, instances, cell="lna", leaf_nets=LEAF_NETS):
+    """The macro's own capacitance between each pair of its nets: the flat macro's, less each leaf's own between
+    the nets that the leaf reaches, wherever the model takes that from the leaf's bench (leaf_nets).
 
     instances are the leaves' instance lines in the macro, split into words, as in xcore g ls ld vcas iref en vdd vss
     lna_core, and leaf_netlist holds each leaf's own extraction.
     """
-    net = net.lower()
-    flat = net_capacitance(flat_netlist, cell)
-    if net not in flat:
-        raise FitError(f"{cell} in {flat_netlist} holds no capacitance on {net}")
-    wiring = flat[net]
+    wiring = pair_capacitance(flat_netlist, cell)
     for words in instances:
-        leaf = words[-1]
+        name, leaf = words[0].lower(), words[-1]
         ports = subcircuit_ports(leaf_netlist, leaf)
         nodes = [word.lower() for word in words[1:-1]]
         if len(nodes) != len(ports):
             raise FitError(f"{words[0]} has {len(nodes)} nodes, but {leaf} has {len(ports)} ports")
-        own = net_capacitance(leaf_netlist, leaf)
-        wiring -= sum(own.get(port, 0.0) for port, node in zip(ports, nodes) if node == net)
+        outside = dict(zip(ports, nodes))
+        for pair, value in pair_capacitance(leaf_netlist, leaf).items():
+            reached = frozenset(outside.get(net, f"{name}_{net}") for net in pair)
+            if pair & set(leaf_nets[leaf]) and len(reached) == 2:
+                wiring[reached] = wiring.get(reached, 0.0) - value
+    return wiring
+
+
+def wiring_parameters(wiring, signal=SIGNAL_WIRING, quiet=QUIET_WIRING, couplings=COUPLINGS):
+    """The model's parameters for the macro's own wiring, from its capacitance between each pair of nets.
+
+    A coupling between two signal nets stays a coupling where the model holds one, since its two ends swing
+    apart. A coupling to a quiet net, or to any net that the model lacks, is wiring to ac ground at each end that
+    the model has.
+    """
+    nets = set().union(*wiring) if wiring else set()
+    missing = sorted((set(signal) | set(quiet)) - nets)
+    if missing:
+        raise FitError(f"the flat macro has no net {', '.join(missing)}")
+    grounded = signal | quiet
+    parameters = dict.fromkeys([*grounded.values(), *couplings.values()], 0.0)
+    for pair, value in wiring.items():
+        if pair in couplings:
+            parameters[couplings[pair]] += value
+            continue
+        # Grounding a coupling between two signal nets at both ends moves S21, so only a negligible one is grounded.
+        if pair <= set(signal) and abs(value) >= NEGLIGIBLE_COUPLING:
+            raise FitError(f"the model holds no coupling between {' and '.join(sorted(pair))} ({value:.4g} F)")
+        for net in pair & set(grounded):
+            parameters[grounded[net]] += value
+
     # both extractions round each capacitor to six figures, so a net without wiring of its own can end just below zero
-    if wiring < -WIRING_ROUNDING:
-        raise FitError(f"the flat {cell} holds {-wiring:.4g} F less on {net} than its leaves do")
-    return max(wiring, 0.0)
+    for name, value in parameters.items():
+        if value < -WIRING_ROUNDING:
+            raise FitError(f"the flat macro holds {-value:.4g} F less than its leaves in {name}")
+        parameters[name] = max(value, 0.0)
+    return parameters
 
 
 # decks
 
 def run(title, folder, lines, environment, outputs):
     deck = "\n".join([f"* {title}", *lines, ".end", ""])
-    return clamp_fit.run_ngspice(deck, folder, title.split()[0], environment, outputs)
+    return clamp_fit.run_ngspice(deck, folder, title.replace(" ", "_"), environment, outputs)
 
 
 def write_vectors(folder, vectors):
@@ -252,7 +276,7 @@ def bias_vectors(elements, netlist, copy="op"):
     missing = sorted(set(BIASED_PORTS) - set(core_ports))
     if missing:
         raise FitError(f"lna_core has no port {', '.join(missing)}")
-    macro_ports = subcircuit_ports(MACRO, "lna")
+    macro_ports = subcircuit_ports(netlist, "lna")
     _, _, fixture = clamp_fit.fixture_elements()
     instance = next((words for words in fixture if words[0].lower() == "xlna"), [])
     if len(instance) != len(macro_ports) + 2:
@@ -437,11 +461,8 @@ def clamp_parameters(network):
             "g_clamp_junction": max(network.junction_conductance(0.0), 0.0)}
 
 
-def passive_parameters(values, table):
-    parameters = {}
-    for name, (parameter, _) in table.items():
-        parameters[parameter] = parameters.get(parameter, 0.0) + values[name]
-    return parameters
+def passive_parameters(values):
+    return {parameter: values[name] for name, (parameter, _) in PASSIVES.items()}
 
 
 # the whole circuit and the model in the same fixture
@@ -511,7 +532,7 @@ def prepare(folder):
 
 
 def build_model(header, netlist, vdd, kelvin, folder):
-    """The model's parameters at this corner, from the clamp, the core and the macro's passives."""
+    """The model's parameters at this corner, from the clamp, the core, the macro's passives and its wiring."""
     environment = prepare(folder)
     elements = macro_elements()
     check_topology(elements)
@@ -526,7 +547,10 @@ def build_model(header, netlist, vdd, kelvin, folder):
     core = core_parameters(admittance, omega)
     groups = core_noise(elements, bias, includes, probe_path.read_text(), folder / "core", environment)
     core |= noise_factors(groups, admittance, core, kelvin)
-    parameters = clamp_parameters(network) | passive_parameters(passives, passive_table(elements)) | core
+    parameters = clamp_parameters(network) | passive_parameters(passives) | core
+    wiring = wiring_parameters(macro_wiring(netlist, netlist, [elements[name] for name in CELLS]))
+    for name, value in wiring.items():
+        parameters[name] = parameters.get(name, 0.0) + value
     reading = model_admittance(core, omega)
     measured = admittance[:4, :4]
     scale = np.max(np.abs(measured))
@@ -539,7 +563,7 @@ def compare(header, netlist, parameters, folder, environment):
     circuit_includes = [header, netlist, *LEVELS_ABOVE]
     model_file = folder / "model.spice"
     model_file.write_text("\n".join(model_subcircuit(parameters)) + "\n")
-    model_includes = [header, model_file, *LEVELS_ABOVE[1:]]
+    model_includes = [header, model_file, *LEVELS_ABOVE]
     centre = f"sp lin 1 {CENTER:g} {CENTER:g}"
     _, circuit = s_parameters("circuit", circuit_includes, fixture_lines("c") + two_port_lines("c"), centre,
                               folder, environment)

@@ -4,7 +4,7 @@
 module lna_model(rfin, lg, ls, ld, rfout, iref, vdd, vss);
 inout rfin, lg, ls, ld, rfout, iref, vdd, vss;
 electrical rfin, lg, ls, ld, rfout, iref, vdd, vss;
-electrical clamp_drain, clamp_junction, gate_outer, gate, m1_drain, damp;
+electrical clamp_drain, clamp_junction, gate, m1_drain, damp;
 
 // clamp at the pad's bias of 0 V
 parameter real c_clamp_wire = 40e-15 from [0:inf);
@@ -16,10 +16,7 @@ parameter real g_clamp_junction = 1e-9 from [0:inf);
 
 // input coupling and gate bias
 parameter real c_block = 3e-12 from (0:inf);
-parameter real c_lg = 0 from [0:inf);
 parameter real r_bias = 10e3 from (0:inf);
-parameter real c_gate_outer = 0 from [0:inf);
-parameter real r_gate = 0 from [0:inf);
 parameter real r_mirror = 2.7e3 from (0:inf);
 parameter real c_mirror = 3e-12 from [0:inf);
 
@@ -49,15 +46,26 @@ parameter real c_d = 200e-15 from [0:inf);
 
 // tank and output
 parameter real r_d = 1.4e3 from (0:inf);
-parameter real c_ld = 0 from [0:inf);
 parameter real c_out = 450e-15 from (0:inf);
 parameter real r_bleed = 2e3 from (0:inf);
-parameter real c_rfout = 0 from [0:inf);
 
 // supply decoupling and its damping
 parameter real c_supply = 20e-12 from [0:inf);
 parameter real r_damp = 7.5 from (0:inf);
 parameter real c_damp = 0 from [0:inf);
+
+// wiring of the drawn macro
+parameter real c_rfin_wire = 0 from [0:inf);
+parameter real c_lg_wire = 0 from [0:inf);
+parameter real c_block_wire = 0 from [0:inf);
+parameter real c_gate_wire = 0 from [0:inf);
+parameter real c_ls_wire = 0 from [0:inf);
+parameter real c_ld_wire = 0 from [0:inf);
+parameter real c_out_wire = 0 from [0:inf);
+parameter real c_rfout_wire = 0 from [0:inf);
+parameter real c_iref_wire = 0 from [0:inf);
+parameter real c_supply_wire = 0 from [0:inf);
+parameter real c_damp_wire = 0 from [0:inf);
 
 real four_kt;
 
@@ -75,15 +83,9 @@ analog begin
     I(clamp_junction, vss) <+ ddt(c_clamp_junction * V(clamp_junction, vss));
 
     // input coupling and gate bias
-    I(lg, gate_outer) <+ ddt(c_block * V(lg, gate_outer));
-    I(lg, vss) <+ ddt(c_lg * V(lg, vss));
-    I(gate_outer, vss) <+ ddt(c_gate_outer * V(gate_outer, vss));
-    I(gate_outer, iref) <+ V(gate_outer, iref) / r_bias;
-    I(gate_outer, iref) <+ white_noise(four_kt / r_bias, "rb");
-    // The gate resistance is written in potential form, so that an r_gate of 0 joins gate_outer to the gate as
-    // in the drawn macro. A switch branch with its noise inside moved OpenVAF's small-signal S21 by 0.006 dB.
-    V(gate_outer, gate) <+ r_gate * I(gate_outer, gate);
-    V(gate_outer, gate) <+ white_noise(four_kt * r_gate, "rgate");
+    I(lg, gate) <+ ddt(c_block * V(lg, gate));
+    I(gate, iref) <+ V(gate, iref) / r_bias;
+    I(gate, iref) <+ white_noise(four_kt / r_bias, "rb");
     I(iref, vss) <+ V(iref, vss) / r_mirror + ddt(c_mirror * V(iref, vss));
 
     // m1
@@ -109,9 +111,8 @@ analog begin
     // tank and output
     I(ld, vdd) <+ V(ld, vdd) / r_d;
     I(ld, vdd) <+ white_noise(four_kt / r_d, "rd");
-    I(ld, vss) <+ ddt(c_ld * V(ld, vss));
     I(ld, rfout) <+ ddt(c_out * V(ld, rfout));
-    I(rfout, vss) <+ V(rfout, vss) / r_bleed + ddt(c_rfout * V(rfout, vss));
+    I(rfout, vss) <+ V(rfout, vss) / r_bleed;
     I(rfout, vss) <+ white_noise(four_kt / r_bleed, "rbl");
 
     // supply decoupling
@@ -119,5 +120,18 @@ analog begin
     I(vdd, damp) <+ V(vdd, damp) / r_damp;
     I(vdd, damp) <+ white_noise(four_kt / r_damp, "rdamp");
     I(damp, vss) <+ ddt(c_damp * V(damp, vss));
+
+    // wiring
+    I(rfin, vss) <+ ddt(c_rfin_wire * V(rfin, vss));
+    I(lg, vss) <+ ddt(c_lg_wire * V(lg, vss));
+    I(lg, gate) <+ ddt(c_block_wire * V(lg, gate));
+    I(gate, vss) <+ ddt(c_gate_wire * V(gate, vss));
+    I(ls, vss) <+ ddt(c_ls_wire * V(ls, vss));
+    I(ld, vss) <+ ddt(c_ld_wire * V(ld, vss));
+    I(ld, rfout) <+ ddt(c_out_wire * V(ld, rfout));
+    I(rfout, vss) <+ ddt(c_rfout_wire * V(rfout, vss));
+    I(iref, vss) <+ ddt(c_iref_wire * V(iref, vss));
+    I(vdd, vss) <+ ddt(c_supply_wire * V(vdd, vss));
+    I(damp, vss) <+ ddt(c_damp_wire * V(damp, vss));
 end
 endmodule

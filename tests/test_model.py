@@ -107,8 +107,11 @@ def test_probe_netlist_fails_without_the_node(tmp_path):
 def test_macro_elements_of_the_committed_macro():
     elements = model.macro_elements()
     model.check_topology(elements)
-    assert model.element_nodes(elements["xrb"]) == ["iref", "gext"]
+    assert model.element_nodes(elements["xrb"]) == ["iref", "g"]
+    assert model.device_nodes(elements["xrb"]) == ["iref", "g", "vss"]
+    assert model.device_nodes(elements["xrdamp"]) == ["vdd", "damp"]
     assert model.device_part(elements["xcblk"])[0] == "sky130_fd_pr__cap_mim_m3_1"
+    assert model.device_part(elements["xcdamp"])[-1] == "m=33"
 
 
 def test_macro_elements_fail_on_an_element_the_model_lacks(tmp_path):
@@ -134,9 +137,10 @@ def test_main_fails_without_the_signoff_environment(monkeypatch):
 
 def test_bias_vectors_follow_the_core_through_the_macro_to_the_fixture(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt lna_core g s d vcas iref en vdd vss\n.ends\n")
+    path.write_text(".subckt lna_core g s d vcas iref en vdd vss\n.ends\n"
+                    ".subckt lna rfin lg ls ld rfout en iref vdd vss\n.ends\n")
     vectors = model.bias_vectors(model.macro_elements(), path)
-    assert vectors == {"g": "v(xfixture_op.xlna.gate)", "s": "v(xfixture_op.ls)", "d": "v(xfixture_op.ld)",
+    assert vectors == {"g": "v(xfixture_op.xlna.g)", "s": "v(xfixture_op.ls)", "d": "v(xfixture_op.ld)",
                        "iref": "v(xfixture_op.iref)", "vdd": "v(xfixture_op.vdd)"}
 
 
@@ -149,68 +153,82 @@ def test_bias_vectors_fail_on_a_core_without_its_supply(tmp_path):
 
 WIRING = Path(__file__).parent / "cases" / "wiring"
 TOY_INSTANCES = [["xleaf", "in", "mid", "vss", "toy_leaf"]]
+# the toy leaf's bench holds a and its inner net n, but not b, which the macro feeds like a supply
+TOY_LEAF_NETS = {"toy_leaf": ("a", "n")}
+TOY_TABLES = {"signal": {"in": "c_in_wire", "out": "c_out_wire", "xleaf_n": "c_n"},
+              "quiet": {"mid": "c_mid_wire"},
+              "couplings": {frozenset({"in", "out"}): "c_block_wire", frozenset({"in", "xleaf_n"}): "c_in_n"}}
 
 
-def test_net_capacitance_sums_every_capacitor_on_a_net():
-    totals = model.net_capacitance(WIRING / "leaf.spice", "toy_leaf")
-    assert totals == pytest.approx({"a": 32e-15, "b": 7e-15, "n": 13e-15, "vss": 28e-15}, abs=1e-21)
+def toy_wiring(flat=WIRING / "flat.spice", leaf=WIRING / "leaf.spice", instances=TOY_INSTANCES):
+    return model.macro_wiring(flat, leaf, instances, cell="toy", leaf_nets=TOY_LEAF_NETS)
 
 
-def test_macro_wiring_counts_the_leaf_once():
-    # in holds the leaf's 32 fF on a and 13 fF of the macro's own, mid 7 fF of b and 4 fF, out only its own 7 fF
-    wiring = {net: model.macro_wiring(WIRING / "flat.spice", WIRING / "leaf.spice", net, TOY_INSTANCES, cell="toy")
-              for net in ("in", "mid", "out", "vss")}
-    assert wiring == pytest.approx({"in": 13e-15, "mid": 4e-15, "out": 7e-15, "vss": 22e-15}, abs=1e-21)
+def test_pair_capacitance_sums_every_capacitor_between_two_nets():
+    pairs = model.pair_capacitance(WIRING / "leaf.spice", "toy_leaf")
+    assert pairs == pytest.approx({frozenset({"a", "n"}): 10e-15, frozenset({"a", "vss"}): 20e-15,
+                                   frozenset({"b", "vss"}): 5e-15, frozenset({"a", "b"}): 2e-15,
+                                   frozenset({"n", "vss"}): 3e-15}, abs=1e-21)
+
+
+def test_macro_wiring_takes_the_leaf_off_where_its_bench_holds_it():
+    wiring = {tuple(sorted(pair)): value for pair, value in toy_wiring().items()}
+    assert wiring == pytest.approx({("in", "xleaf_n"): 0.0, ("in", "vss"): 12e-15, ("mid", "vss"): 9e-15,
+                                    ("in", "mid"): 1e-15, ("vss", "xleaf_n"): 0.0, ("in", "out"): 50e-15,
+                                    ("out", "vss"): 6e-15, ("out", "xleaf_n"): 0.3e-15}, abs=1e-21)
+
+
+def test_wiring_parameters_of_the_toy():
+    # Counting the leaf twice leaves in below zero, counting it not at all gives in 35 fF and n 3.3 fF, and
+    # grounding the 50 fF beside the mim gives in 63 fF and out 56.3 fF.
+    parameters = model.wiring_parameters(toy_wiring(), **TOY_TABLES)
+    assert parameters == pytest.approx({"c_in_wire": 13e-15, "c_out_wire": 6.3e-15, "c_n": 0.3e-15,
+                                        "c_mid_wire": 10e-15, "c_block_wire": 50e-15, "c_in_n": 0.0}, abs=1e-21)
+
+
+def test_wiring_parameters_fail_on_a_leaf_counted_twice():
+    with pytest.raises(FitError, match="c_in_wire"):
+        model.wiring_parameters(toy_wiring(instances=TOY_INSTANCES * 2), **TOY_TABLES)
+
+
+def test_wiring_parameters_never_ground_a_coupling_between_signal_nets():
+    tables = TOY_TABLES | {"couplings": {frozenset({"in", "xleaf_n"}): "c_in_n"}}
+    with pytest.raises(FitError, match="in and out"):
+        model.wiring_parameters(toy_wiring(), **tables)
+
+
+def test_wiring_parameters_fail_on_a_net_the_macro_lacks():
+    tables = TOY_TABLES | {"quiet": {"mid": "c_mid_wire", "supply": "c_supply_wire"}}
+    with pytest.raises(FitError, match="supply"):
+        model.wiring_parameters(toy_wiring(), **tables)
 
 
 def test_macro_wiring_fails_on_a_missing_or_garbled_netlist(tmp_path):
     with pytest.raises(FitError):
-        model.macro_wiring(tmp_path / "none.spice", WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+        toy_wiring(flat=tmp_path / "none.spice")
     with pytest.raises(FitError):
-        model.macro_wiring(WIRING / "flat.spice", tmp_path / "none.spice", "in", TOY_INSTANCES, cell="toy")
+        toy_wiring(leaf=tmp_path / "none.spice")
+    with pytest.raises(FitError):
+        toy_wiring(instances=[["xleaf", "in", "mid", "toy_leaf"]])
     text = (WIRING / "flat.spice").read_text()
     for garbled in (text.replace("Cw8 out vss 6f", "Cw8 out vss"), text.replace("6f", "six"),
                     text.replace(".ends toy", "")):
         path = tmp_path / "flat.spice"
         path.write_text(garbled)
         with pytest.raises(FitError):
-            model.macro_wiring(path, WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+            toy_wiring(flat=path)
 
 
-def test_macro_wiring_fails_when_the_leaf_holds_more_than_the_macro(tmp_path):
+def test_wiring_parameters_fail_when_the_leaf_holds_more_than_the_macro(tmp_path):
     path = tmp_path / "flat.spice"
     path.write_text((WIRING / "flat.spice").read_text().replace("Cw1 in vss 2e-14", "Cw1 in vss 2e-15"))
-    with pytest.raises(FitError, match="less on in"):
-        model.macro_wiring(path, WIRING / "leaf.spice", "in", TOY_INSTANCES, cell="toy")
+    with pytest.raises(FitError, match="c_in_wire"):
+        model.wiring_parameters(toy_wiring(flat=path), **TOY_TABLES)
 
 
-DRAWN_MACRO = Path(__file__).parent / "cases" / "macro" / "lna.spice"
-
-
-def test_macro_elements_of_the_drawn_macro():
-    elements = model.macro_elements(DRAWN_MACRO)
-    model.check_topology(elements)
-    assert model.passive_table(elements) is model.PASSIVES
-    assert model.element_nodes(elements["xrb"]) == ["iref", "g"]
-    assert model.element_nodes(elements["xrdamp"]) == ["vdd", "damp"]
-    assert model.device_nodes(elements["xrdamp"]) == ["vdd", "damp"]
-    assert model.device_nodes(elements["xrb"]) == ["iref", "g", "vss"]
-    assert model.device_part(elements["xcdamp"])[-1] == "m=33"
-
-
-def test_the_committed_macro_still_holds_the_estimates():
-    assert model.passive_table(model.macro_elements()) is model.ESTIMATED_PASSIVES
-
-
-def test_macro_elements_fail_on_an_estimate_beside_the_damping(tmp_path):
-    path = tmp_path / "lna.spice"
-    path.write_text(DRAWN_MACRO.read_text().replace(".ends lna", "cwire_ld ld vss 10f\n.ends lna"))
-    with pytest.raises(FitError, match="xrdamp"):
-        model.macro_elements(path)
-
-
-def test_every_parameter_of_the_passives_is_one_of_the_model():
+def test_every_parameter_of_the_passives_and_the_wiring_is_one_of_the_model():
     text = (model.ROOT / "model" / "lna.va").read_text()
     declared = set(re.findall(r"(?m)^parameter real (\w+)", text))
-    for table in (model.PASSIVES, model.ESTIMATED_PASSIVES):
-        assert {parameter for parameter, _ in table.values()} <= declared
+    parameters = {parameter for parameter, _ in model.PASSIVES.values()}
+    parameters |= {*model.SIGNAL_WIRING.values(), *model.QUIET_WIRING.values(), *model.COUPLINGS.values()}
+    assert parameters <= declared
