@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH = 800
+LONGER_SIDE = 800
 MARGIN = 2.0
 
 
@@ -23,10 +23,11 @@ def picture(cell, layout_folder, image_folder):
     # Magic centres each port label on its point, so a label on the cell's edge needs a
     # margin of about its own width.
     box = view.active_cellview().cell.dbbox().enlarged(MARGIN)
-    height = round(WIDTH * box.height() / box.width())
+    scale = LONGER_SIDE / max(box.width(), box.height())
+    width, height = round(scale * box.width()), round(scale * box.height())
     image = Path(image_folder) / f"{cell}.png"
     image.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(image), WIDTH, height, 0, 1, 0, box, False)
+    view.save_image_with_options(str(image), width, height, 0, 1, 0, box, False)
 
 
 def main():
