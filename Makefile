@@ -20,7 +20,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# sp, noise and tran at the typical corner, on the extracted cells
+# sp, noise and tran at the typical corner, on the extracted macro
 TABLE_BENCHES := sp noise tran
 
 table: $(VENV)/ready layout
@@ -117,7 +117,7 @@ crossings: $(VENV)/ready layout
 plots: $(VENV)/ready
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m lna.plots
 
-# iip3, 1 dB compression and a 2 GHz blocker at the four corners on the extracted cells,
+# iip3, 1 dB compression and a 2 GHz blocker at the four corners on the extracted macro,
 # outside CI
 linearity: $(VENV)/ready layout
 	@status=0; for bench in iip3 compression blocker; do \

@@ -8,13 +8,16 @@ biases M1 through Rb and the DC-blocking capacitor Cblk, and holds the core curr
 3.0 mA over process, supply and temperature. The output is an LC tank to the supply, damped by
 Rd and matched to 50 ohm by a series MIM capacitor. An enable pin powers the amplifier down.
 
-The drawn part of the macro is two cells, lna_clamp and lna_core. The MIM capacitors, the
-res_high_po resistors and the wiring between the cells are given in spice/lna.spice. The gate,
-source and tank inductors are outside the macro.
+The macro is delivered whole as the drawn cell lna (layout/lna.tcl), 131.04 um by 454.00 um
+(59,492 um2). It places the two leaf cells, lna_clamp and lna_core, and draws every MIM
+capacitor and resistor of spice/lna.spice from the kit's generators, with the supply decoupling
+and its damping branch in the upper three quarters. The gate, source and tank inductors are
+outside the macro.
 
-Every figure in this document is from the extracted cells (capacitance only) unless it says
-otherwise, and each table names the run that made it. The curves are drawn by ``make plots``
-(python3 -m lna.plots) from those runs, and the cell pictures by ``make pictures``.
+Every figure in this document comes from the flat extraction of the whole macro (capacitance
+only) unless it says otherwise, and each table names the run that made it. The curves are drawn
+by ``make plots`` (python3 -m lna.plots) from those runs, and the layout pictures by
+``make pictures``.
 
 Ports
 -----
@@ -56,66 +59,58 @@ Ports
 Pin positions
 -------------
 
-The cells' abstracts are lef/lna_clamp.lef and lef/lna_core.lef. Positions are in um from each
-cell's lower left corner. lna_clamp is 16.005 um by 12.100 um and lna_core 52.175 um by 35.730 um.
+The macro's abstract is lef/lna.lef, written by layout/lna.tcl and checked against the layout
+and a fresh build by ``signoff run signoff/lna_macro.toml``. Every pin is on metal4. Positions
+are in um from the macro's lower left corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - pin
-     - layer
+   * - pin
+     - edge
      - rectangle (x0 y0 x1 y1)
-   * - lna_clamp
-     - pad
-     - met3
-     - 12.005 4.050 16.005 8.050
-   * - lna_clamp
-     - vss
-     - met1
-     - 0.150 0.150 0.380 11.950
-   * - lna_core
-     - g
-     - met3
-     - 0.975 3.400 1.575 20.860
-   * - lna_core
-     - s
-     - met3
-     - 23.015 0.000 28.495 3.000
-   * - lna_core
-     - d
-     - met3
-     - 23.015 17.400 28.495 20.400
-   * - lna_core
-     - vcas
-     - met3
-     - 47.495 16.100 51.275 17.000
-   * - lna_core
-     - iref
-     - met2
-     - 27.535 16.050 27.815 23.955
-   * - lna_core
-     - en
-     - met3
-     - 7.595 20.800 10.835 21.200
-   * - lna_core
-     - vdd
-     - met1
-     - 3.525 28.350 8.945 28.650
-   * - lna_core
-     - vss
-     - met1
-     - 0.975 22.150 52.175 22.450
+   * - rfin
+     - left
+     - 0.000 82.585 4.500 88.985
+   * - vss
+     - left, beside rfin
+     - 0.000 89.385 4.900 95.785
+   * - vdd
+     - left
+     - 0.000 98.000 110.200 102.000
+   * - lg
+     - left
+     - 0.000 30.500 18.340 34.500
+   * - en
+     - bottom
+     - 56.990 0.000 57.490 24.140
+   * - iref
+     - bottom
+     - 75.450 0.000 75.950 1.240
+   * - ls
+     - bottom
+     - 78.500 0.000 96.160 3.500
+   * - rfout
+     - right
+     - 124.200 11.500 131.040 13.500
+   * - ld
+     - right
+     - 128.450 20.700 131.040 23.300
 
-The core's g pin is M1's gate behind the gate-resistance estimate, s and d are M1's source and
-M2's drain, and vcas is M2's gate, which Ccas must decouple to vss. s must reach Ls on wide
-metal, because every nanohenry at M1's source moves the input match.
+The RF path runs along the bottom of the macro. The clamp sits at the left edge between rfin and
+the lg pin, Cblk joins lg to the core's gate, and Cout, Rd and Rbl sit at the right edge with ld
+and rfout. Rb lies along the bottom edge. Cbias and Ccas sit above the core, the supply band
+(vdd on metal4 over vss on metal3) above them, and Csup with the damping branch fills the rest.
+ls must reach Ls on wide metal, because every nanohenry at M1's source moves the input match.
+
+.. image:: images/lna.png
+   :width: 30%
 
 .. image:: images/lna_clamp.png
-   :width: 45%
+   :width: 30%
 
 .. image:: images/lna_core.png
-   :width: 45%
+   :width: 35%
 
 Operating conditions
 --------------------
@@ -137,8 +132,10 @@ Operating conditions
      - 50 ohm
    * - pad capacitance
      - 100 fF at rfin and at rfout
+   * - supply lead
+     - 1 nH and 0.2 ohm from the board supply to vdd in the testbenches
    * - Lg, Ls, Lt
-     - 7.737 nH, 0.855 nH and 6.047 nH, each with a Q of 10 at 2.44 GHz (spice/match.spice)
+     - 8.094 nH, 0.877 nH and 6.385 nH, each with a Q of 10 at 2.44 GHz (spice/match.spice)
 
 The corners of the sign-off are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, high res and cap),
 ss_cold (1.62 V, -40 C, high res and cap) and ff_hot (1.98 V, 85 C, low res and cap).
@@ -146,9 +143,11 @@ ss_cold (1.62 V, -40 C, high res and cap) and ff_hot (1.98 V, 85 C, low res and 
 Performance
 -----------
 
-From ``signoff run signoff/lna.toml``, ``signoff run signoff/lna_core.toml`` and ``signoff run
-signoff/lna_clamp.toml`` (``make test``). Each value is the worst over the corners on which its row
-is judged. The model row compares the Verilog-A model with the extracted circuit.
+From ``signoff run`` of signoff/lna.toml, signoff/lna_macro.toml, signoff/lna_core.toml and
+signoff/lna_clamp.toml (``make test``). Each value is the worst over the corners on which its row
+is judged. The rows of signoff/lna.toml read the flat extraction of the whole macro, the core and
+clamp rows their own cells extracted, and the model row compares the Verilog-A model with the
+extracted macro.
 
 .. list-table::
    :header-rows: 1
@@ -160,59 +159,64 @@ is judged. The model row compares the Verilog-A model with the extracted circuit
      - run
    * - S21 at 2.44 GHz
      - at least 10 dB
-     - 12.19 dB
+     - 13.32 dB
      - ff_hot
-     - extracted
+     - extracted macro
    * - worst S11, 2.40 to 2.48 GHz
      - at most -8 dB
-     - -18.47 dB
+     - -22.43 dB
      - ff_hot
-     - extracted
+     - extracted macro
    * - noise figure at 2.44 GHz
      - at most 5 dB
-     - 2.94 dB
+     - 2.82 dB
      - ss_hot
-     - extracted
+     - extracted macro
    * - supply power, reference included
      - at most 12 mW, budget 6 mW
-     - 5.91 mW
+     - 5.90 mW
      - tt
-     - extracted
+     - extracted macro
    * - power-down supply current, reference excluded
      - at most 2 uA
      - 0.0026 uA
      - ff_hot
-     - extracted
+     - extracted macro
    * - wake-up to within 1 dB of the settled output
      - at most 500 ns
-     - 174 ns
+     - 223 ns
      - ss_hot
-     - extracted
+     - extracted macro
    * - transient gain, -40 dBm tone
      - at least 10 dB
-     - 12.21 dB
+     - 13.33 dB
      - ff_hot
-     - extracted
+     - extracted macro
    * - least mu, 10 MHz to 20 GHz
      - at least 1
-     - 1.020
+     - 1.014
      - ss_hot
-     - extracted
+     - extracted macro
    * - S21 over 30 mismatch samples
      - at least 10 dB
-     - 13.54 dB
+     - 14.24 dB
      - tt
-     - extracted
+     - extracted macro
    * - IIP3 (stretch)
      - at least -12 dBm
-     - 0.19 dBm
+     - -0.55 dBm
      - tt
-     - extracted
+     - extracted macro
    * - model against circuit, S21 at 2.44 GHz
      - at most 1 dB
-     - 0.014 dB
+     - 0.031 dB
      - ff_hot
-     - model and extracted
+     - model and extracted macro
+   * - gain from the board supply to vdd, 10 MHz to 6 GHz
+     - at most 6 dB
+     - 4.56 dB
+     - ss_hot
+     - extracted macro
    * - core current for the 300 uA reference
      - 2.7 to 3.3 mA
      - 2.90 to 3.22 mA
@@ -225,11 +229,11 @@ is judged. The model row compares the Verilog-A model with the extracted circuit
      - extracted core
    * - clamp capacitance at 0 V, wiring included
      - at most 300 fF
-     - 200.8 fF
+     - 214.5 fF
      - ss_hot
      - extracted clamp
 
-.. list-table:: Figures at each corner
+.. list-table:: Figures at each corner, extracted macro
    :header-rows: 1
 
    * - figure
@@ -238,42 +242,162 @@ is judged. The model row compares the Verilog-A model with the extracted circuit
      - ss_cold
      - ff_hot
    * - S21 at 2.44 GHz
-     - 13.89 dB
-     - 13.78 dB
-     - 14.87 dB
-     - 12.19 dB
+     - 14.49 dB
+     - 14.05 dB
+     - 15.15 dB
+     - 13.32 dB
    * - worst S11 in the band
-     - -27.96 dB
-     - -25.44 dB
-     - -23.04 dB
-     - -18.47 dB
+     - -25.21 dB
+     - -26.32 dB
+     - -22.95 dB
+     - -22.43 dB
+   * - S22 at 2.44 GHz
+     - -21.66 dB
+     - -12.82 dB
+     - -13.28 dB
+     - -13.48 dB
    * - noise figure
-     - 2.32 dB
-     - 2.94 dB
-     - 1.84 dB
-     - 2.74 dB
+     - 2.22 dB
+     - 2.82 dB
+     - 1.76 dB
+     - 2.62 dB
+   * - least mu
+     - 1.018
+     - 1.014
+     - 1.014
+     - 1.022
+   * - transient gain
+     - 14.48 dB
+     - 14.03 dB
+     - 15.13 dB
+     - 13.33 dB
    * - wake-up
-     - 140 ns
-     - 174 ns
-     - 170 ns
-     - 107 ns
-   * - core current
+     - 163 ns
+     - 223 ns
+     - 208 ns
+     - 135 ns
+   * - core current (extracted core)
      - 2.980 mA
      - 2.925 mA
      - 2.897 mA
      - 3.221 mA
 
+M1's gate resistance is in neither the kit's model (rgatemod = 0) nor the capacitance-only
+extraction, so the noise figures above leave it out. Its poly, 48 ohm per square over 80 fingers of
+5 um contacted at both ends, is about 1.67 ohm, and a schematic run that still carries it as a
+resistor in series with M1's gate (``signoff sim signoff/lna.toml noise --schematic``) puts its
+share of the noise figure at 0.096 dB at tt, 0.101 dB at ss_hot, 0.083 dB at ss_cold and
+0.105 dB at ff_hot.
+
+At tt the figure of merit G / ((F - 1) P) is 7.1 per mW, from S21, the noise factor and the
+supply power above.
+
 Frequency response
 ------------------
 
 The long records come from the Verilog-A model (model bench of ``signoff run
-signoff/lna.toml``), whose S21 lies within 0.015 dB of the extracted circuit's at 2.44 GHz.
-The peak in S21 near 1.1 GHz lies at the resonance of the testbench's 1 nH supply lead with the
-macro's 20 pF decoupling (1.13 GHz).
+signoff/lna.toml``), whose S21 lies within 0.031 dB of the extracted macro's at 2.44 GHz. The
+damped supply decoupling leaves a low, broad rise in S21 between 0.6 and 1 GHz where the supply
+lead once resonated with Csup.
 
 .. image:: images/s_parameters.png
 
 .. image:: images/noise_figure.png
+
+Supply decoupling
+-----------------
+
+The macro carries its own decoupling, because the bond wire's inductance would otherwise leave
+the tank's AC ground floating. Csup (11 units of 30 um, 19.8 pF) sits across vdd and vss, and a
+damping branch of 7.5 ohm of res_generic_po (20 um wide, 3.1 um long) in series with Cdamp
+(33 units of 30 um, 59.4 pF) sits across Csup. Alone, the 1 nH lead and Csup resonate near
+1.1 GHz with a Q near 25, and a ripple on the board supply reached vdd 28 dB larger. With
+the branch, the resistor is near sqrt(L / C) and Cdamp, three times Csup, keeps the branch
+resistive across the resonance.
+
+A resistor in series between the vdd pin and an inner supply node would do the same damping,
+but Lt returns to the vdd pin, so that resistor would sit in series with the tank's AC ground and
+cost about 1.8 dB of S21. The branch is a shunt, so the tank still sees Csup at 2.44 GHz.
+
+The supply bench (benches/supply.sp) drives an AC ripple on the board supply, ahead of the lead,
+with both RF ports in 50 ohm. From ``signoff run signoff/lna_macro.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - board supply to vdd, peak
+     - 4.03 dB
+     - 4.56 dB
+     - 4.21 dB
+     - 4.11 dB
+   * - at
+     - 0.70 GHz
+     - 0.79 GHz
+     - 0.74 GHz
+     - 0.67 GHz
+   * - board supply to rfout, peak
+     - -13.3 dB
+     - -11.0 dB
+     - -11.8 dB
+     - -14.7 dB
+   * - at
+     - 0.98 GHz
+     - 0.98 GHz
+     - 0.96 GHz
+     - 2.20 GHz
+
+.. image:: images/supply_ripple.png
+
+The branch costs some gain in band, because it adds a real part to the vdd pin's impedance that
+the tank sees in series. With the branch's resistor taken out of the extracted macro, in copies
+of the sp, noise and tran runs above, S21 is 14.72, 14.25, 15.33 and 13.46 dB at tt, ss_hot,
+ss_cold and ff_hot, so the branch costs 0.14 to 0.23 dB of S21. The noise figure moves by
+0.013 dB or less and the supply power not at all, since the branch carries no DC current.
+
+ESD loop
+--------
+
+The clamp must carry the human-body-model peak of 1.33 A (2 kV through 1.5 kohm) from rfin to the
+vss pin beside it. The kit gives no pulse-current data, so the loop is drawn at one pulse current
+density as a rule of thumb: 2.5e7 A/cm2 on the metal's cross-section for a 100 ns pulse. For
+1.33 A that is at least 6.3 um of metal3 or metal4 (0.845 um thick) and 14.8 um of metal1 or
+metal2 (0.36 um thick), where stacked metals joined by via arrays add.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - metal and width
+     - vias
+   * - rfin route, pin to the clamp's landing
+     - metal4, 6.4 um
+     - 120 via3
+   * - clamp drain bar and landing
+     - metal3, 6.4 um
+     - 150 via2, 15 for each drain stripe
+   * - vss strap over the clamp's guard ring
+     - metal1 ring widened by 1.6 um on three sides, stacked to a metal4 plate of 12.94 by
+       17.39 um with a 6.4 um exit
+     - about 345 via1, 324 via2 and 540 via3
+   * - return to the vss pin
+     - metal4, 6.4 um
+     - 165 via3
+   * - vss return to the supply band
+     - metal3, 17.84 um
+     -
+
+The drain stripes inside the clamp are the generator's metal2 over each drain diffusion. The
+wider bar and the vss plate raised the clamp's extracted wiring from 42.9 fF to 56.5 fF, and the
+clamp capacitance row was run again (table below).
+
+The core's 3 mA enters at ld through Lt and leaves at ls. Against the kit's DC limits of 6.8 mA
+per um of metal3 or metal4 and 0.48 mA a via3, ls is drawn 17.66 um wide on metal4 with 258 via3
+and ld 2.6 um wide with 185 via3. vdd runs on a 4 um metal4 bus.
 
 Input clamp
 -----------
@@ -294,10 +418,10 @@ Cj0 (1 + V / Pb) ^ -Mj in reverse bias.
      - ss_cold
      - ff_hot
    * - capacitance at 0 V
-     - 183.3 fF
-     - 200.8 fF
-     - 189.8 fF
-     - 177.7 fF
+     - 197.0 fF
+     - 214.5 fF
+     - 203.4 fF
+     - 191.4 fF
    * - Cj0
      - 88.7 fF
      - 104.9 fF
@@ -324,10 +448,10 @@ Cj0 (1 + V / Pb) ^ -Mj in reverse bias.
      - 47.5 fF
      - 50.2 fF
    * - Cw
-     - 42.9 fF
-     - 42.9 fF
-     - 42.9 fF
-     - 42.9 fF
+     - 56.5 fF
+     - 56.5 fF
+     - 56.5 fF
+     - 56.5 fF
    * - drain resistance
      - 0.31 ohm
      - 0.30 ohm
@@ -349,8 +473,8 @@ Cj0 (1 + V / Pb) ^ -Mj in reverse bias.
 The same bench replaces the fitted network in the matched input by a single fixed capacitor and
 reports how far the S11 minimum moves. The clamp's own 0 V capacitance at each corner moves it
 by 0.06 MHz or less, because the network's losses are small at 0 V. The tt capacitance of
-183.3 fF used at every corner moves it by up to 6.3 MHz, the corners' own spread. The drain
-junction alone, with the overlap and the wiring left out, moves it by 34 to 38 MHz, almost half of
+197.0 fF used at every corner moves it by up to 6.0 MHz, the corners' own spread. The drain
+junction alone, with the overlap and the wiring left out, moves it by 37 to 41 MHz, about half of
 the 80 MHz band.
 
 .. list-table::
@@ -366,16 +490,16 @@ the 80 MHz band.
      - -0.05 MHz
      - -0.06 MHz
      - -0.02 MHz
-   * - tt capacitance, 183.3 fF
-     - -0.06 MHz
-     - -6.33 MHz
-     - -2.38 MHz
-     - 2.00 MHz
+   * - tt capacitance, 197.0 fF
+     - -0.04 MHz
+     - -6.03 MHz
+     - -2.27 MHz
+     - 1.93 MHz
    * - drain junction alone, Cj0
-     - -35.2 MHz
-     - -35.4 MHz
-     - -33.6 MHz
-     - -37.8 MHz
+     - -38.8 MHz
+     - -38.8 MHz
+     - -37.2 MHz
+     - -41.3 MHz
 
 Power-down and wake-up
 ----------------------
@@ -383,12 +507,12 @@ Power-down and wake-up
 With en low, the enable inverter turns on switches that short iref to vss, so that the reference
 keeps flowing and is diverted, and that pull M1's gate and both cascode gates to vss. It also turns
 off the PMOS that feeds the cascode dividers. The supply current is then the leakage of the off M1 and M2 stack, 2.6 nA at
-ff_hot. The reference current is not part of that figure.
+ff_hot. The reference current is not part of that figure, and the MIM decoupling draws none.
 
 When en rises, the reference charges the mirror node within about 20 ns, and Rb (10 kohm) then
-charges Cblk (3 pF) and M1's gate, which sets the wake-up time. The output comes within 1 dB of its
-settled amplitude 107 to 174 ns after en crosses vdd/2 (wake bench of ``signoff run
-signoff/lna.toml``). These times assume that the reference is present when en rises. A reference
+charges Cblk (3 pF) and M1's gate, while the cascode divider charges Ccas (5 pF). The output
+comes within 1 dB of its settled amplitude 135 to 223 ns after en crosses vdd/2 (wake bench of
+``signoff run signoff/lna.toml``). These times assume that the reference is present when en rises. A reference
 that arrives later starts the same sequence when it arrives.
 
 .. image:: images/wake_envelope.png
@@ -451,20 +575,23 @@ vss, so a subcircuit named lna around it takes the place of the macro between th
 equations are those of the small-signal circuit:
 
 * the clamp network above at 0 V,
-* Cblk, its bottom plate, Rb to the mirror node, the wiring at the gate and the gate resistance,
+* Cblk and Rb from the mirror node to M1's gate,
 * M1 as Cgs, its couplings to its drain and to ld, gm with the body's transconductance, their
   transcapacitances, gds and a drain noise current 4 k T gamma gm,
 * the capacitance at M1's drain against the cascode, which is a current buffer with its own gm,
   transcapacitance, gds, noise and coupling to ld,
-* Rd, Cout, Rbl, the wiring at ld and rfout, and Csup with the damping branch beside it, a
-  resistor and its noise in series with a capacitor, where the netlist has one.
+* Rd, Cout, Rbl, and Csup with the damping branch beside it, a resistor and its noise in series
+  with a capacitor,
+* the macro's own wiring on each of its nets, and its couplings beside Cblk and Cout.
 
-The model bench (``python3 -m lna.model``) takes the parameters at each corner from the same
-extracted cells: the clamp fit, the admittance matrix of the core between g, s, M1's drain, d
-and iref at 2.44 GHz with its ports held at the circuit's operating point, the noise currents
-of M1 and M2 from a .noise run of the core, and each MIM and res_high_po of spice/lna.spice
-measured alone. It then runs the circuit and the
-model in benches/fixture.spice and compares S21.
+The model bench (``python3 -m lna.model``) takes the parameters at each corner from the drawn
+cells: the clamp fit of the extracted clamp, the admittance matrix of the extracted core between
+g, s, M1's drain, d and iref at 2.44 GHz with its ports held at the macro's operating point, the
+noise currents of M1 and M2 from a .noise run of the core, each MIM and resistor of
+spice/lna.spice measured alone, and the macro's wiring. The wiring is the flat extraction's
+capacitance between each pair of nets less what the leaf extractions already hold, so that the
+core's own 81 fF on g is not counted twice. The bench then runs the flat extraction of the macro
+and the model in benches/fixture.spice and compares S21.
 
 .. list-table::
    :header-rows: 1
@@ -474,33 +601,34 @@ model in benches/fixture.spice and compares S21.
      - ss_hot
      - ss_cold
      - ff_hot
-   * - S21, circuit
-     - 13.89 dB
-     - 13.78 dB
-     - 14.87 dB
-     - 12.19 dB
+   * - S21, extracted macro
+     - 14.49 dB
+     - 14.05 dB
+     - 15.15 dB
+     - 13.32 dB
    * - S21, model
-     - 13.88 dB
-     - 13.78 dB
-     - 14.87 dB
-     - 12.17 dB
+     - 14.47 dB
+     - 14.05 dB
+     - 15.14 dB
+     - 13.29 dB
    * - worst S11 in the band, model
-     - -27.4 dB
-     - -26.1 dB
-     - -23.1 dB
-     - -18.2 dB
+     - -25.3 dB
+     - -25.9 dB
+     - -22.9 dB
+     - -22.4 dB
    * - noise figure, model
-     - 2.32 dB
-     - 2.93 dB
-     - 1.83 dB
-     - 2.74 dB
+     - 2.22 dB
+     - 2.81 dB
+     - 1.76 dB
+     - 2.62 dB
    * - gm of M1
-     - 44.4 mS
+     - 44.3 mS
      - 39.9 mS
-     - 49.9 mS
+     - 49.8 mS
      - 39.4 mS
    * - gamma of M1
      - 1.64
      - 1.79
      - 1.68
-     - 1.58
+     - 1.57
+

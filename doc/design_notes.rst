@@ -4,8 +4,8 @@ Design notes
 These notes keep what the design met on the way to its present state: each failure with its
 cause and fix, the bias and its margins, the drawn cells, the power-down budget, the noise
 contributions, the corners beyond the sign-off's and the cost of the runs. Every figure names
-the command that made it. Figures are from the extracted cells (capacitance only) unless a
-paragraph says that they are from the schematic.
+the command that made it. Figures are from the flat extraction of the whole macro (capacitance
+only) unless a paragraph names another netlist.
 
 Bias
 ----
@@ -102,8 +102,9 @@ reference gives 5.91 mW against the 6 mW budget.
 Drawn cells
 -----------
 
-Both cells are drawn by short Magic scripts (layout/) from the kit's generators and pass DRC in
-Magic and KLayout and LVS in ``signoff run`` of their own configurations.
+The macro and both leaves are drawn by short Magic scripts (layout/) from the kit's generators.
+Each passes DRC in Magic and KLayout, LVS, extraction and its LEF check in ``signoff run`` of its
+own configuration (signoff/lna_macro.toml, signoff/lna_clamp.toml, signoff/lna_core.toml).
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +113,17 @@ Magic and KLayout and LVS in ``signoff run`` of their own configurations.
      - size
      - extracted wiring
      - arrangement
+   * - lna
+     - 131.04 um by 454.00 um
+     - see below
+     - both leaves, Cblk, Rb and Cout with Rd and Rbl along the bottom, Cbias and Ccas above the
+       core, the supply band, then Csup (one column of 11 units) and Cdamp (three columns of
+       11) above
    * - lna_clamp
-     - 15.95 um by 11.99 um
-     - 42.9 fF
+     - 17.34 um by 17.39 um
+     - 56.5 fF
      - one nfet_01v8 of 20 fingers of 10 um at L = 0.18 um in a p-tap ring, drains on metal2
-       and a metal3 bar to the pad landing
+       and a 6.4 um metal3 bar to the pad landing, a metal4 vss plate over the ring
    * - lna_core
      - 52.12 um by 35.68 um
      - 306.3 fF
@@ -124,13 +131,19 @@ Magic and KLayout and LVS in ``signoff run`` of their own configurations.
        above in the same columns, one p-tap ring, switches, replica diode and the PMOS well above,
        resistors in the top right corner
 
-Each layout script also writes the cell's LEF abstract (lef/), which signoff holds to the layout
-and to a fresh build. M1's fingers are contacted at both ends of the gate, which the gate-resistance estimate in
-spice/lna.spice assumes. The extracted core puts 113.5 fF on M1's drain x (35.7 fF of it to d and
-34.5 fF to s), 81.2 fF on g, 73.2 fF on s and 75.3 fF on d, summed from
-build/extracted/lna_core.spice. Most of the coupling on x is in the generator's own contact
-stripes. The clamp's wiring is 18 fF above the 25 fF that its schematic had estimated, most of it
-in the generator's drain stripes beside the sources.
+Each layout script also writes its cell's LEF abstract (lef/), which signoff holds to the layout
+and to a fresh build. M1's fingers are contacted at both ends of the gate. The extracted core puts
+113.5 fF on M1's drain x (35.7 fF of it to d and 34.5 fF to s), 81.2 fF on g, 73.2 fF on s and
+75.3 fF on d, summed from build/extracted/lna_core.spice. Most of the coupling on x is in the
+generator's own contact stripes.
+
+The macro's own wiring, from its flat extraction less the leaves' own (the model bench's
+wiring at tt), is 31.4 fF on lg, 5.6 fF on g, 3.2 fF on ls, 13.4 fF on ld, 3.2 fF on rfout and
+1.3 fF on rfin beyond the clamp. Magic also counts each MIM's metal4 top plate over its own
+metal3 bottom plate as a coupling of about 5% of the MIM, which the kit's MIM model already
+holds: 132.9 fF beside Cblk, 21.4 fF beside Cout, 1.03 pF on vdd beside Csup and 2.80 pF beside
+Cdamp. The rows simulate the extraction as it is, so Cout reads 4.8% high in every figure, and
+``make match`` designs Lt on that value.
 
 Design failures
 ---------------
@@ -231,10 +244,50 @@ kept, except where a bench is named.
      - The extraction renumbers the devices, so M1, M2 and MB were no longer found by name and
        their noise was counted as switches.
      - The noise script groups the core's devices by the nets they touch (measure.core_roles).
+   * - model 0.30 to 0.38 dB high
+     - The core's admittance bench held M1's source at 0 V, where the circuit lifts it by about
+       4 mV through Ls's loss, and the model dropped the phase of gm1 and gm2 (section Model).
+     - The core's bench sits at the macro's own operating point, and M1 and M2 carry
+       transcapacitances. The model now reads 0.005 to 0.031 dB from the extracted macro.
+   * - undamped supply resonance
+     - The testbench's 1 nH supply lead and Csup resonated at 1.1 GHz with a Q near 25, so a
+       board-supply ripple reached vdd 28.1 dB larger and rfout at +13.3 dB (supply bench on the
+       schematic at tt). A damping capacitor of twice Csup (22 units) behind 6.0 to 8.9 ohm still
+       peaked at 5.5 to 6.7 dB over tt, ss_cold and ff_hot.
+     - A damping branch of 7.5 ohm of res_generic_po and 33 units of MIM (59.4 pF) across
+       Csup, 4.0 to 4.6 dB on the extracted macro.
+   * - MIM columns open in LVS
+     - In a column of cap_mim_m3_1 units the generator joins the top plates only through a narrow
+       metal4 strip at their middle, so a line that met a column's end elsewhere was open.
+     - Every line to a top plate in layout/lna.tcl runs on into the plate itself, and the
+       columns of an array each get their own line.
+   * - noise groups lost on the flat macro
+     - The noise script looked for the core's subcircuit, which the flat extraction of the macro
+       no longer has, so the noise bench failed.
+     - The macro's devices are grouped by the nets they touch, the core's inner nets named
+       xcore_NET in the flat netlist (measure.macro_roles).
+   * - planted diverter slip shorting en to iref
+     - Drawn on metal4 inside the core, the slip's line crossed the macro's metal4 iref line
+       above the core, so the faulted macro could not be extracted and the fault counted as not
+       caught.
+     - The slip is drawn on metal3 inside the core, clear of the macro's wiring, and function_tt
+       reads -28.9 dB at tt with it.
+   * - cascode gate far from an AC ground
+     - With 2 pF of Ccas, 33 ohm at 2.44 GHz, the cascode's gate swung with the signal. An ideal
+       ground in its place raised S21 by 1.0 dB at every corner, and ff_hot read 12.68 dB against
+       the 13 dB target.
+     - Ccas is four units of 22.67 um by 27.6 um (5.0 pF), which fills the space beside Cbias.
+       S21 rose by 0.6 dB at every corner after the match was redone, and wake-up at ss_hot went
+       from 169 to 223 ns.
+   * - planted Lg and Ls exchange no longer caught by the model row
+     - Once the core's bench followed the circuit's bias, the model followed the circuit through
+       the exchange, 0.03 to 0.22 dB apart over the corners.
+     - The entry stays as a listed miss (signoff/pending). A slip in the model's own equations,
+       Cblk and Cout exchanged, is caught by model_s21 instead.
 
-The pd bench prints no ``as_printed`` list, although at tt its figure (0.0002 uA) looks to
-signoff like a value without its unit prefix. The row is judged only at ff_hot, where 0.0026 uA
-is accepted, and ``as_printed`` would also let a negative reading pass the row.
+The pd bench lists ipd_ua in ``as_printed``, because at tt its figure (0.0002 uA) and at several
+crossing corners figures under about 2 nA look to signoff like values without their unit prefix.
+A negative reading would then meet the max row, so the post script refuses one.
 Power-down budget
 -----------------
 
@@ -248,24 +301,25 @@ devices differ from the supply current by more than 2%.
    * - device
      - current at ff_hot
    * - M1 and M2 stack, off, through ld
-     - 2.346 nA
+     - 2.379 nA
    * - M2 drain junction at ld
-     - 0.337 nA
+     - 0.225 nA
    * - inverter PMOS, on, feeding the off NMOS
      - 0.015 nA
    * - divider PMOS, off
      - 0.004 nA
    * - total from the supply
-     - 2.702 nA
+     - 2.624 nA
 
-The NMOS pull-downs, the dividers, Rd and Csup see no voltage in power-down and carry no
-current. The pd bench on the extracted cells reads 0.0026 uA, a thousandth of the 2 uA limit.
+The NMOS pull-downs, the dividers, Rd and the MIM decoupling see no voltage in power-down or
+carry no DC current. The pd bench on the extracted macro reads 0.0026 uA, a thousandth of the
+2 uA limit.
 
 Noise contributions
 -------------------
 
-From the noise bench in ``signoff run signoff/lna.toml``, as shares of the noise factor less one.
-The source's own noise is taken at 290 K.
+From the noise bench in ``signoff run signoff/lna.toml`` on the extracted macro, as shares of the
+noise factor less one. The source's own noise is taken at 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -274,47 +328,75 @@ The source's own noise is taken at 290 K.
      - tt
      - ss_hot
    * - M1
-     - 0.251
-     - 0.351
+     - 0.237
+     - 0.331
    * - Lg loss
-     - 0.257
-     - 0.310
+     - 0.270
+     - 0.326
    * - M2
-     - 0.096
-     - 0.180
-   * - gate resistance estimate
-     - 0.033
-     - 0.039
+     - 0.090
+     - 0.168
    * - Rb
-     - 0.024
-     - 0.026
+     - 0.027
+     - 0.029
    * - Lt loss
-     - 0.018
-     - 0.024
+     - 0.015
+     - 0.022
    * - Ls loss
-     - 0.016
-     - 0.020
+     - 0.015
+     - 0.018
    * - Rd
-     - 0.012
-     - 0.014
+     - 0.011
+     - 0.013
+   * - Rdamp
+     - 0.002
+     - 0.002
    * - Rbl, clamp, dividers, mirror and switches
      - 0.001
      - 0.002
    * - total (F - 1)
-     - 0.708 (NF 2.32 dB)
-     - 0.966 (NF 2.94 dB)
+     - 0.669 (NF 2.22 dB)
+     - 0.912 (NF 2.82 dB)
 
 M1 and M2 carry more than on the schematic (0.179 and 0.064 at tt), because the extracted
-capacitance at g and at M1's drain lowers M1's effective fT.
+capacitance at g and at M1's drain lowers M1's effective fT. M1's gate resistance is in neither
+the kit's model nor the extraction. A schematic run of the noise bench with a 1.67 ohm resistor in
+series with M1's gate gives it a share of 0.036 at tt and 0.043 at ss_hot, 0.096 and 0.101 dB of
+noise figure.
 
 Match
 -----
 
-``make match`` designs Lg = 7.737 nH, Ls = 0.855 nH and Lt = 6.047 nH at tt on the extracted
-cells. The match builds its decks from flattened copies of benches/fixture.spice, so the supply
-lead, reference, enable drive and pads are the testbenches' own. Ls is more than twice the plan's
-0.35 nH, because M1's fT at this bias with the drawn gate and drain wiring is near 6 GHz, not
-15 GHz. The shunt at rfin is 283 fF (the fitted clamp at 183 fF and the 100 fF pad).
+``make match`` designs the input and the tank at tt on the extracted macro and its leaves, and
+then centres them over the four corners. The match builds its decks from flattened copies of
+benches/fixture.spice, so the supply lead, reference, enable drive and pads are the testbenches'
+own. At tt it first solves Lt for the tank's resonance and Lg and Ls for S11 = 0, twice over. It
+then tries Lt from 0.96 to 1.24 times that value in steps of 2%, and keeps the one whose worst
+corner has the most margin of S21 over its 10 dB row and of S22 under its -10 dB target. Last it
+tries Lg from 0.96 to 1.04 times its value in steps of 1% and keeps the one whose worst corner has
+the most margin of S11 under -15 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - designed at tt
+     - centred
+   * - Lg
+     - 8.014 nH
+     - 8.094 nH
+   * - Ls
+     - 0.877 nH
+     - 0.877 nH
+   * - Lt
+     - 6.024 nH
+     - 6.385 nH
+
+Lt comes out 6% above its tt resonance, because ff_hot's low capacitance corner puts its tank
+near 2.6 GHz at the tt value. Ls is more than twice the plan's 0.35 nH, because M1's fT at this
+bias with the drawn gate and drain wiring is near 6 GHz, not 15 GHz. The shunt at rfin is 297 fF
+(the fitted clamp at 197 fF and the 100 fF pad). The corners' figures in the match's own run are
+those of the sp bench within 0.05 dB.
 
 Model
 -----
@@ -342,19 +424,21 @@ read back the matrix that they came from within 0.16 to 0.34% of its largest ent
 The model's table of passives (PASSIVES in lna/model.py) follows the drawn macro's netlist, in
 which Cblk and Rb meet at the core's g pin and a damping branch of res_generic_po and MIM lies
 across Csup. The model carries that branch as r_damp with its thermal noise in series with
-c_damp, and its gate resistance r_gate in potential form, so that the drawn macro's r_gate of 0
-joins gate_outer to the gate. While spice/lna.spice still holds the gate resistance estimate, the
-wiring estimates and no damping branch, the bench reads it by ESTIMATED_PASSIVES instead, chosen
-by the estimates' names.
+c_damp. It has no gate resistance, since the extraction has none either.
 
-The drawn macro's own wiring on a net is the flat extraction's total capacitance on that net less
-the leaf extraction's on the port that the net reaches (macro_wiring). The core alone holds
-81.2 fF on g, 73.2 fF on s and 75.3 fF on d, and the clamp 42.9 fF on its pad, so a flat total
-taken whole would count these twice.
+The drawn macro's own wiring comes from its flat extraction pair by pair: the capacitance between
+two nets less what a leaf's own extraction holds between the ports those nets reach
+(macro_wiring). The core alone holds 81.2 fF on g, 73.2 fF on s and 75.3 fF on d, and the clamp
+56.5 fF on its pad, so a flat total taken whole would count these twice. A coupling between two
+nets that the model has, such as the 132.9 fF beside Cblk between g and lg, stays a coupling in
+parallel with that element, because lumped to ground it would load M1's gate and cost 1.6 dB of
+S21. Couplings to vss, vdd and the bias nets go to ground. The bench stops on a wiring below zero,
+which is how a leaf counted twice shows, and on a coupling of 1 fF or more between two RF nets
+for which the model has no element.
 
-gamma reads 1.58 to 1.79 for M1 and 1.27 to 1.45 for M2, from their noise currents into x in a
-.noise run of the core. From the model bench and the noise bench (``signoff sim
-signoff/lna.toml model`` and ``noise``):
+gamma reads 1.57 to 1.79 for M1 and 1.15 to 1.34 for M2, from their noise currents into x in a
+.noise run of the core. From the model bench and the noise bench of ``signoff run
+signoff/lna.toml``, on the extracted macro:
 
 .. list-table::
    :header-rows: 1
@@ -365,29 +449,29 @@ signoff/lna.toml model`` and ``noise``):
      - NF, circuit
      - NF, model
    * - tt
-     - 13.886 dB
-     - 13.882 dB
-     - 2.324 dB
-     - 2.325 dB
+     - 14.487 dB
+     - 14.471 dB
+     - 2.224 dB
+     - 2.223 dB
    * - ss_hot
-     - 13.777 dB
-     - 13.783 dB
-     - 2.936 dB
-     - 2.929 dB
+     - 14.053 dB
+     - 14.048 dB
+     - 2.815 dB
+     - 2.808 dB
    * - ss_cold
-     - 14.870 dB
-     - 14.873 dB
-     - 1.836 dB
-     - 1.834 dB
+     - 15.149 dB
+     - 15.141 dB
+     - 1.759 dB
+     - 1.755 dB
    * - ff_hot
-     - 12.188 dB
-     - 12.174 dB
-     - 2.736 dB
-     - 2.742 dB
+     - 13.319 dB
+     - 13.288 dB
+     - 2.622 dB
+     - 2.618 dB
 
-The model once read S21 0.30 to 0.38 dB high at every corner. Each idealisation of the model
-was put into the extracted circuit one at a time, in the fixture, and S21 at 2.44 GHz compared
-with the circuit's. The exact admittance matrix in place of the core gives the circuit's S21
+Before the macro was drawn, the model read S21 0.30 to 0.38 dB high at every corner on the
+extracted leaves. Each idealisation of the model was put into that circuit one at a time, in the
+fixture, and S21 at 2.44 GHz compared with the circuit's. The exact admittance matrix in place of the core gives the circuit's S21
 within 0.0001 dB, so nothing outside the matrix's five ports is lost.
 
 .. list-table::
@@ -442,13 +526,15 @@ within 0.0001 dB, so nothing outside the matrix's five ports is lost.
 The first three rows were the offset. The source at 0 V gave M1 6% more current than it has in
 the circuit, and the model dropped the phase of gm1 and gm2. Of the first row, the drain at vdd
 alone accounts for 0.008 to 0.014 dB. The last row is not an error of the model, whose matrix
-holds Ccas, but it shows that the cascode gate is far from an AC ground at 2.44 GHz.
+holds Ccas, but it shows that the cascode gate was far from an AC ground at 2.44 GHz, which is
+why Ccas was then enlarged to 5.0 pF.
 
 With Lg and Ls exchanged in the match file, the source inductor's 11.8 ohm takes about a third
 of M1's current. The model bench used to catch that slip only because its core stayed at the
-designed bias, and it now follows the circuit within 0.006 to 0.19 dB, so the slip is left to
-the s11 row. model_s21 catches a slip in the model itself instead: Cblk and Cout exchanged in its
-equations put its S21 6.9 to 7.2 dB below the circuit's at every corner.
+designed bias. It now follows the circuit within 0.03 to 0.22 dB on the extracted macro, so the
+entry lg_ls_exchanged_model stays as a listed miss and the slip is caught by the s11 row.
+model_s21 catches a slip in the model itself instead: Cblk and Cout exchanged in its equations
+put its S21 about 6 dB below the circuit's.
 
 Crossings
 ---------

@@ -197,3 +197,85 @@ saturation margin above 127 mV, power-down current at most 3.7 nA, wake-up withi
 crossing, no overshoot of iref at enable or when the reference arrives after enable, a mirror loop
 that settles monotonically in about 3 ns, an enable threshold of 0.63 to 0.82 V, and noise from the
 dividers and the mirror below 0.001 dB.
+
+Fourth round: the drawn leaves and the whole macro
+--------------------------------------------------
+
+The landed design with both leaves drawn was read as netlists, layout scripts, extracted figures
+and S-parameter sweeps, and given a supply-ripple testbench of its own. The plan to draw the whole
+macro and damp its supply was then reviewed by hand calculation against the as-built files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - The testbench's 1 nH supply lead and the 20 pF Csup resonate at 1.1 GHz with a Q near
+       25. A ripple on the board supply reached vdd 27.8 dB larger and rfout at +13.2 dB, and
+       S21 showed a second peak of +9 dB at 1.1 GHz.
+     - robustness, no row
+     - A damping branch across Csup, and a supply testbench (benches/supply.sp) that prints
+       the gain from the board supply to vdd and to rfout.
+     - row vdd_peak of signoff/lna_macro.toml at the four corners, with supply_to_out_db
+       printed beside it, and ``test_supply_peak_of_a_known_resonance``
+   * - 23
+     - A damping capacitor equal to Csup with 7 ohm still peaks near +9.8 dB, and no resistor
+       brings it below +8.7 dB.
+     - the new row fails at every corner
+     - Cdamp is 33 units of 30 um (59.4 pF, three times Csup) behind 7.5 ohm of
+       res_generic_po. Cdamp of 22 units was tried and peaked at 5.5 to 6.0 dB on the schematic.
+     - row vdd_peak
+   * - 24
+     - A resistor in series from the vdd pin to an inner supply node sits in series with the
+       tank's AC ground, because Lt returns to the pin, and costs 1.8 dB of S21.
+     - binding row at risk
+     - Not drawn. The damping branch is a shunt across Csup.
+     - row s21 at every corner on the extracted macro
+   * - 25
+     - Once the macro is listed, a patch of a leaf's layout script reaches the rows only through
+       a rebuilt build/gds/lna.gds, and signoff extracts a layout even when LVS fails.
+     - CI fails
+     - build/gds/lna.gds depends on both leaves' GDS in the Makefile, and every fault that
+       touches a layout script or spice/lna.spice builds it.
+     - the faults check of signoff/lna.toml
+   * - 26
+     - A model bench that builds its reference from the leaves and spice/lna.spice compares
+       against a third netlist, and reading the wiring per net from the flat macro counts the
+       core's own 81.2 fF on g twice.
+     - binding row judged on the wrong netlist
+     - The model bench lists lna, its reference S21 is lna's flat extraction, and the macro's
+       own wiring is the flat capacitance less the leaf's own on the same port, pair by pair.
+     - row model_s21, and the wiring tests in tests/test_model.py on tests/cases/wiring
+   * - 27
+     - The ESD loop was sized only from the pin to the pad. The clamp's drain bar was 3 um of
+       metal3 and its vss port a 0.23 um metal1 strip.
+     - margin, no row
+     - The whole loop is drawn for 1.33 A at one pulse current density (datasheet, ESD
+       loop), and the clamp's capacitance row was run again.
+     - row clamp_capacitance of signoff/lna_clamp.toml, and the widths in doc/datasheet.rst
+   * - 28
+     - At ff_hot the tank and the output match peaked near 2.6 GHz, so S21 was 12.19 dB and
+       S22 -8.2 dB at 2.44 GHz while tt read 13.89 dB and -15.7 dB.
+     - margin on s21, S22 target missed
+     - ``make match`` centres Lt and then Lg over the four corners, each where the worst
+       corner keeps the most margin.
+     - row s21 at every corner, s22_db printed beside it, and the margin tests in
+       tests/test_match.py
+   * - 29
+     - The layout cost 1.4 dB of S21 and 0.23 dB of NF at tt, and the figure of merit fell
+       from 9.2 to 5.9 per mW.
+     - performance
+     - Ccas is enlarged, because its reactance left M2's gate far from an AC ground. The gate
+       and x wiring of the core are unchanged.
+     - the figure of merit at tt in doc/datasheet.rst, from the sp, noise and tran figures
+   * - 30
+     - At five crossing corners the power-down figure, under about 2 nA in uA, looked to
+       signoff like a value without its prefix, so ``make crossings`` failed whatever else held.
+     - a record that can't fail usefully
+     - The pd bench lists ipd_ua in as_printed, and its post script refuses a negative current.
+     - ``make crossings``, and ``test_power_down_current_into_the_source_fails_the_post``

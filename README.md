@@ -10,10 +10,12 @@ amplifier down with a defined wake-up. The gate, source and tank inductors are l
 a Q of 10, outside the macro.
 
 ```
- vdd ──┬──────── Lt ─────┬──── Rd ──── vdd
-       │                 ld ─── Cout ─── rfout ── Rbl ── vss
-      Csup               │
-       │         vcas ── M2      (Ccas on vcas)
+ vdd ──┬── Csup ── vss
+       └── Rdamp ── Cdamp ── vss     (damped supply decoupling)
+ vdd ──────── Lt ─────┬──── Rd ──── vdd
+                      ld ─── Cout ─── rfout ── Rbl ── vss
+                      │
+              vcas ── M2      (Ccas on vcas)
  rfin ── Lg ── lg ── Cblk ── g ── M1
   │                         │     │
  lna_clamp, pad cap        Rb    ls ── Ls ── vss
@@ -23,9 +25,11 @@ a Q of 10, outside the macro.
                           Cbias
 ```
 
-The two leaf cells, lna_clamp and lna_core, are drawn in Magic from the kit's device generators
-(layout/), and every figure below is simulated on their extracted netlists. The passives and the
-wiring between the leaves stay in spice/lna.spice with estimated loads.
+The macro is drawn whole in Magic from the kit's device generators (layout/lna.tcl): the two
+leaf cells lna_clamp and lna_core, every MIM capacitor and resistor, and the wiring, 131.04 um
+by 454.00 um with its nine pins on metal4 at the edge. Every figure below is simulated on the
+flat extraction of that macro (capacitance only). The macro carries its own supply decoupling,
+whose resonance with the bond wire is damped by a resistor in series with three times Csup.
 
 ## Ports
 
@@ -43,47 +47,49 @@ wiring between the leaves stay in spice/lna.spice with estimated loads.
 
 ## Results
 
-Every figure below comes from `signoff run` on the configuration named, run by `make test`, with
-both cells drawn and extracted (capacitance only). Each value is the worst over the corners on
-which its row is judged (tt, ss_hot, ss_cold and ff_hot, defined in signoff/lna.limits.toml).
+Every figure below comes from `signoff run` on the configuration named, run by `make test`, on the
+flat extraction of the whole macro (capacitance only). Each value is the worst over the corners
+on which its row is judged (tt, ss_hot, ss_cold and ff_hot, defined in signoff/lna.limits.toml).
 
 | figure | limit | value | corner |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 12.19 dB | ff_hot |
-| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -18.47 dB | ff_hot |
-| noise figure at 2.44 GHz | at most 5 dB | 2.94 dB | ss_hot |
-| supply power, reference included | at most 12 mW (budget 6 mW) | 5.91 mW | tt |
+| S21 at 2.44 GHz | at least 10 dB | 13.32 dB | ff_hot |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -22.43 dB | ff_hot |
+| noise figure at 2.44 GHz | at most 5 dB | 2.82 dB | ss_hot |
+| supply power, reference included | at most 12 mW (budget 6 mW) | 5.90 mW | tt |
 | power-down supply current | at most 2 uA | 0.0026 uA | ff_hot |
-| wake-up to within 1 dB | at most 500 ns | 174 ns | ss_hot |
-| transient gain, -40 dBm tone | at least 10 dB | 12.21 dB | ff_hot |
-| least mu, 10 MHz to 20 GHz | at least 1 | 1.020 | ss_hot |
-| S21 over 30 mismatch samples | at least 10 dB | 13.54 dB | tt |
-| IIP3 (stretch) | at least -12 dBm | 0.19 dBm | tt |
-| model against extracted S21 | at most 1 dB | 0.014 dB | ff_hot |
+| wake-up to within 1 dB | at most 500 ns | 223 ns | ss_hot |
+| transient gain, -40 dBm tone | at least 10 dB | 13.33 dB | ff_hot |
+| least mu, 10 MHz to 20 GHz | at least 1 | 1.014 | ss_hot |
+| S21 over 30 mismatch samples | at least 10 dB | 14.24 dB | tt |
+| IIP3 (stretch) | at least -12 dBm | -0.55 dBm | tt |
+| model against extracted S21 | at most 1 dB | 0.031 dB | ff_hot |
 
-These rows come from signoff/lna.toml. The drawn cells have rows of their own.
+These rows come from signoff/lna.toml. The drawn cells have configurations and rows of their own.
 
 | configuration | figure | limit | value | corner |
 |---|---|---|---|---|
+| signoff/lna_macro.toml | gain from the board supply to vdd, 10 MHz to 6 GHz | at most 6 dB | 4.56 dB | ss_hot |
 | signoff/lna_core.toml | core current for the 300 uA reference | 2.7 to 3.3 mA | 2.90 to 3.22 mA | ss_cold, ff_hot |
 | signoff/lna_core.toml | iref pin below vdd | at least 0.25 V | 0.78 V | ss_cold |
-| signoff/lna_clamp.toml | clamp capacitance at 0 V, wiring included | at most 300 fF | 200.8 fF | ss_hot |
-| signoff/lna_clamp.toml | residual of the clamp fit | at most 1% | 0.0011% | ss_hot |
+| signoff/lna_clamp.toml | clamp capacitance at 0 V, wiring included | at most 300 fF | 214.5 fF | ss_hot |
+| signoff/lna_clamp.toml | residual of the clamp fit | at most 1% | 0.0010% | ss_hot |
 
-The clamp bench of the same run reports 42.9 fF of extracted wiring on the pad. Replacing the
+The clamp bench of the same run reports 56.5 fF of extracted wiring on the pad. Replacing the
 fitted clamp network by a fixed capacitor of its own 0 V value moves the S11 minimum by 0.06 MHz or
-less at every corner, the tt value used at every corner by up to 6.3 MHz, and the drain junction
-alone by 34 to 38 MHz. doc/datasheet.rst describes the macro for an integrator, with the clamp
-network, the pin positions, the linearity records and the model's curves.
+less at every corner, the tt value used at every corner by up to 6.0 MHz, and the drain junction
+alone by 37 to 41 MHz. doc/datasheet.rst describes the macro for an integrator, with the pin
+positions, the supply decoupling, the ESD loop, the clamp network, the linearity records and the
+model's curves.
 
-The macro's views are the layout scripts, the LEF abstracts in lef/ (written by Magic from the
-layout scripts and checked against a fresh build), the SPICE netlists in spice/ and the
-Verilog-A model in model/lna.va, compiled by OpenVAF into build/model/lna.osdi.
+The macro's views are the layout scripts, the LEF abstracts in lef/ (lef/lna.lef for the macro,
+written by Magic from the layout scripts and checked against a fresh build), the SPICE netlists
+in spice/ and the Verilog-A model in model/lna.va, compiled by OpenVAF into build/model/lna.osdi.
 
 ## Building and testing
 
 ```
-make          # draws the cells, then sp, noise and tran at tt on the extracted cells, as a table
+make          # draws the macro, then sp, noise and tran at tt on its extraction, as a table
 make test     # builds everything from source, runs pytest, then signoff run on every configuration
 ```
 
@@ -93,30 +99,32 @@ environment in .venv from requirements.txt. A few more targets serve the design 
 
 | target | what it does |
 |---|---|
-| `make match` | regenerates spice/match.spice from the clamp fit and the core's input admittance, both extracted |
+| `make match` | regenerates spice/match.spice on the extracted macro, centred over the four corners |
 | `make headroom` | bias voltages and saturation margins of M1, M2, MB and the replica cascode, on the schematic at the four corners |
 | `make pd-budget` | power-down current device by device, on the schematic at ff_hot |
-| `make crossings` | sp, tran, pd and the core's bias at seven corners beyond the sign-off's, outside CI |
+| `make crossings` | sp, tran, pd, the core's bias and the supply ripple at seven corners beyond the sign-off's, outside CI |
 | `make linearity` | IIP3, 1 dB compression and a 2 GHz blocker at the four corners, outside CI |
 | `make plots` | the datasheet's curves in doc/images, from the runs that `make test` leaves in build/ |
-| `make pictures` | the pictures of the drawn cells in doc/images, with KLayout |
+| `make pictures` | the pictures of the macro and its leaves in doc/images, with KLayout |
 
 ## Sign-off
 
 `signoff` judges every row of the specification at every corner. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. signoff/lna_clamp.toml and signoff/lna_core.toml, which
-judge DRC, LVS, extraction and each cell's own rows, end in `SIGNOFF PASS`. The verdict of
-signoff/lna.toml is `SIGNOFF OPEN`, because signoff/pending lists one planted fault that the
-power-down row does not catch, with its reason. The same slip is caught by the typical-corner
-gain row.
+and only `SIGNOFF PASS` is signed off. signoff/lna_macro.toml, signoff/lna_clamp.toml and
+signoff/lna_core.toml, which judge DRC, LVS, extraction, the LEF abstracts and each cell's own
+rows, end in `SIGNOFF PASS`. The verdict of signoff/lna.toml is `SIGNOFF OPEN`, because
+signoff/pending lists two planted faults that their rows do not catch, each with its reason. The
+power-down row does not see the iref diverter driven by en, which the typical-corner gain row
+catches, and the model row follows the circuit through Lg and Ls exchanged, which the S11 row
+catches.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice | the circuits, one block a file, and the generated match values |
-| layout | the Magic scripts that draw lna_clamp and lna_core |
-| lef | the cells' LEF abstracts, written by the layout scripts |
+| layout | the Magic scripts that draw the macro lna and its leaves lna_clamp and lna_core |
+| lef | the LEF abstracts of the macro and its leaves, written by the layout scripts |
 | model | the Verilog-A model |
 | benches | the testbenches, one deck each, and their shared fixture |
 | lna | measurement, clamp fit, match, model bench and plot code |
