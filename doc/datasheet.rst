@@ -296,9 +296,10 @@ Frequency response
 ------------------
 
 The long records come from the Verilog-A model (model bench of ``signoff run
-signoff/lna.toml``), whose S21 lies within 0.031 dB of the extracted macro's at 2.44 GHz. The
-damped supply decoupling leaves a low, broad rise in S21 between 0.6 and 1 GHz where the supply
-lead once resonated with Csup.
+signoff/lna.toml``), whose S21 lies within 0.031 dB of the extracted macro's at 2.44 GHz. With
+the damped supply decoupling the extracted macro's S21 has no second peak where the supply lead
+once resonated with Csup. It rises steadily from -26 dB at 0.3 GHz and -4 dB at 1.1 GHz to the
+band at tt (sp bench).
 
 .. image:: images/s_parameters.png
 
@@ -520,10 +521,10 @@ that arrives later starts the same sequence when it arrives.
 Linearity
 ---------
 
-From ``make linearity`` on the extracted cells, outside CI. IIP3 is taken from two tones 5 MHz
-apart at -30 dBm each, and the 1 dB compression point from the gain of a 2.44 GHz tone at input
-levels of -40 to 0 dBm. The blocker is a 2.0 GHz tone at the pad beside a -40 dBm tone at
-2.44 GHz, and the table gives how far the tone's gain falls.
+From ``make linearity`` on the extracted macro, outside CI (665 s on 8 cores). IIP3 is taken from
+two tones 5 MHz apart at -30 dBm each, and the 1 dB compression point from the gain of a 2.44 GHz
+tone at input levels of -40 to 0 dBm. The blocker is a 2.0 GHz tone at the pad beside a -40 dBm
+tone at 2.44 GHz, and the table gives how far the tone's gain falls.
 
 .. list-table::
    :header-rows: 1
@@ -534,35 +535,35 @@ levels of -40 to 0 dBm. The blocker is a 2.0 GHz tone at the pad beside a -40 dB
      - ss_cold
      - ff_hot
    * - IIP3
-     - 0.19 dBm
-     - -1.84 dBm
-     - -2.82 dBm
-     - -0.58 dBm
+     - -0.55 dBm
+     - -1.74 dBm
+     - -3.07 dBm
+     - -1.34 dBm
    * - input 1 dB compression point
-     - -9.7 dBm
-     - -12.6 dBm
-     - -13.0 dBm
-     - -9.1 dBm
+     - -9.5 dBm
+     - -11.8 dBm
+     - -12.4 dBm
+     - -9.4 dBm
    * - gain loss, blocker at -30 dBm
      - 0.01 dB
      - 0.03 dB
      - 0.04 dB
      - 0.02 dB
    * - gain loss, blocker at -20 dBm
-     - 0.14 dB
+     - 0.13 dB
+     - 0.30 dB
      - 0.36 dB
-     - 0.41 dB
      - 0.15 dB
    * - gain loss, blocker at -15 dBm
-     - 0.45 dB
-     - 1.39 dB
-     - 1.52 dB
-     - 0.39 dB
+     - 0.38 dB
+     - 1.16 dB
+     - 1.27 dB
+     - 0.40 dB
    * - gain loss, blocker at -10 dBm
-     - 2.05 dB
-     - 3.71 dB
-     - 4.07 dB
-     - 0.90 dB
+     - 1.80 dB
+     - 3.32 dB
+     - 3.69 dB
+     - 1.00 dB
 
 The compression point is interpolated linearly in dB between input levels 5 dB apart.
 

@@ -539,11 +539,10 @@ put its S21 about 6 dB below the circuit's.
 Crossings
 ---------
 
-``make crossings`` runs sp, tran and pd and the core's bias bench once on the extracted cells at
-seven corners beyond the sign-off's four, and sp with 50 fF and 200 fF pads at tt (crossings/).
-No row is missed there. The power-down figures are all below 3 nA, but at five of these corners
-signoff reported the pd row as not measured, because a figure under about 2 nA looks to it like a
-value without its unit prefix, so the target exits with an error.
+``make crossings`` runs sp, tran, pd, the core's bias bench and the supply bench once on the
+extracted macro at seven corners beyond the sign-off's four, and sp with 50 fF and 200 fF pads at
+tt (crossings/). It took 297 s and exited 0, and no row is missed there. The pd bench lists its
+figure as printed, so power-down currents under 2 nA are read at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -557,98 +556,111 @@ value without its unit prefix, so the target exits with an error.
      - power-down
      - core current
      - iref below vdd
+     - supply to vdd
    * - ff, 1.98 V, -40 C, low res and cap
-     - 13.78 dB
-     - -19.17 dB
-     - 1.028
-     - 13.81 dB
-     - 6.83 mW
+     - 14.97 dB
+     - -22.83 dB
+     - 1.019
+     - 14.97 dB
+     - 6.82 mW
      - 0.17 nA
      - 3.145 mA
      - 1.245 V
+     - 4.29 dB
    * - ff, 1.62 V, 85 C, low res and cap
-     - 11.79 dB
-     - -18.08 dB
-     - 1.031
-     - 11.82 dB
-     - 5.60 mW
+     - 12.88 dB
+     - -21.81 dB
+     - 1.024
+     - 12.88 dB
+     - 5.59 mW
      - 2.75 nA
      - 3.150 mA
      - 0.895 V
+     - 4.11 dB
    * - ss, 1.62 V, 85 C, low res and cap
-     - 12.54 dB
-     - -21.82 dB
-     - 1.028
-     - 12.56 dB
+     - 13.46 dB
+     - -25.40 dB
+     - 1.021
+     - 13.46 dB
      - 5.23 mW
      - 1.62 nA
      - 2.927 mA
      - 0.840 V
+     - 4.12 dB
    * - ff, 1.98 V, 85 C, high res and cap
-     - 13.68 dB
-     - -24.31 dB
-     - 1.021
-     - 13.67 dB
-     - 6.98 mW
+     - 14.12 dB
+     - -23.61 dB
+     - 1.014
+     - 14.10 dB
+     - 6.97 mW
      - 2.45 nA
      - 3.201 mA
      - 1.274 V
+     - 4.54 dB
    * - sf, 1.8 V, 27 C
-     - 13.90 dB
-     - -25.83 dB
-     - 1.023
-     - 13.91 dB
-     - 5.92 mW
+     - 14.61 dB
+     - -24.43 dB
+     - 1.016
+     - 14.61 dB
+     - 5.91 mW
      - 0.28 nA
      - 2.987 mA
      - 1.072 V
+     - 4.03 dB
    * - fs, 1.8 V, 27 C
-     - 13.81 dB
-     - -26.43 dB
-     - 1.027
-     - 13.81 dB
-     - 5.89 mW
+     - 14.31 dB
+     - -25.53 dB
+     - 1.019
+     - 14.30 dB
+     - 5.88 mW
      - 0.17 nA
      - 2.973 mA
      - 0.990 V
+     - 4.04 dB
    * - ss, 1.98 V, -40 C, high res and cap
-     - 15.08 dB
-     - -22.83 dB
-     - 1.021
-     - 15.07 dB
-     - 6.36 mW
+     - 15.38 dB
+     - -22.81 dB
+     - 1.014
+     - 15.36 dB
+     - 6.35 mW
      - 0.16 nA
      - 2.917 mA
      - 1.151 V
+     - 4.21 dB
    * - tt, 50 fF pads
-     - 13.91 dB
-     - -25.25 dB
-     - 1.034
+     - 14.48 dB
+     - -23.43 dB
+     - 1.024
+     -
      -
      -
      -
      -
      -
    * - tt, 200 fF pads
-     - 13.82 dB
-     - -22.94 dB
-     - 1.015
+     - 14.48 dB
+     - -25.16 dB
+     - 1.011
+     -
      -
      -
      -
      -
      -
 
-The lowest gain, at ff with 1.62 V and 85 C, is 1.8 dB above the row.
+The lowest gain, at ff with 1.62 V and 85 C, is 2.9 dB above the row, and the least mu, 1.011
+with 200 fF pads, sits at the 20 GHz edge like the sign-off corners'.
 
 Run time
 --------
 
-Each run below was timed alone with ``/usr/bin/time`` around ``signoff sim`` on the extracted
-cells at tt, one thread, post script included. The whole ``signoff run signoff/lna.toml`` took
-270 s of wall time and 609 s of CPU on 8 cores with the model and its fault, of which the spec
-check took 86 s and the faults 184 s. signoff/lna_clamp.toml and signoff/lna_core.toml took 7.0 s and 6.3 s. The whole of .ci/run, in a
-fresh clone with an empty HOME, took 6 min 48 s of wall time and 15 min 18 s of CPU on 8 cores.
+Each run below was timed with ``/usr/bin/time`` around ``signoff sim`` on the extracted macro at
+tt, one thread, post script included, while ``make linearity`` ran beside it. The whole
+``signoff run signoff/lna.toml`` took 209 s of wall time and 525 s of CPU on 8 cores, of which
+the spec check took 46 s and the faults 161 s. signoff/lna_macro.toml took 30 s, 25 s of it in
+DRC, and signoff/lna_clamp.toml and signoff/lna_core.toml took 5.4 s and 7.6 s. ``make build``
+spends about 50 s in the match, whose corner sweeps run the four corners at once. The whole of
+.ci/run, in a fresh clone with an empty HOME, is timed in the section below.
 
 .. list-table::
    :header-rows: 1
@@ -656,27 +668,27 @@ fresh clone with an empty HOME, took 6 min 48 s of wall time and 15 min 18 s of 
    * - run
      - wall time a corner
    * - sp
-     - 5.8 s
+     - 5.4 s
    * - noise
-     - 5.7 s
+     - 5.2 s
    * - tran
-     - 13.3 s
+     - 9.8 s
    * - pd
-     - 6.8 s
-   * - wake (tt and ss_hot)
-     - 56.1 s and 57.5 s
-   * - iip3 (tt)
-     - 45.5 s
-   * - bias (lna_core)
-     - 5.0 s
-   * - clamp (lna_clamp)
-     - 4.2 s
+     - 6.6 s
+   * - wake
+     - 40.8 s
+   * - iip3
+     - 27.8 s
    * - model
-     - about 10 s
-   * - compression (``make linearity``, seven fixtures)
-     - 6.6 min
-   * - blocker (``make linearity``, five fixtures)
-     - 3.8 min
+     - 11.7 s
+   * - supply (lna_macro)
+     - 4.5 s
+   * - bias (lna_core)
+     - 2.9 s
+   * - clamp (lna_clamp)
+     - 2.9 s
+   * - ``make crossings``, all corners
+     - 297 s
 
-The wake run is about seven times as long as on the schematic (8.5 s), because the extracted
-core has an instance for each finger.
+The flat macro simulates about as fast as the two extracted leaves did, because the MIMs and
+resistors add few nodes beside the core's 180 finger instances.
