@@ -44,7 +44,7 @@ headroom: $(VENV)/ready
 # drawn cells and their abstracts
 # Each layout script ends in Magic's lef write, since the core's point labels come back
 # from its GDS as plain text and no longer as ports.
-build/gds/%.gds build/lef/%.lef: layout/%.tcl
+build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/gds build/lef
 	@rm -f build/gds/$*.gds build/lef/$*.lef
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1 \
