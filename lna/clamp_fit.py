@@ -1,13 +1,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+
+from lna.ngspice import SimulationError, read_raw, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -119,55 +120,6 @@ def sweep_deck(includes, biases, folder):
                   f"write {Path(folder) / sweep_name(index)} admittance"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def run_ngspice(deck, folder, name, environment=None, outputs=()):
-    """Run a deck in batch mode. Its output files are removed first, so none can be left from an earlier run."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
-    deck_path.write_text(deck)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment, timeout=600)
-    text = log_path.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if done.returncode != 0 or errors:
-        raise FitError(f"ngspice failed on {deck_path} (exit {done.returncode}): {'; '.join(errors[:3])}")
-    return text
-
-
-def read_raw(path):
-    """One complex vector against frequency from a binary ngspice raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"sweep {path} is missing")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise FitError(f"sweep {path} is not a binary ngspice raw file")
-    header = data[:marker].decode(errors="replace")
-    variables = re.search(r"No\. Variables:\s*(\d+)", header)
-    points = re.search(r"No\. Points:\s*(\d+)", header)
-    flags = re.search(r"Flags:\s*(.*)", header)
-    if not (variables and points and flags):
-        raise FitError(f"sweep {path} has a garbled header")
-    variables, points = int(variables[1]), int(points[1])
-    if "complex" not in flags[1] or variables != 2 or points < 1:
-        raise FitError(f"sweep {path} does not hold one complex vector against frequency")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) != points * variables * 16:
-        raise FitError(f"sweep {path} holds {len(body)} bytes for {points} points")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, variables, 2)
-    frequency = values[:, 0, 0].copy()
-    vector = values[:, 1, 0] + 1j * values[:, 1, 1]
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(vector))):
-        raise FitError(f"sweep {path} holds a value that is not finite")
-    if np.any(np.diff(frequency) <= 0):
-        raise FitError(f"sweep {path} has frequencies out of order")
-    return frequency, vector
 
 
 def read_sweeps(folder, biases):
@@ -478,7 +430,7 @@ def main():
         # the tt capacitance comes from the match file, since a bench may read no other corner's run
         capacitors = {"fixed": fixed, "tt": parameters[TT_CAPACITANCE], "junction": network.cj0}
         minima = s11_minima([header, netlist, ROOT / "spice" / "inductor.spice"], parameters, capacitors, folder)
-    except (FitError, OSError, ValueError, subprocess.SubprocessError) as error:
+    except (FitError, SimulationError, OSError, ValueError) as error:
         print(f"clamp_fit: {error}", file=sys.stderr)
         return 1
 

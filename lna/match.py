@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, nnls
 
-from lna import clamp_fit
+from lna import clamp_fit, ngspice
 from lna.clamp_fit import FitError
 
 ROOT = clamp_fit.ROOT
@@ -181,8 +180,8 @@ def simulate(title, folder, body, sweep, vectors, environment, corner="tt"):
     name = title.split()[0] if corner == "tt" else f"{title.split()[0]}_{corner}"
     outputs = [f"{key}_{corner}.raw" for key in vectors]
     text = deck(title, folder, body, sweep, {f"{key}_{corner}": value for key, value in vectors.items()}, corner)
-    clamp_fit.run_ngspice(text, folder, name, environment, outputs)
-    return {key: clamp_fit.read_raw(folder / f"{key}_{corner}.raw") for key in vectors}
+    ngspice.run_ngspice(text, folder, name, environment, outputs)
+    return {key: ngspice.read_raw(folder / f"{key}_{corner}.raw") for key in vectors}
 
 
 def at_center(result):
@@ -399,7 +398,7 @@ def main(argv=None):
     try:
         result = design(leaf_netlists(arguments.netlists))
         text = match_file(result)
-    except (FitError, OSError, ValueError, subprocess.SubprocessError) as error:
+    except (FitError, ngspice.SimulationError, OSError, ValueError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1
 

@@ -1,13 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lna import clamp_fit, measure
+from lna import clamp_fit, measure, ngspice
 from lna.clamp_fit import FitError
 
 ROOT = clamp_fit.ROOT
@@ -206,7 +205,7 @@ def wiring_parameters(wiring, signal=SIGNAL_WIRING, quiet=QUIET_WIRING, coupling
 
 def run(title, folder, lines, environment, outputs):
     deck = "\n".join([f"* {title}", *lines, ".end", ""])
-    return clamp_fit.run_ngspice(deck, folder, title.replace(" ", "_"), environment, outputs)
+    return ngspice.run_ngspice(deck, folder, title.replace(" ", "_"), environment, outputs)
 
 
 def write_vectors(folder, vectors):
@@ -217,7 +216,7 @@ def write_vectors(folder, vectors):
 
 
 def read_vectors(folder, names):
-    return {name: clamp_fit.read_raw(Path(folder) / f"{name}.raw") for name in names}
+    return {name: ngspice.read_raw(Path(folder) / f"{name}.raw") for name in names}
 
 
 def passive_values(elements, includes, folder, environment):
@@ -607,7 +606,7 @@ def main():
         folder = Path(folder)
         parameters, fit, environment = build_model(Path(header), Path(netlist), vdd, kelvin, folder)
         figures = compare(Path(header), Path(netlist), parameters, folder, environment)
-    except (FitError, measure.MeasurementError, OSError, ValueError, subprocess.SubprocessError) as error:
+    except (FitError, ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["core_reading_error_pct"] = 100 * fit

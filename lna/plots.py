@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from lna import clamp_fit, measure, post
+from lna.ngspice import SimulationError
 from lna.clamp_fit import FitError
 from lna.measure import MeasurementError
 
@@ -271,7 +272,7 @@ def main(argv=None):
         path = arguments.output / file_name
         try:
             draw(folders[configuration], path)
-        except (PlotError, FitError, MeasurementError, OSError, ValueError) as error:
+        except (PlotError, FitError, SimulationError, MeasurementError, OSError, ValueError) as error:
             print(f"plots {name}: {error}", file=sys.stderr)
             failed += 1
             continue

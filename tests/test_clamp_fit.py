@@ -102,45 +102,6 @@ def test_check_rejects_a_poor_fit():
         clamp_fit.check_network(network, residuals | {"residual_pct": 1.5})
 
 
-def test_read_raw_round_trip(tmp_path):
-    frequency = clamp_fit.sweep_frequencies()
-    values = (1e-6 + 1j * 2 * np.pi * frequency * 1e-13)
-    write_raw(tmp_path / "good.raw", frequency, values)
-    read_frequency, read_values = clamp_fit.read_raw(tmp_path / "good.raw")
-    assert np.array_equal(read_frequency, frequency)
-    assert np.array_equal(read_values, values)
-
-
-def test_read_raw_fails_on_missing_file(tmp_path):
-    with pytest.raises(FitError):
-        clamp_fit.read_raw(tmp_path / "absent.raw")
-
-
-def test_read_raw_fails_on_truncated_file(tmp_path):
-    frequency = clamp_fit.sweep_frequencies()
-    write_raw(tmp_path / "short.raw", frequency, np.ones(len(frequency)) * (1 + 1j))
-    data = (tmp_path / "short.raw").read_bytes()
-    (tmp_path / "short.raw").write_bytes(data[:-16])
-    with pytest.raises(FitError):
-        clamp_fit.read_raw(tmp_path / "short.raw")
-
-
-def test_read_raw_fails_on_garbled_header(tmp_path):
-    frequency = clamp_fit.sweep_frequencies()
-    write_raw(tmp_path / "garbled.raw", frequency, np.ones(len(frequency)) * (1 + 1j))
-    data = (tmp_path / "garbled.raw").read_bytes().replace(b"No. Points", b"No. Pints")
-    (tmp_path / "garbled.raw").write_bytes(data)
-    with pytest.raises(FitError):
-        clamp_fit.read_raw(tmp_path / "garbled.raw")
-
-
-def test_read_raw_fails_on_real_data(tmp_path):
-    frequency = clamp_fit.sweep_frequencies()
-    write_raw(tmp_path / "real.raw", frequency, np.ones(len(frequency)) * (1 + 1j), flags="real")
-    with pytest.raises(FitError):
-        clamp_fit.read_raw(tmp_path / "real.raw")
-
-
 def test_read_sweeps_fails_on_a_short_sweep(tmp_path):
     frequency = clamp_fit.sweep_frequencies()[:-3]
     write_raw(tmp_path / clamp_fit.sweep_name(0), frequency, np.ones(len(frequency)) * (1 + 1j))
@@ -269,9 +230,3 @@ def test_clamp_cell_fits_at_tt(tmp_path):
     assert residuals["residual_pct"] < clamp_fit.RESIDUAL_LIMITS_PCT["residual_pct"]
     assert 100e-15 < network.capacitance(0.0) < 300e-15
     assert network.capacitance(0.0) == pytest.approx(float(np.interp(0.0, network.biases, low_frequency)), rel=1e-3)
-
-
-def test_run_ngspice_fails_on_a_deck_error(tmp_path):
-    deck = "* broken\nvpad pad 0 dc 0 ac 1\nxclamp pad 0 no_such_cell\n.control\nac lin 1 1e9 1e9\n.endc\n.end\n"
-    with pytest.raises(FitError):
-        clamp_fit.run_ngspice(deck, tmp_path, "broken")

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from lna import clamp_fit, plots
+from lna.ngspice import SimulationError
 from lna.plots import PlotError
 from test_clamp_fit import KNOWN, known_sweeps, write_raw
 
@@ -199,7 +200,7 @@ def test_clamp_figure_from_known_sweeps(tmp_path):
 def test_clamp_curves_fail_on_a_missing_sweep(tmp_path):
     clamp_run(tmp_path)
     (tmp_path / clamp_fit.sweep_name(4)).unlink()
-    with pytest.raises(clamp_fit.FitError, match="missing"):
+    with pytest.raises(SimulationError, match="missing"):
         plots.clamp_curves(tmp_path)
 
 
