@@ -1,12 +1,12 @@
 * testbench network around the lna macro
-.subckt fixture supply reference drive en rfin rfout pad=100f
+.subckt fixture supply reference drive en rfin rfout pad=100f reference_current=300u
 
 * supply lead, so the macro works from its own decoupling
 lsupply supply lead 1n
 rsupply lead vdd 0.2
 
 * reference current, counted in the supply that feeds it
-ireference reference iref 300u
+ireference reference iref {reference_current}
 rreference reference iref 1meg
 creference reference iref 1p
 
