@@ -19,6 +19,7 @@ ROOT = clamp_fit.ROOT
 RUNS = ROOT / "build" / "signoff" / "lna"
 CLAMP_RUNS = ROOT / "build" / "signoff" / "lna_clamp"
 MACRO_RUNS = ROOT / "build" / "signoff" / "lna_macro"
+COMPRESSION_RUNS = ROOT / "build" / "signoff" / "lna.sim.compression"
 IMAGES = ROOT / "doc" / "images"
 
 CLAMP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
@@ -26,6 +27,7 @@ WAKE_CORNERS = ("tt", "ss_hot")
 SWEEP_CORNERS = ("tt", "ss_hot", "ff_hot")
 NOISE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 SUPPLY_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
+COMPRESSION_CORNERS = ("tt", "ss_hot", "ff_hot")
 
 MODEL_SWEEP = "model_sweep.txt"
 SWEEP_COLUMNS = ("frequency", "s11_db", "s21_db", "s22_db", "nf_db")
@@ -113,7 +115,7 @@ def draw_clamp(runs, path, corners=CLAMP_CORNERS):
     axes.plot([], [], color="0.3", linewidth=1.2, label="fitted network")
     axes.set_xlabel("pad bias (V)")
     axes.set_ylabel("clamp capacitance (fF)")
-    axes.set_title("Clamp capacitance against pad bias")
+    axes.set_title("Clamp capacitance against pad bias, extracted clamp")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, ncol=2, loc="lower left")
     save(figure, path)
@@ -141,7 +143,7 @@ def draw_wake(runs, path, corners=WAKE_CORNERS):
         axes.plot(time * 1e9, amplitude * 1e3, color=COLOURS[corner], linewidth=1.0, label=corner)
     axes.set_xlabel("time after enable (ns)")
     axes.set_ylabel("output amplitude (mV)")
-    axes.set_title("Wake-up envelope, -40 dBm tone at 2.44 GHz")
+    axes.set_title("Wake-up envelope, extracted macro, -40 dBm tone at 2.44 GHz")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, path)
@@ -187,7 +189,7 @@ def draw_sweeps(runs, path, corners=SWEEP_CORNERS):
         panel.set_xlim(SWEEP_SPAN[0] / 1e9, SWEEP_SPAN[1] / 1e9)
         panel.grid(alpha=0.3)
     axes[0].legend(fontsize=8)
-    figure.suptitle("S-parameters, 50 ohm ports")
+    figure.suptitle("S-parameters of the Verilog-A model, 50 ohm ports")
     save(figure, path)
 
 
@@ -202,7 +204,8 @@ def draw_noise(runs, path, corners=NOISE_CORNERS):
     axes.set_xlim(NOISE_SPAN[0] / 1e9, NOISE_SPAN[1] / 1e9)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("noise figure (dB)")
-    axes.set_title(f"Noise figure, {measure.BAND_HZ[0] / 1e9:.2f} to {measure.BAND_HZ[1] / 1e9:.2f} GHz band shaded")
+    axes.set_title(f"Noise figure of the Verilog-A model, {measure.BAND_HZ[0] / 1e9:.2f} to "
+                   f"{measure.BAND_HZ[1] / 1e9:.2f} GHz band shaded")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, path)
@@ -235,6 +238,29 @@ def draw_supply(runs, path, corners=SUPPLY_CORNERS):
     save(figure, path)
 
 
+# large-signal gain
+
+def compression_gains(folder):
+    """Input levels in dBm and the gain of a 2.44 GHz tone at each, as the compression bench takes them."""
+    figures = dict(post.compression(Path(folder)))
+    gains = [figures[f"gain_{post.level_name(dbm)}_db"] for dbm in post.COMPRESSION_LEVELS_DBM]
+    return np.array(post.COMPRESSION_LEVELS_DBM, float), np.array(gains), figures["p1db_dbm"]
+
+
+def draw_compression(runs, path, corners=COMPRESSION_CORNERS):
+    curves = {corner: compression_gains(run_folder(runs, "compression", corner)) for corner in corners}
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    for corner, (levels, gains, p1db) in curves.items():
+        axes.plot(levels, gains, "o-", color=COLOURS[corner], linewidth=1.2, markersize=3.5,
+                  label=f"{corner}, P1dB {p1db:.1f} dBm")
+    axes.set_xlabel("available input power (dBm)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Large-signal gain at 2.44 GHz, extracted macro")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
 def save(figure, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -250,6 +276,7 @@ FIGURES = {
     "sparameters": ("s_parameters.png", draw_sweeps, "lna"),
     "noise": ("noise_figure.png", draw_noise, "lna"),
     "supply": ("supply_ripple.png", draw_supply, "macro"),
+    "compression": ("large_signal_gain.png", draw_compression, "compression"),
 }
 
 
@@ -259,12 +286,15 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=RUNS, help="signoff's folder for signoff/lna.toml")
     parser.add_argument("--clamp-runs", type=Path, default=CLAMP_RUNS, help="signoff's folder for signoff/lna_clamp.toml")
     parser.add_argument("--macro-runs", type=Path, default=MACRO_RUNS, help="signoff's folder for signoff/lna_macro.toml")
+    parser.add_argument("--compression-runs", type=Path, default=COMPRESSION_RUNS,
+                        help="signoff's folder for the compression bench of make linearity")
     parser.add_argument("--output", type=Path, default=IMAGES)
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.figures if name not in FIGURES]
     if unknown:
         parser.error(f"no figure {', '.join(unknown)}; the figures are {', '.join(FIGURES)}")
-    folders = {"lna": arguments.runs, "clamp": arguments.clamp_runs, "macro": arguments.macro_runs}
+    folders = {"lna": arguments.runs, "clamp": arguments.clamp_runs, "macro": arguments.macro_runs,
+               "compression": arguments.compression_runs}
 
     failed = 0
     for name in dict.fromkeys(arguments.figures or FIGURES):

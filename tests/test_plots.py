@@ -1,9 +1,11 @@
 import math
+import os
+import time
 
 import numpy as np
 import pytest
 
-from lna import clamp_fit, plots
+from lna import clamp_fit, measure, plots, post
 from lna.ngspice import SimulationError
 from lna.plots import PlotError
 from test_clamp_fit import KNOWN, known_sweeps, write_raw
@@ -268,3 +270,38 @@ def test_supply_figure_fails_loudly_without_a_corner(tmp_path, capsys):
     write_supply(tmp_path / "runs" / "spec" / "supply" / "tt")
     assert plots.main(["--macro-runs", str(tmp_path / "runs"), "--output", str(tmp_path / "images"), "supply"]) == 1
     assert "supply/ss_hot is missing" in capsys.readouterr().err
+
+
+def write_compression(folder, gains_db):
+    """A 2.44 GHz tone at each compression level, with the gain given at that level."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("* compression\n")
+    past = time.time() - 60
+    os.utime(folder / "run.sp", (past, past))
+    stop = post.LINEARITY_STOP
+    time_points = np.arange(0, stop + 1e-15, 10e-12)
+    names, columns = ["time"], [time_points]
+    for dbm, gain in zip(post.COMPRESSION_LEVELS_DBM, gains_db):
+        amplitude = 10 ** (gain / 20) * measure.available_peak(dbm) / 2
+        names.append(f"v(rfout_{post.level_name(dbm)})")
+        columns.append(amplitude * np.sin(2 * np.pi * 2.44e9 * time_points))
+    with open(folder / "compression.txt", "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.column_stack(columns), fmt="%.12g")
+
+
+def test_compression_gains_of_known_tones(tmp_path):
+    gains = [15.0, 14.9, 14.7, 14.2, 13.0, 10.0, 6.0]
+    write_compression(tmp_path, gains)
+    levels, read, p1db = plots.compression_gains(tmp_path)
+    assert list(levels) == list(post.COMPRESSION_LEVELS_DBM)
+    assert np.allclose(read, gains, atol=0.01)
+    # 1 dB below 15 dB lies between -15 dBm (14.2 dB) and -10 dBm (13.0 dB)
+    assert p1db == pytest.approx(-15 + 5 * 0.2 / 1.2, abs=0.05)
+
+
+def test_compression_figure_fails_loudly_without_a_corner(tmp_path, capsys):
+    write_compression(tmp_path / "runs" / "spec" / "compression" / "tt", [15.0, 14.9, 14.7, 14.2, 13.0, 10.0, 6.0])
+    assert plots.main(["--compression-runs", str(tmp_path / "runs"), "--output", str(tmp_path / "images"),
+                       "compression"]) == 1
+    assert "compression/ss_hot is missing" in capsys.readouterr().err

@@ -1,0 +1,77 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from lna import clamp_fit, measure, post
+from lna.measure import MeasurementError
+
+ROOT = clamp_fit.ROOT
+RUNS = ROOT / "build" / "signoff" / "lna.sim.sp"
+VIEWS = ROOT / "build" / "views"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
+SWEEPS = ("sp_sweep.txt", "sp_edge.txt", "sp_band.txt")
+NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+SPAN_HZ = (10e6, 20e9)
+REFERENCE_OHMS = 50.0
+
+
+def two_port(folder):
+    """Frequencies and 2 by 2 S-matrices of one sp run, its three sweeps merged in rising frequency."""
+    frequency, matrices = [], []
+    for name in SWEEPS:
+        data = post.waveforms(Path(folder), name)
+        frequency.append(measure.column(data, "frequency", name).real)
+        s11, s12, s21, s22 = (measure.column(data, vector, name) for vector in NAMES)
+        matrices.append(np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2))
+    frequency, matrices = np.concatenate(frequency), np.concatenate(matrices)
+    order = np.argsort(frequency, kind="stable")
+    frequency, matrices = frequency[order], matrices[order]
+
+    # the band sweep repeats a few points of the decade sweep, which a Touchstone file may not hold twice
+    keep = np.concatenate([[True], np.diff(frequency) > 1.0])
+    frequency, matrices = frequency[keep], matrices[keep]
+    if frequency[0] > SPAN_HZ[0] * (1 + 1e-9) or frequency[-1] < SPAN_HZ[1] * (1 - 1e-9):
+        raise MeasurementError(f"{folder}: the sweeps cover {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                               f"not {SPAN_HZ[0]:.4g} to {SPAN_HZ[1]:.4g} Hz")
+    return frequency, matrices
+
+
+def write_view(frequency, matrices, path, comment):
+    network = skrf.Network(frequency=frequency, s=matrices, z0=REFERENCE_OHMS, f_unit="Hz", comments=comment)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    network.write_touchstone(filename=path.stem, dir=path.parent, skrf_comment=False, form="ri")
+    written = path.with_suffix(".s2p")
+    if not written.is_file():
+        raise MeasurementError(f"scikit-rf wrote no {written}")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.views")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="signoff's folder of the sp bench's runs")
+    parser.add_argument("--output", type=Path, default=VIEWS)
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    arguments = parser.parse_args(argv)
+
+    failed = 0
+    for corner in arguments.corners:
+        folder = arguments.runs / "spec" / "sp" / corner
+        comment = (f"lna, flat extraction of the drawn macro in the sp testbench at {corner}, 50 ohm ports, "
+                   "written by python3 -m lna.views (make views)")
+        try:
+            frequency, matrices = two_port(folder)
+            path = write_view(frequency, matrices, arguments.output / f"lna_{corner}.s2p", comment)
+        except (MeasurementError, OSError, ValueError) as error:
+            print(f"views {corner}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"wrote {path} ({len(frequency)} frequencies)")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
