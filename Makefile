@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all table pd-budget headroom match layout pictures build pytest signoff test crossings linearity plots clean
+.PHONY: all table pd-budget headroom match layout pictures build pytest signoff test crossings linearity plots views clean
 
 all: table
 
@@ -113,14 +113,19 @@ crossings: $(VENV)/ready layout
 	done; \
 	exit $$status
 
+# Touchstone files of the extracted macro's two-port at the four corners, from sp runs of their own
+views: $(VENV)/ready layout
+	signoff sim signoff/lna.toml sp --corner tt,ss_hot,ss_cold,ff_hot --samples 0
+	$(PYTHON) -m lna.views
+
 # datasheet plots from the runs that signoff left in build/signoff, outside CI
 plots: $(VENV)/ready
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m lna.plots
 
-# iip3, 1 dB compression and a 2 GHz blocker at the four corners on the extracted macro,
-# outside CI
+# iip3, 1 dB compression, blockers at 2.0 and 5.5 GHz and the recovery from a 0 dBm tone at
+# the four corners on the extracted macro, outside CI
 linearity: $(VENV)/ready layout
-	@status=0; for bench in iip3 compression blocker; do \
+	@status=0; for bench in iip3 compression blocker overload; do \
 	  signoff sim signoff/lna.toml $$bench --corner tt,ss_hot,ss_cold,ff_hot --samples 0 || status=1; \
 	done; \
 	exit $$status

@@ -1,4 +1,4 @@
-lna gain of a -40 dBm tone beside a blocker at 2 GHz
+lna gain of a -40 dBm tone beside a blocker at 2.0 or 5.5 GHz
 .include spice/inductor.spice
 .include spice/match.spice
 .include benches/fixture.spice
@@ -33,14 +33,22 @@ vblocker_m10 middle_m10 0 sin(0 200m 2.0g)
 rsource_m10 source_m10 rfin_m10 50
 rload_m10 rfout_m10 0 50
 
+* out of band, above the band
+xfixture_5500_m10 supply supply drive enable_5500_m10 rfin_5500_m10 rfout_5500_m10 fixture
+vtone_5500_m10 source_5500_m10 middle_5500_m10 sin(0 6.325m 2.44g)
+vblocker_5500_m10 middle_5500_m10 0 sin(0 200m 5.5g)
+rsource_5500_m10 source_5500_m10 rfin_5500_m10 50
+rload_5500_m10 rfout_5500_m10 0 50
+
 .control
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-save v(rfout_none) v(rfout_m30) v(rfout_m20) v(rfout_m15) v(rfout_m10)
+save v(rfout_none) v(rfout_m30) v(rfout_m20) v(rfout_m15) v(rfout_m10) v(rfout_5500_m10)
 
-* 100 ns to settle, then 50 ns that hold whole cycles of both tones
+* 100 ns to settle, then 50 ns that hold whole cycles of every tone (122 at 2.44 GHz, 100 at
+* 2.0 GHz and 275 at 5.5 GHz)
 tran 10p 150n 0 10p
-wrdata blocker.txt v(rfout_none) v(rfout_m30) v(rfout_m20) v(rfout_m15) v(rfout_m10)
+wrdata blocker.txt v(rfout_none) v(rfout_m30) v(rfout_m20) v(rfout_m15) v(rfout_m10) v(rfout_5500_m10)
 .endc
 .end

@@ -518,13 +518,74 @@ that arrives later starts the same sequence when it arrives.
 
 .. image:: images/wake_envelope.png
 
+Low-power mode
+--------------
+
+The chip's bias block can select a reference of 150 uA in place of the nominal 300 uA. The 1:10
+mirror scales the core current with it, which roughly halves the supply power. At 150 uA the
+macro still meets S21 of at least 10 dB at 2.44 GHz, S11 of -8 dB or better from 2.40 to 2.48 GHz
+and a noise figure of at most 5 dB at 2.44 GHz at every corner, the same limits as in normal
+operation. Gain sets the least reference, with 0.40 dB of margin at ff_hot and 0.66 dB at ss_hot.
+
+The low_power bench of signoff/lna_macro.toml (python3 -m lna.low_power) simulates the macro's
+flat extraction at references from 300 uA down in steps of 25 uA and takes the least one above
+the first that misses a limit. Its row holds that least reference to 200 uA at tt. The table is
+from ``signoff sim signoff/lna_macro.toml low_power`` at the four corners. The supply power counts
+the reference and is the DC supply current of an operating point times vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least reference
+     - power at 300 uA
+     - power at 150 uA
+     - S21 at 150 uA
+     - worst S11 at 150 uA
+     - NF at 150 uA
+   * - tt
+     - 125 uA
+     - 5.89 mW
+     - 3.09 mW
+     - 11.49 dB
+     - -20.51 dB
+     - 2.84 dB
+   * - ss_hot
+     - 150 uA
+     - 5.20 mW
+     - 2.70 mW
+     - 10.66 dB
+     - -22.39 dB
+     - 3.70 dB
+   * - ss_cold
+     - 100 uA
+     - 5.14 mW
+     - 2.68 mW
+     - 12.44 dB
+     - -22.68 dB
+     - 2.22 dB
+   * - ff_hot
+     - 150 uA
+     - 6.99 mW
+     - 3.69 mW
+     - 10.40 dB
+     - -17.23 dB
+     - 3.31 dB
+
+Stability, wake-up, linearity and mismatch have not been simulated at 150 uA, so the mode is
+characterised for gain, match and noise alone.
+
 Linearity
 ---------
 
-From ``make linearity`` on the extracted macro, outside CI (665 s on 8 cores). IIP3 is taken from
+From ``make linearity`` on the extracted macro, outside CI (594 s on 8 cores). IIP3 is taken from
 two tones 5 MHz apart at -30 dBm each, and the 1 dB compression point from the gain of a 2.44 GHz
-tone at input levels of -40 to 0 dBm. The blocker is a 2.0 GHz tone at the pad beside a -40 dBm
-tone at 2.44 GHz, and the table gives how far the tone's gain falls.
+tone at input levels of -40 to 0 dBm. The blockers are a 2.0 GHz tone at -30 to -10 dBm and a
+5.5 GHz tone at -10 dBm at the pad beside a -40 dBm tone at 2.44 GHz, and the table gives how far
+that tone's gain falls. The overload record is a 0 dBm tone at 2.44 GHz, on from 100 to 300 ns
+over a -40 dBm tone that runs throughout. It gives the gain of the 0 dBm tone, the pad's voltage
+during it, and how far the gain of the -40 dBm tone 1 us after the large tone stops lies below its
+gain before.
 
 .. list-table::
    :header-rows: 1
@@ -544,28 +605,109 @@ tone at 2.44 GHz, and the table gives how far the tone's gain falls.
      - -11.8 dBm
      - -12.4 dBm
      - -9.4 dBm
-   * - gain loss, blocker at -30 dBm
+   * - gain loss, 2.0 GHz blocker at -30 dBm
      - 0.01 dB
      - 0.03 dB
      - 0.04 dB
      - 0.02 dB
-   * - gain loss, blocker at -20 dBm
+   * - gain loss, 2.0 GHz blocker at -20 dBm
      - 0.13 dB
      - 0.30 dB
      - 0.36 dB
      - 0.15 dB
-   * - gain loss, blocker at -15 dBm
+   * - gain loss, 2.0 GHz blocker at -15 dBm
      - 0.38 dB
-     - 1.16 dB
+     - 1.17 dB
      - 1.27 dB
      - 0.40 dB
-   * - gain loss, blocker at -10 dBm
+   * - gain loss, 2.0 GHz blocker at -10 dBm
      - 1.80 dB
-     - 3.32 dB
+     - 3.33 dB
      - 3.69 dB
      - 1.00 dB
+   * - gain loss, 5.5 GHz blocker at -10 dBm
+     - 0.14 dB
+     - 0.15 dB
+     - 0.18 dB
+     - 0.11 dB
+   * - gain at 0 dBm
+     - 6.78 dB
+     - 6.31 dB
+     - 6.59 dB
+     - 6.52 dB
+   * - pad voltage during 0 dBm, highest
+     - 0.253 V
+     - 0.249 V
+     - 0.251 V
+     - 0.255 V
+   * - pad voltage during 0 dBm, lowest
+     - -0.331 V
+     - -0.311 V
+     - -0.317 V
+     - -0.326 V
+   * - gain not recovered 1 us after 0 dBm
+     - 0.00 dB
+     - 0.00 dB
+     - 0.00 dB
+     - 0.00 dB
 
 The compression point is interpolated linearly in dB between input levels 5 dB apart.
+
+.. image:: images/large_signal_gain.png
+
+A Bluetooth Low Energy receiver must work with a wanted signal of up to -10 dBm (Bluetooth Core
+Specification, Volume 6, Part A, Section 4, Receiver characteristics). At -10 dBm the macro's gain
+is 0.72 dB below its small-signal gain at tt and 0.73 dB at ff_hot. At the slow corners it is
+1.34 dB below at ss_hot and 1.49 dB at ss_cold, past their compression points of -11.8 and
+-12.4 dBm, so a receiver that takes the maximum input must allow for that loss and the harmonics
+that come with it. A 0 dBm tone leaves 6.3 to 6.8 dB of gain and swings the pad from -0.33 to
++0.26 V. 20 ns after such a tone ends the gain still reads 1.4 to 1.9 dB high, and it returns to
+within 0.02 dB after 200 ns and within 0.002 dB after 1 us (from the overload waveforms).
+
+The same section sets out-of-band blockers at -30 dBm from 30 to 2000 MHz and from 3000 MHz to
+12.75 GHz, and at -35 dBm from 2003 to 2399 MHz and from 2484 to 2997 MHz, beside a wanted signal
+at -67 dBm. A -30 dBm blocker at 2.0 GHz costs the wanted tone at most 0.04 dB of gain, and a
+blocker at 5.5 GHz costs at most 0.18 dB even at -10 dBm. The wanted tone of these records is
+-40 dBm, far below compression, so a -67 dBm wanted signal sees the same loss. Blockers between
+2003 and 2997 MHz have not been simulated.
+
+Views
+-----
+
+The macro is delivered with these views:
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+     - made by
+   * - layout
+     - build/gds/lna.gds, with both leaves as subcells
+     - layout/lna.tcl (``make layout``)
+   * - abstract
+     - lef/lna.lef
+     - layout/lna.tcl, checked against the layout and a fresh build
+   * - netlist
+     - spice/lna.spice with spice/lna_clamp.spice and spice/lna_core.spice
+     - hand-written
+   * - small-signal model
+     - model/lna.va, compiled to build/model/lna.osdi
+     - ``make build``
+   * - two-port
+     - build/views/lna_CORNER.s2p for tt, ss_hot, ss_cold and ff_hot
+     - ``make views``
+
+``make views`` runs the sp bench on the flat extraction of the macro at the four corners and
+writes each corner's two-port with scikit-rf (python3 -m lna.views) as a Touchstone file of real
+and imaginary parts in 50 ohm, from 10 MHz to 20 GHz on the sp bench's grid of 100 points a decade,
+with the band from 2.40 to 2.48 GHz every 2.5 MHz. Port 1 is the testbench's rfin side and port 2
+its rfout side. Each file is the macro with its testbench around it: the 100 fF pads, Lg, Ls and Lt
+of spice/match.spice with their Q of 10, and the 1 nH supply lead. A package or board simulation
+takes the file as a two-port between its antenna-side network and the next stage, in place of
+the macro, its pads and its inductors. Where the package's own inductors replace the lumped ones,
+the view no longer applies, and the Verilog-A model with the package's inductors in place of
+the testbench's should be used instead.
 
 Model
 -----

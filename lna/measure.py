@@ -271,6 +271,29 @@ def gain_db(amplitude):
     return 20 * math.log10(amplitude / REFERENCE_AMPLITUDE)
 
 
+def gain_at_level_db(amplitude, dbm, ohms=50.0):
+    """Output amplitude over the amplitude that a matched load would see from this available power."""
+    if not amplitude > 0:
+        raise MeasurementError("the output holds no tone")
+    return 20 * math.log10(2 * amplitude / available_peak(dbm, ohms))
+
+
+def extremes(time, values, start, stop, step=1e-12):
+    """Least and greatest value between start and stop, on a fine grid through a cubic spline.
+
+    The spline finds the crest between the points of the run. The largest point itself can lie
+    low by 1 - cos(pi f h), 0.3% at 2.44 GHz and 10 ps steps.
+    """
+    covers(time, start, stop, "extremes")
+    if stop <= start:
+        raise MeasurementError("extremes: empty window")
+    first = max(np.searchsorted(time, start) - 3, 0)
+    last = min(np.searchsorted(time, stop) + 4, time.size)
+    grid = np.linspace(start, stop, math.ceil((stop - start) / step) + 1)
+    samples = CubicSpline(time[first:last], values[first:last])(grid)
+    return float(samples.min()), float(samples.max())
+
+
 # wake-up
 
 def rising_crossing(time, values, level):

@@ -21,6 +21,13 @@ LINEARITY_WINDOW = 50e-9
 COMPRESSION_LEVELS_DBM = (-40, -25, -20, -15, -10, -5, 0)
 BLOCKER_LEVELS_DBM = (-30, -20, -15, -10)
 BLOCKER_HZ = 2.0e9
+UPPER_BLOCKER_HZ = 5.5e9
+OVERLOAD_STOP = 1.3e-6
+OVERLOAD_ON = (100e-9, 300e-9)
+OVERLOAD_EDGE = 2e-9
+OVERLOAD_DBM = 0
+RECOVERY_DELAY = 1e-6
+RECOVERY_WINDOW = 20e-9
 
 
 def level_name(dbm):
@@ -153,7 +160,33 @@ def blocker(folder):
     alone = gain("none")
     figures = [("gain_db", alone)]
     figures += [(f"desense_{level_name(dbm)}_db", alone - gain(level_name(dbm))) for dbm in BLOCKER_LEVELS_DBM]
+
+    output = measure.column(data, "v(rfout_5500_m10)", "blocker.txt")
+    tone, _ = measure.tone_amplitudes(time, output, (measure.TONE_HZ, UPPER_BLOCKER_HZ), LINEARITY_STOP,
+                                      LINEARITY_WINDOW)
+    figures.append(("desense_5500mhz_m10_db", alone - measure.gain_db(tone)))
     return figures
+
+
+def overload(folder):
+    data = waveforms(folder, "overload.txt")
+    time = measure.column(data, "time", "overload.txt")
+    pad = measure.column(data, "v(rfin)", "overload.txt")
+    output = measure.column(data, "v(rfout)", "overload.txt")
+    measure.covers(time, 0, OVERLOAD_STOP, "overload")
+    on, off = OVERLOAD_ON
+
+    before = measure.gain_db(measure.tone_amplitude(time, output, on, RECOVERY_WINDOW))
+    large = measure.tone_amplitude(time, output, off - OVERLOAD_EDGE, LINEARITY_WINDOW)
+    after = measure.gain_db(measure.tone_amplitude(time, output, off + RECOVERY_DELAY, RECOVERY_WINDOW))
+    lowest, highest = measure.extremes(time, pad, on, off)
+    return [
+        ("gain_db", before),
+        ("gain_0_db", measure.gain_at_level_db(large, OVERLOAD_DBM)),
+        ("rfin_max_v", highest),
+        ("rfin_min_v", lowest),
+        ("recovery_db", before - after),
+    ]
 
 
 def supply(folder):
@@ -168,7 +201,7 @@ def supply(folder):
 
 
 BENCHES = {"sp": sp, "noise": noise, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3,
-           "compression": compression, "blocker": blocker, "supply": supply}
+           "compression": compression, "blocker": blocker, "supply": supply, "overload": overload}
 
 
 def main(arguments):

@@ -687,6 +687,158 @@ def test_compression_point_fails_on_falling_levels():
         measure.compression_point((-10, -40), (14.0, 15.0))
 
 
+def test_gain_at_level_against_a_matched_load():
+    # a matched load sees half the open-circuit peak, 316.2 mV at 0 dBm
+    assert measure.gain_at_level_db(0.3162, 0) == pytest.approx(0.0, abs=1e-3)
+    assert measure.gain_at_level_db(0.3162 * 10 ** (6.8 / 20), 0) == pytest.approx(6.8, abs=1e-3)
+    assert measure.gain_at_level_db(3.162e-3 * 10 ** (14.5 / 20), -40) == pytest.approx(14.5, abs=1e-3)
+
+
+def test_gain_at_level_fails_without_a_tone():
+    with pytest.raises(MeasurementError, match="no tone"):
+        measure.gain_at_level_db(0.0, 0)
+
+
+def test_extremes_find_the_crests_between_points():
+    # 2.5 GHz on 20 ps points with every crest halfway between two of them, 1.2% above both
+    time = np.arange(15001) * 20e-12
+    values = 0.29 * np.sin(2 * np.pi * 2.5e9 * (time - 10e-12) + np.pi / 2) + 0.04
+    assert values.max() < 0.33 - 3e-3
+    lowest, highest = measure.extremes(time, values, 100e-9, 300e-9)
+    assert highest == pytest.approx(0.33, abs=3e-4)
+    assert lowest == pytest.approx(-0.25, abs=3e-4)
+
+
+def test_extremes_keep_to_the_window():
+    time = np.linspace(0, 300e-9, 15001)
+    values = np.where(time > 200e-9, 1.0, 0.0) * np.sin(2 * np.pi * TONE * time)
+    lowest, highest = measure.extremes(time, values, 0, 150e-9)
+    assert abs(lowest) < 1e-9 and abs(highest) < 1e-9
+
+
+def test_extremes_fail_beyond_the_run():
+    time = np.linspace(0, 250e-9, 12501)
+    with pytest.raises(MeasurementError, match="the run spans"):
+        measure.extremes(time, np.sin(2 * np.pi * TONE * time), 100e-9, 300e-9)
+
+
+# blockers
+
+def test_tone_amplitudes_separate_a_tone_from_a_blocker_at_5500_mhz():
+    time = uneven_time(post.LINEARITY_STOP, 10e-12)
+    output = (0.02 * np.sin(2 * np.pi * TONE * time + 0.3) + 0.3 * np.cos(2 * np.pi * 5.5e9 * time)
+              + 0.004 * np.sin(2 * np.pi * 3.06e9 * time) + 0.002 * np.sin(2 * np.pi * 8.56e9 * time)
+              + 0.05 + 1e6 * time * 0.01)
+    tone, blocker = measure.tone_amplitudes(time, output, (TONE, post.UPPER_BLOCKER_HZ),
+                                            post.LINEARITY_STOP, post.LINEARITY_WINDOW)
+    assert tone == pytest.approx(0.02, rel=1e-3)
+    assert blocker == pytest.approx(0.3, rel=1e-3)
+
+
+def test_tone_amplitudes_need_whole_cycles_at_5500_mhz():
+    # 25 ns holds 61 cycles at 2.44 GHz but 137.5 at 5.5 GHz
+    time = uneven_time(post.LINEARITY_STOP, 10e-12)
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure.tone_amplitudes(time, np.sin(2 * np.pi * TONE * time), (TONE, post.UPPER_BLOCKER_HZ),
+                                post.LINEARITY_STOP, 25e-9)
+
+
+def tone_at_gain(time, gain_db, phase=0.0):
+    return measure.REFERENCE_AMPLITUDE * 10 ** (gain_db / 20) * np.sin(2 * np.pi * TONE * time + phase)
+
+
+BLOCKER_OUTPUTS = {"none": (0.0, None, 0.0), "m30": (0.01, 2.0e9, 0.02), "m20": (0.1, 2.0e9, 0.06),
+                   "m15": (0.4, 2.0e9, 0.1), "m10": (1.8, 2.0e9, 0.2), "5500_m10": (0.7, 5.5e9, 0.1)}
+
+
+def write_blocker_run(folder, leave_out=None):
+    time = uneven_time(post.LINEARITY_STOP, 10e-12)
+    names, columns = ["time"], [time]
+    for name, (loss, blocker_hz, blocker) in BLOCKER_OUTPUTS.items():
+        if name == leave_out:
+            continue
+        output = tone_at_gain(time, 14.5 - loss, phase=0.4) + 0.01 + 2e5 * time * 0.01
+        if blocker_hz:
+            output = output + blocker * np.sin(2 * np.pi * blocker_hz * time + 1.1)
+        names.append(f"v(rfout_{name})")
+        columns.append(output)
+    write_waveforms(folder / "blocker.txt", names, columns)
+
+
+def test_blocker_post_reads_the_loss_beside_each_blocker(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    write_blocker_run(folder)
+    status, figures, err = run_post("blocker", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["gain_db"] == pytest.approx(14.5, abs=1e-3)
+    # The line that tone_amplitudes takes out of the window holds a little of each tone, so a
+    # blocker 20 times the tone moves the tone's gain by about 0.004 dB.
+    for name in ("m30", "m20", "m15", "m10"):
+        assert figures[f"desense_{name}_db"] == pytest.approx(BLOCKER_OUTPUTS[name][0], abs=5e-3)
+    assert figures["desense_5500mhz_m10_db"] == pytest.approx(0.7, abs=5e-3)
+
+
+def test_blocker_post_without_the_5500_mhz_output_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    write_blocker_run(folder, leave_out="5500_m10")
+    status, figures, err = run_post("blocker", folder, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+    assert "v(rfout_5500_m10)" in err
+
+
+# overload and recovery
+
+def overload_run(folder, stop=post.OVERLOAD_STOP):
+    """A -40 dBm tone throughout at 14.5 dB of gain, and 14.2 dB once a 0 dBm tone with 6.8 dB
+    of gain has been on from 100 to 300 ns."""
+    time = np.arange(0, stop + 1e-13, 20e-12)
+    envelope = np.interp(time, [0, 100e-9, 102e-9, 298e-9, 300e-9], [0, 0, 1, 1, 0])
+    carrier = np.sin(2 * np.pi * TONE * time + 0.4)
+    small = measure.REFERENCE_AMPLITUDE * 10 ** (np.where(time < 300e-9, 14.5, 14.2) / 20)
+    large = measure.available_peak(0) / 2 * 10 ** (6.8 / 20) - small[0]
+    output = (small + envelope * large) * carrier
+    pad = 3e-3 * np.sin(2 * np.pi * TONE * time) + envelope * (0.29 * np.sin(2 * np.pi * TONE * time) + 0.04)
+    write_waveforms(folder / "overload.txt", ["time", "v(rfin)", "v(rfout)"], [time, pad, output])
+
+
+def test_overload_post_reads_gain_pad_and_recovery(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    overload_run(folder)
+    status, figures, err = run_post("overload", folder, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["gain_db"] == pytest.approx(14.5, abs=1e-3)
+    assert figures["gain_0_db"] == pytest.approx(6.8, abs=1e-3)
+    assert figures["rfin_max_v"] == pytest.approx(0.333, abs=1e-3)
+    assert figures["rfin_min_v"] == pytest.approx(-0.253, abs=1e-3)
+    assert figures["recovery_db"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_overload_post_fails_on_a_short_run(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    overload_run(folder, stop=1.0e-6)
+    status, figures, err = run_post("overload", folder, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+    assert "the run spans" in err
+
+
+@pytest.mark.parametrize("damage", ["no_file", "no_pad", "nan"])
+def test_overload_post_fails_on_a_missing_or_garbled_waveform(tmp_path, monkeypatch, capsys, damage):
+    folder = run_folder(tmp_path)
+    overload_run(folder)
+    path = folder / "overload.txt"
+    lines = path.read_text().splitlines()
+    if damage == "no_file":
+        path.unlink()
+    elif damage == "no_pad":
+        path.write_text("\n".join(line.split(maxsplit=2)[0] + " " + line.split(maxsplit=2)[2] for line in lines) + "\n")
+    elif damage == "nan":
+        lines[9000] = " ".join(lines[9000].split()[:2] + ["nan"])
+        path.write_text("\n".join(lines) + "\n")
+    status, figures, err = run_post("overload", folder, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+    assert err.startswith("post overload: ")
+
+
 # supply ripple
 
 def series_resonance(frequency, lead=1e-9, resistance=0.2, capacitance=20e-12):

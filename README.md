@@ -70,6 +70,7 @@ These rows come from signoff/lna.toml. The drawn cells have configurations and r
 | configuration | figure | limit | value | corner |
 |---|---|---|---|---|
 | signoff/lna_macro.toml | gain from the board supply to vdd, 10 MHz to 6 GHz | at most 6 dB | 4.56 dB | ss_hot |
+| signoff/lna_macro.toml | least reference that keeps S21, S11 and NF (a row of the project's own) | at most 200 uA | 125 uA | tt |
 | signoff/lna_core.toml | core current for the 300 uA reference | 2.7 to 3.3 mA | 2.90 to 3.22 mA | ss_cold, ff_hot |
 | signoff/lna_core.toml | iref pin below vdd | at least 0.25 V | 0.78 V | ss_cold |
 | signoff/lna_clamp.toml | clamp capacitance at 0 V, wiring included | at most 300 fF | 214.5 fF | ss_hot |
@@ -84,7 +85,12 @@ model's curves.
 
 The macro's views are the layout scripts, the LEF abstracts in lef/ (lef/lna.lef for the macro,
 written by Magic from the layout scripts and checked against a fresh build), the SPICE netlists
-in spice/ and the Verilog-A model in model/lna.va, compiled by OpenVAF into build/model/lna.osdi.
+in spice/, the Verilog-A model in model/lna.va, compiled by OpenVAF into build/model/lna.osdi, and
+Touchstone files of the extracted macro's two-port at each corner (`make views`).
+
+A low-power mode with 150 uA of reference, which the chip's bias block selects, keeps S21, S11 and
+NF within the specification's limits at every corner at 2.7 to 3.7 mW (low_power bench of
+signoff/lna_macro.toml at the four corners). The datasheet gives its figures.
 
 ## Building and testing
 
@@ -103,7 +109,8 @@ environment in .venv from requirements.txt. A few more targets serve the design 
 | `make headroom` | bias voltages and saturation margins of M1, M2, MB and the replica cascode, on the schematic at the four corners |
 | `make pd-budget` | power-down current device by device, on the schematic at ff_hot |
 | `make crossings` | sp, tran, pd, the core's bias and the supply ripple at seven corners beyond the sign-off's, outside CI |
-| `make linearity` | IIP3, 1 dB compression and a 2 GHz blocker at the four corners, outside CI |
+| `make linearity` | IIP3, 1 dB compression, blockers at 2.0 and 5.5 GHz and the recovery from a 0 dBm tone at the four corners, outside CI |
+| `make views` | Touchstone files of the extracted macro's two-port in build/views, one a corner, with scikit-rf |
 | `make plots` | the datasheet's curves in doc/images, from the runs that `make test` leaves in build/ |
 | `make pictures` | the pictures of the macro and its leaves in doc/images, with KLayout |
 
