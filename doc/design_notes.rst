@@ -284,6 +284,12 @@ kept, except where a bench is named.
        the exchange, 0.03 to 0.22 dB apart over the corners.
      - The entry stays as a listed miss (signoff/pending). A slip in the model's own equations,
        Cblk and Cout exchanged, is caught by model_s21 instead.
+   * - low-power search moving S11 from deck to deck
+     - With the pad at exactly 0 V the clamp's source and drain follow the sign of a
+       rounding-level voltage, and gmin stepping in a deck of several fixture copies could flip
+       it, so S11 moved by up to 0.34 dB between decks with the same circuit.
+     - The low-power bench holds its pads at +1 uV, so every copy sits on the same side. Its
+       300 uA figures then differ from the sp bench's at 0 V by up to 0.34 dB of S11 at tt.
 
 The pd bench lists ipd_ua in ``as_printed``, because at tt its figure (0.0002 uA) and at several
 crossing corners figures under about 2 nA look to signoff like values without their unit prefix.
@@ -688,8 +694,12 @@ and 11 min 29 s of CPU on 8 cores.
      - 2.9 s
    * - clamp (lna_clamp)
      - 2.9 s
+   * - low_power (lna_macro)
+     - 9.6 to 14.5 s
    * - ``make crossings``, all corners
      - 297 s
+   * - ``make linearity``, four corners at once
+     - 594 s, of which overload 109 s
 
 The flat macro simulates about as fast as the two extracted leaves did, because the MIMs and
 resistors add few nodes beside the core's 180 finger instances.
