@@ -666,8 +666,8 @@ tt, one thread, post script included, while ``make linearity`` ran beside it. Th
 the spec check took 46 s and the faults 161 s. signoff/lna_macro.toml took 30 s, 25 s of it in
 DRC, and signoff/lna_clamp.toml and signoff/lna_core.toml took 5.4 s and 7.6 s. ``make build``
 spends about 50 s in the match, whose corner sweeps run the four corners at once. The whole of
-.ci/run, in a fresh clone with an empty HOME and ../shared beside it, took 4 min 28 s of wall time
-and 11 min 29 s of CPU on 8 cores.
+.ci/run, in a fresh clone with an empty HOME and ../shared beside it, took 5 min 59 s of wall time
+and 15 min 55 s of CPU on 8 cores, with the low-power bench and the runner's tests.
 
 .. list-table::
    :header-rows: 1
