@@ -151,20 +151,16 @@ def blocker(folder):
     data = waveforms(folder, "blocker.txt")
     time = measure.column(data, "time", "blocker.txt")
 
-    def gain(name):
+    def gain(name, blocker_hz=BLOCKER_HZ):
         output = measure.column(data, f"v(rfout_{name})", "blocker.txt")
-        tone, _ = measure.tone_amplitudes(time, output, (measure.TONE_HZ, BLOCKER_HZ), LINEARITY_STOP,
+        tone, _ = measure.tone_amplitudes(time, output, (measure.TONE_HZ, blocker_hz), LINEARITY_STOP,
                                           LINEARITY_WINDOW)
         return measure.gain_db(tone)
 
     alone = gain("none")
     figures = [("gain_db", alone)]
     figures += [(f"desense_{level_name(dbm)}_db", alone - gain(level_name(dbm))) for dbm in BLOCKER_LEVELS_DBM]
-
-    output = measure.column(data, "v(rfout_5500_m10)", "blocker.txt")
-    tone, _ = measure.tone_amplitudes(time, output, (measure.TONE_HZ, UPPER_BLOCKER_HZ), LINEARITY_STOP,
-                                      LINEARITY_WINDOW)
-    figures.append(("desense_5500mhz_m10_db", alone - measure.gain_db(tone)))
+    figures.append(("desense_5500mhz_m10_db", alone - gain("5500_m10", UPPER_BLOCKER_HZ)))
     return figures
 
 
