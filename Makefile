@@ -72,7 +72,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 match: $(VENV)/ready $(EXTRACTED)
 	$(PYTHON) -m lna.match --netlists build/extracted --output spice/match.spice
 
-build/match.spice: $(VENV)/ready $(EXTRACTED) spice/inductor.spice benches/fixture.spice signoff/lna.limits.toml lna/match.py lna/clamp_fit.py
+build/match.spice: $(VENV)/ready $(EXTRACTED) spice/inductor.spice benches/fixture.spice signoff/lna.limits.toml \
+  lna/match.py lna/clamp_fit.py lna/netlist.py lna/project.py
 	$(PYTHON) -m lna.match --netlists build/extracted --output $@
 
 # the small-signal model, compiled for ngspice

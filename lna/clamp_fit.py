@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from lna.netlist import MATCH_PARAMETERS, TT_CAPACITANCE, check_capacitance, match_parameters, pad_capacitance, spice_number
 from lna.ngspice import SimulationError, read_raw, run_ngspice
-
-ROOT = Path(__file__).resolve().parents[1]
+from lna.project import ROOT, DesignError, print_figures
 
 FREQUENCY_START = 1e8
 FREQUENCY_STOP = 1e10
@@ -26,17 +26,11 @@ ZERO_OFFSET = 1e-3
 
 RESIDUAL_LIMITS_PCT = {"residual_pct": 1.0, "loss_residual_pct": 1.0, "law_residual_pct": 2.0}
 
-FIXTURE = ROOT / "benches" / "fixture.spice"
 SHIFT_SPAN = (2.0e9, 3.0e9)
 SHIFT_POINTS = 1001
-MATCH_PARAMETERS = ("lg_value", "lg_load_r", "lg_load_l", "lg_load_c")
-TT_CAPACITANCE = "clamp_c0_tt"
-
-# a clamp capacitance outside this range is a unit slip, not a design value
-CAPACITANCE_RANGE = (1e-15, 10e-12)
 
 
-class FitError(Exception):
+class FitError(DesignError):
     pass
 
 
@@ -131,41 +125,6 @@ def read_sweeps(folder, biases):
             raise FitError(f"sweep {index} does not cover {FREQUENCY_START:g} to {FREQUENCY_STOP:g} Hz")
         rows.append(admittance)
     return expected, np.array(rows)
-
-
-def spice_number(word):
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
-    if not match:
-        raise FitError(f"can't read the value {word}")
-    return float(match[1]) * scales.get(match[2], 1.0)
-
-
-def fixture_elements(path=FIXTURE):
-    """Ports, parameters with their defaults, and element lines split into words, of the testbench fixture."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path} is missing")
-    body = re.search(r"(?ims)^\.subckt\s+fixture\b([^\n]*)\n(.*?)^\.ends", path.read_text())
-    if not body:
-        raise FitError(f"{path} holds no subcircuit fixture")
-    words = body[1].split()
-    ports = [word for word in words if "=" not in word]
-    parameters = dict(word.split("=", 1) for word in words if "=" in word)
-    lines = re.sub(r"\n\+", " ", body[2]).splitlines()
-    return ports, parameters, [line.split() for line in lines if line.strip() and not line.lstrip().startswith("*")]
-
-
-def pad_capacitance(path=FIXTURE):
-    """The testbench's pad capacitance at rfin, with the fixture's default parameters."""
-    _, parameters, elements = fixture_elements(path)
-    for words in elements:
-        if words[0].lower() == "cpad_in":
-            value = re.fullmatch(r"\{(\w+)\}", words[3])
-            if value and value[1] not in parameters:
-                raise FitError(f"{path} gives no default for {value[1]}")
-            return spice_number(parameters[value[1]] if value else words[3])
-    raise FitError(f"{path} has no cpad_in")
 
 
 def wire_capacitance(netlist, cell="lna_clamp", port="pad"):
@@ -325,24 +284,6 @@ def sweep_and_fit(includes, netlist, vdd, folder, environment=None):
     return network, residuals, admittance[:, 0].imag / (2 * np.pi * frequency[0])
 
 
-def match_parameters(path=ROOT / "spice" / "match.spice"):
-    values = {}
-    for line in re.findall(r"(?im)^\s*\.param\s+(.*)$", Path(path).read_text()):
-        for name, word in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-            values[name.lower()] = spice_number(word)
-    missing = [name for name in (*MATCH_PARAMETERS, TT_CAPACITANCE) if name not in values]
-    if missing:
-        raise FitError(f"{path} lacks {', '.join(missing)}")
-    check_capacitance(values[TT_CAPACITANCE], f"{TT_CAPACITANCE} in {path}")
-    return values
-
-
-def check_capacitance(value, what):
-    low, high = CAPACITANCE_RANGE
-    if not low < value < high:
-        raise FitError(f"{what} is {value:g} F, not a clamp capacitance")
-
-
 def shift_deck(includes, parameters, capacitors, folder):
     """The matched input with the clamp cell just below and just above 0 V, and with each fixed capacitor.
 
@@ -357,7 +298,7 @@ def shift_deck(includes, parameters, capacitors, folder):
     for copy, capacitance in capacitors.items():
         if copy in copies:
             raise FitError(f"a fixed capacitor can't take the name {copy}")
-        check_capacitance(capacitance, f"the fixed capacitor {copy}")
+        check_capacitance(capacitance, f"the fixed capacitor {copy}", FitError)
         copies[copy] = (0.0, f"cclamp_{copy} rfin_{copy} 0 {capacitance:.9g}")
     for copy, (bias, clamp) in copies.items():
         lines += [f"vsource_{copy} source_{copy} 0 dc {bias:g} ac 2",
@@ -404,16 +345,6 @@ def s11_minima(includes, parameters, capacitors, folder, environment=None):
     return minima
 
 
-def print_figures(program, figures):
-    """Print each figure for signoff, or fail when one is not finite. Returns the exit code."""
-    if not all(math.isfinite(value) for value in figures.values()):
-        print(f"{program}: a figure is not finite", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 def main():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -430,7 +361,7 @@ def main():
         # the tt capacitance comes from the match file, since a bench may read no other corner's run
         capacitors = {"fixed": fixed, "tt": parameters[TT_CAPACITANCE], "junction": network.cj0}
         minima = s11_minima([header, netlist, ROOT / "spice" / "inductor.spice"], parameters, capacitors, folder)
-    except (FitError, SimulationError, OSError, ValueError) as error:
+    except (DesignError, SimulationError, OSError, ValueError) as error:
         print(f"clamp_fit: {error}", file=sys.stderr)
         return 1
 

@@ -6,10 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lna import clamp_fit, measure, ngspice
-from lna.clamp_fit import FitError
+from lna import measure, ngspice
+from lna.project import ROOT, DesignError, print_figures
 
-ROOT = clamp_fit.ROOT
 LEVELS_ABOVE = [ROOT / "spice" / "inductor.spice", ROOT / "spice" / "match.spice", ROOT / "benches" / "fixture.spice"]
 
 CENTER = 2.44e9
@@ -53,9 +52,9 @@ def least_passing(table):
     """
     references = sorted(table, reverse=True)
     if not references:
-        raise FitError("the grid holds no reference")
+        raise DesignError("the grid holds no reference")
     if not passes(table[references[0]]):
-        raise FitError(f"the grid's largest reference, {references[0]:g} uA, already fails")
+        raise DesignError(f"the grid's largest reference, {references[0]:g} uA, already fails")
     least = references[0]
     for reference in references[1:]:
         if not passes(table[reference]):
@@ -67,7 +66,7 @@ def least_passing(table):
 def noise_figure_db(input_density, kelvin=SOURCE_KELVIN, ohms=SOURCE_OHMS):
     """NF from the input-referred noise density in V^2/Hz of a noiseless source, the source's noise taken at 290 K."""
     if not input_density > 0:
-        raise FitError("the input-referred noise is not a positive number")
+        raise DesignError("the input-referred noise is not a positive number")
     return 10 * math.log10(1 + input_density / (4 * BOLTZMANN * kelvin * ohms))
 
 
@@ -122,7 +121,7 @@ def supply_currents(log, copies):
     for copy in copies:
         printed = re.search(rf"(?m)^supply_{copy}\s*=\s*(\S+)", log)
         if not printed:
-            raise FitError(f"the operating point prints no supply current for copy {copy}")
+            raise DesignError(f"the operating point prints no supply current for copy {copy}")
         currents[copy] = float(printed[1])
     return currents
 
@@ -131,19 +130,19 @@ def copy_figures(folder, copy, reference_ua, supply_current, vdd):
     frequency, input_voltage = ngspice.read_raw(folder / f"input_{copy}.raw")
     output_frequency, output_voltage = ngspice.read_raw(folder / f"output_{copy}.raw")
     if not np.array_equal(frequency, output_frequency):
-        raise FitError(f"copy {copy}'s input and output sweeps differ in frequency")
+        raise DesignError(f"copy {copy}'s input and output sweeps differ in frequency")
     s11, s21 = s_parameters(input_voltage, output_voltage)
 
     noise = measure.read_waveforms(folder / f"noise_{copy}.txt")
     noise_frequency = measure.column(noise, "frequency", f"noise_{copy}.txt").real
     spectrum = measure.column(noise, "inoise_spectrum", f"noise_{copy}.txt").real
     if len(noise_frequency) != 1 or abs(noise_frequency[0] - CENTER) > 1.0:
-        raise FitError(f"copy {copy}'s noise run misses the centre frequency")
+        raise DesignError(f"copy {copy}'s noise run misses the centre frequency")
 
     # the reference is fed from the same supply, so the power can't be less than its own
     power_mw = supply_current * vdd * 1e3
     if not power_mw > reference_ua * 1e-3 * vdd:
-        raise FitError(f"copy {copy} draws {power_mw:.4g} mW, less than its {reference_ua:g} uA reference alone")
+        raise DesignError(f"copy {copy} draws {power_mw:.4g} mW, less than its {reference_ua:g} uA reference alone")
     return {"s21_db": float(measure.db(measure.value_at(frequency, s21, CENTER))),
             "s11_max_db": measure.worst_in_band(frequency, s11, BAND),
             "nf_db": noise_figure_db(float(spectrum[0]) ** 2),
@@ -157,7 +156,7 @@ def sweep(header, netlist, vdd, folder, references=None):
     includes = [Path(path).resolve() for path in (header, netlist, *LEVELS_ABOVE)]
     missing = [str(path) for path in includes if not path.is_file()]
     if missing:
-        raise FitError(f"{', '.join(missing)} not found")
+        raise DesignError(f"{', '.join(missing)} not found")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
@@ -191,7 +190,7 @@ def main():
         table = sweep(Path(header), Path(netlist), vdd, folder)
         (folder / "low_power.txt").write_text(table_text(table))
         least, ended = least_passing(table)
-    except (FitError, ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+    except (DesignError, ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"low_power: {error}", file=sys.stderr)
         return 1
 
@@ -199,7 +198,7 @@ def main():
     for prefix, reference in (("least", least), ("nominal", NOMINAL_UA)):
         for name, value in table[reference].items():
             figures[f"{prefix}_{name}"] = value
-    return clamp_fit.print_figures("low_power", figures)
+    return print_figures("low_power", figures)
 
 
 if __name__ == "__main__":

@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, nnls
 
-from lna import clamp_fit, ngspice
-from lna.clamp_fit import FitError
+from lna import clamp_fit, netlist, ngspice
+from lna.project import ROOT, DesignError
 
-ROOT = clamp_fit.ROOT
 FOLDER = ROOT / "build" / "match"
 CENTER = 2.44e9
 BAND = (2.40e9, 2.48e9)
@@ -64,7 +63,7 @@ def sign_off_corners(path=LIMITS):
         with open(path, "rb") as file:
             corners = tomllib.load(file)["corner"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise FitError(f"{path} gives no corners ({error})") from None
+        raise DesignError(f"{path} gives no corners ({error})") from None
     return corners
 
 
@@ -72,7 +71,7 @@ def kit_header(corner=TYPICAL):
     """The model includes of the combined kit at one corner, as signoff puts them in front of a deck."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise FitError("PDK_ROOT is not set")
+        raise DesignError("PDK_ROOT is not set")
     combined = Path(pdk) / "sky130A" / "libs.tech" / "combined"
     res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
     levels = {"process": corner["process"], "res": res, "cap": cap,
@@ -83,7 +82,7 @@ def kit_header(corner=TYPICAL):
     for name in KIT_FILES:
         path = combined / name.format(**levels)
         if not path.is_file():
-            raise FitError(f"the kit file {path} is missing")
+            raise DesignError(f"the kit file {path} is missing")
         lines.append(f".include {path}")
     lines += [".option seed=1", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
     return "\n".join(lines) + "\n"
@@ -105,7 +104,7 @@ def prepare(folder, netlists, corners=(TYPICAL,)):
     files = [*netlists.values(), *(ROOT / name for name in LEVELS_ABOVE)]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
-        raise FitError(f"{', '.join(missing)} not found")
+        raise DesignError(f"{', '.join(missing)} not found")
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in files))
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
@@ -122,20 +121,20 @@ def node_count(words):
         return plain[-1] - 1
     if kind in "rlciv":
         return 2
-    raise FitError(f"the fixture's {words[0]} is of a kind that the match can't copy")
+    raise DesignError(f"the fixture's {words[0]} is of a kind that the match can't copy")
 
 
-def fixture_copy(copy, nodes, values, drop=(), path=clamp_fit.FIXTURE):
+def fixture_copy(copy, nodes, values, drop=(), path=netlist.FIXTURE):
     """One flattened copy of the testbench fixture, so that the match designs on the testbench itself.
 
     nodes maps the fixture's ports, values fills its parameters over their defaults, and the
     elements named in drop are left out. Inner nodes and element names take the copy's name as a
     suffix, so a probe can reach lg_COPY or ld_COPY.
     """
-    ports, defaults, elements = clamp_fit.fixture_elements(path)
-    values = {name: clamp_fit.spice_number(word) for name, word in defaults.items()} | values
+    ports, defaults, elements = netlist.fixture_elements(path)
+    values = {name: netlist.spice_number(word) for name, word in defaults.items()} | values
     if sorted(nodes) != sorted(ports):
-        raise FitError(f"the fixture's ports are {' '.join(ports)}, not {' '.join(nodes)}")
+        raise DesignError(f"the fixture's ports are {' '.join(ports)}, not {' '.join(nodes)}")
     lines, left_out = [], set()
     for words in elements:
         if words[0].lower() in drop:
@@ -147,7 +146,7 @@ def fixture_copy(copy, nodes, values, drop=(), path=clamp_fit.FIXTURE):
                 for word in words[1 + count:]]
         lines.append(" ".join([f"{words[0]}_{copy}", *connected, *rest]))
     if left_out != set(drop):
-        raise FitError(f"the fixture has no {', '.join(sorted(set(drop) - left_out))}")
+        raise DesignError(f"the fixture has no {', '.join(sorted(set(drop) - left_out))}")
     return lines
 
 
@@ -188,7 +187,7 @@ def at_center(result):
     frequency, values = result
     index = int(np.argmin(np.abs(frequency - CENTER)))
     if abs(frequency[index] - CENTER) > 1.0:
-        raise FitError("the sweep misses the centre frequency")
+        raise DesignError("the sweep misses the centre frequency")
     return complex(values[index])
 
 
@@ -240,7 +239,7 @@ def tank_inductance(tank_admittance_value, per_henry):
     """Inductance whose model resonates the tank node: Im(1 / (L z)) cancels the node's susceptance."""
     susceptance = tank_admittance_value.imag
     if not susceptance > 0:
-        raise FitError("the tank node is not capacitive at the centre frequency")
+        raise DesignError("the tank node is not capacitive at the centre frequency")
     return -(1 / per_henry).imag / susceptance
 
 
@@ -263,11 +262,11 @@ def solve_input(target, per_henry, ls_values, gate_values):
 
     low, high = ls_values[0], ls_values[-1]
     if mismatch(low) * mismatch(high) > 0:
-        raise FitError(f"no Ls between {low * 1e9:.3g} and {high * 1e9:.3g} nH gives the source resistance")
+        raise DesignError(f"no Ls between {low * 1e9:.3g} and {high * 1e9:.3g} nH gives the source resistance")
     ls = brentq(mismatch, low, high, xtol=1e-16)
     lg = gate_inductance(ls)
     if not lg > 0:
-        raise FitError("the gate needs a negative Lg")
+        raise DesignError("the gate needs a negative Lg")
     return float(lg), float(ls)
 
 
@@ -278,10 +277,10 @@ def series_rlc(frequency, impedance):
     impedance = np.asarray(impedance, complex)
     (inductance, elastance), _ = nnls(np.column_stack([omega, -1 / omega]), impedance.imag)
     if not elastance > 0:
-        raise FitError("the gate impedance is not capacitive")
+        raise DesignError("the gate impedance is not capacitive")
     resistance = float(np.interp(CENTER, frequency, impedance.real))
     if not resistance > 0:
-        raise FitError("the gate impedance has no positive resistance")
+        raise DesignError("the gate impedance has no positive resistance")
     return resistance, float(inductance), float(1 / elastance)
 
 
@@ -348,7 +347,7 @@ def design(netlists, folder=FOLDER):
     clamp = netlists["lna_clamp"]
     network, residuals, _ = clamp_fit.sweep_and_fit([folder / "header_tt.spice", clamp], clamp, VDD, folder / "clamp",
                                                     environment)
-    shunt = 2j * np.pi * CENTER * clamp_fit.pad_capacitance() + complex(network.admittance([CENTER], 0.0)[0])
+    shunt = 2j * np.pi * CENTER * netlist.pad_capacitance() + complex(network.admittance([CENTER], 0.0)[0])
     target = target_impedance(CENTER, shunt)
     per_henry = inductor_per_henry(folder, environment)
 
@@ -373,13 +372,13 @@ def design(netlists, folder=FOLDER):
 
 def match_file(result):
     resistance, inductance, capacitance = result["load"]
-    clamp_fit.check_capacitance(result["clamp_c0"], "the clamp capacitance at 0 V")
+    netlist.check_capacitance(result["clamp_c0"], "the clamp capacitance at 0 V")
     return "\n".join([
         FIRST_LINE,
         f".param lg_value={result['lg'] * 1e9:.3f}n",
         f".param ls_value={result['ls'] * 1e9:.3f}n",
         f".param lt_value={result['lt'] * 1e9:.3f}n",
-        f".param {clamp_fit.TT_CAPACITANCE}={result['clamp_c0'] * 1e15:.1f}f",
+        f".param {netlist.TT_CAPACITANCE}={result['clamp_c0'] * 1e15:.1f}f",
         "* series equivalent of the macro seen from lg at tt, for the clamp bench",
         f".param lg_load_r={resistance:.2f} lg_load_l={inductance * 1e9:.3f}n lg_load_c={capacitance * 1e15:.1f}f",
         "",
@@ -398,7 +397,7 @@ def main(argv=None):
     try:
         result = design(leaf_netlists(arguments.netlists))
         text = match_file(result)
-    except (FitError, ngspice.SimulationError, OSError, ValueError) as error:
+    except (DesignError, ngspice.SimulationError, OSError, ValueError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1
 

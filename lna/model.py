@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from lna import clamp_fit, measure, ngspice
-from lna.clamp_fit import FitError
+from lna.netlist import fixture_elements, spice_number
+from lna.project import ROOT, DesignError, print_figures
 
-ROOT = clamp_fit.ROOT
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 MACRO = ROOT / "spice" / "lna.spice"
 LEVELS_ABOVE = [ROOT / "spice" / "inductor.spice", ROOT / "spice" / "match.spice", ROOT / "benches" / "fixture.spice"]
@@ -75,7 +75,7 @@ def macro_elements(path=MACRO):
     text = Path(path).read_text()
     body = re.search(r"(?ims)^\.subckt\s+lna\b[^\n]*\n(.*?)^\.ends", text)
     if not body:
-        raise FitError(f"{path} holds no subcircuit lna")
+        raise DesignError(f"{path} holds no subcircuit lna")
     elements = {}
     for line in re.sub(r"\n\+", " ", body[1]).splitlines():
         words = line.split()
@@ -84,10 +84,10 @@ def macro_elements(path=MACRO):
     known = set(PASSIVES) | set(CORE_SURROUNDINGS) | set(CELLS)
     unknown = sorted(set(elements) - known)
     if unknown:
-        raise FitError(f"the model has no place for {', '.join(unknown)} of {path}")
+        raise DesignError(f"the model has no place for {', '.join(unknown)} of {path}")
     missing = sorted(known - set(elements))
     if missing:
-        raise FitError(f"{path} lacks {', '.join(missing)}, which the model expects")
+        raise DesignError(f"{path} lacks {', '.join(missing)}, which the model expects")
     return elements
 
 
@@ -114,8 +114,8 @@ def check_topology(elements):
     for name, (parameter, nodes) in PASSIVES.items():
         found = {node.lower() for node in element_nodes(elements[name])}
         if found != nodes:
-            raise FitError(f"{name} joins {' and '.join(sorted(found))}, but the model's {parameter} joins "
-                           f"{' and '.join(sorted(nodes))}")
+            raise DesignError(f"{name} joins {' and '.join(sorted(found))}, but the model's {parameter} joins "
+                              f"{' and '.join(sorted(nodes))}")
 
 
 # wiring of the drawn macro
@@ -124,24 +124,24 @@ def read_netlist(path):
     try:
         return Path(path).read_text()
     except OSError as error:
-        raise FitError(f"can't read the netlist {path} ({error})") from error
+        raise DesignError(f"can't read the netlist {path} ({error})") from error
 
 
 def pair_capacitance(netlist, cell):
     """Total capacitance of a subcircuit's capacitors between each pair of its nets."""
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", read_netlist(netlist))
     if not body:
-        raise FitError(f"{netlist} holds no subcircuit {cell}")
+        raise DesignError(f"{netlist} holds no subcircuit {cell}")
     pairs = {}
     for line in re.sub(r"\n\+", " ", body[1]).splitlines():
         words = line.split()
         if not words or words[0][0].lower() != "c":
             continue
         if len(words) < 4:
-            raise FitError(f"{netlist}: the capacitor {words[0]} of {cell} has no value")
-        value = clamp_fit.spice_number(words[3])
+            raise DesignError(f"{netlist}: the capacitor {words[0]} of {cell} has no value")
+        value = spice_number(words[3])
         if value < 0:
-            raise FitError(f"{netlist}: the capacitor {words[0]} of {cell} is negative")
+            raise DesignError(f"{netlist}: the capacitor {words[0]} of {cell} is negative")
         pair = frozenset(word.lower() for word in words[1:3])
         if len(pair) == 2:
             pairs[pair] = pairs.get(pair, 0.0) + value
@@ -161,7 +161,7 @@ def macro_wiring(flat_netlist, leaf_netlist, instances, cell="lna", leaf_nets=LE
         ports = subcircuit_ports(leaf_netlist, leaf)
         nodes = [word.lower() for word in words[1:-1]]
         if len(nodes) != len(ports):
-            raise FitError(f"{words[0]} has {len(nodes)} nodes, but {leaf} has {len(ports)} ports")
+            raise DesignError(f"{words[0]} has {len(nodes)} nodes, but {leaf} has {len(ports)} ports")
         outside = dict(zip(ports, nodes))
         for pair, value in pair_capacitance(leaf_netlist, leaf).items():
             reached = frozenset(outside.get(net, f"{name}_{net}") for net in pair)
@@ -180,7 +180,7 @@ def wiring_parameters(wiring, signal=SIGNAL_WIRING, quiet=QUIET_WIRING, coupling
     nets = set().union(*wiring) if wiring else set()
     missing = sorted((set(signal) | set(quiet)) - nets)
     if missing:
-        raise FitError(f"the flat macro has no net {', '.join(missing)}")
+        raise DesignError(f"the flat macro has no net {', '.join(missing)}")
     grounded = signal | quiet
     parameters = dict.fromkeys([*grounded.values(), *couplings.values()], 0.0)
     for pair, value in wiring.items():
@@ -189,14 +189,14 @@ def wiring_parameters(wiring, signal=SIGNAL_WIRING, quiet=QUIET_WIRING, coupling
             continue
         # Grounding a coupling between two signal nets at both ends moves S21, so only a negligible one is grounded.
         if pair <= set(signal) and abs(value) >= NEGLIGIBLE_COUPLING:
-            raise FitError(f"the model holds no coupling between {' and '.join(sorted(pair))} ({value:.4g} F)")
+            raise DesignError(f"the model holds no coupling between {' and '.join(sorted(pair))} ({value:.4g} F)")
         for net in pair & set(grounded):
             parameters[grounded[net]] += value
 
     # both extractions round each capacitor to six figures, so a net without wiring of its own can end just below zero
     for name, value in parameters.items():
         if value < -WIRING_ROUNDING:
-            raise FitError(f"the flat macro holds {-value:.4g} F less than its leaves in {name}")
+            raise DesignError(f"the flat macro holds {-value:.4g} F less than its leaves in {name}")
         parameters[name] = max(value, 0.0)
     return parameters
 
@@ -241,10 +241,10 @@ def passive_values(elements, includes, folder, environment):
         else:
             values[name] = admittance.imag / omega
         if not values[name] > 0:
-            raise FitError(f"{name} has no positive value at the centre")
+            raise DesignError(f"{name} has no positive value at the centre")
     for name, words in elements.items():
         if name[0] in "rc":
-            values[name] = clamp_fit.spice_number(words[3])
+            values[name] = spice_number(words[3])
     return values
 
 
@@ -253,16 +253,16 @@ def probe_netlist(netlist, cell="lna_core", node="x"):
     text = Path(netlist).read_text()
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\b([^\n]*)\n(.*?^\.ends[^\n]*)", text)
     if not body:
-        raise FitError(f"{netlist} holds no subcircuit {cell}")
+        raise DesignError(f"{netlist} holds no subcircuit {cell}")
     if not re.search(rf"(?m)\s{node}(\s|$)", body[2]):
-        raise FitError(f"{cell} in {netlist} has no net {node}")
+        raise DesignError(f"{cell} in {netlist} has no net {node}")
     return f".subckt {cell}_probe{body[1]} {node}\n{body[2]}\n"
 
 
 def subcircuit_ports(netlist, cell):
     match = re.search(rf"(?im)^\.subckt\s+{cell}\b([^\n]*)", read_netlist(netlist))
     if not match:
-        raise FitError(f"{netlist} holds no subcircuit {cell}")
+        raise DesignError(f"{netlist} holds no subcircuit {cell}")
     return [word.lower() for word in match[1].split() if "=" not in word]
 
 
@@ -271,15 +271,15 @@ def bias_vectors(elements, netlist, copy="op"):
     core_ports = subcircuit_ports(netlist, "lna_core")
     macro_nodes = [word.lower() for word in elements["xcore"][1:-1]]
     if len(macro_nodes) != len(core_ports):
-        raise FitError(f"xcore has {len(macro_nodes)} nodes, but lna_core has {len(core_ports)} ports")
+        raise DesignError(f"xcore has {len(macro_nodes)} nodes, but lna_core has {len(core_ports)} ports")
     missing = sorted(set(BIASED_PORTS) - set(core_ports))
     if missing:
-        raise FitError(f"lna_core has no port {', '.join(missing)}")
+        raise DesignError(f"lna_core has no port {', '.join(missing)}")
     macro_ports = subcircuit_ports(netlist, "lna")
-    _, _, fixture = clamp_fit.fixture_elements()
+    _, _, fixture = fixture_elements()
     instance = next((words for words in fixture if words[0].lower() == "xlna"), [])
     if len(instance) != len(macro_ports) + 2:
-        raise FitError("the fixture's xlna does not match the ports of lna")
+        raise DesignError("the fixture's xlna does not match the ports of lna")
     outside = dict(zip(macro_ports, (node.lower() for node in instance[1:-1])))
     return {port: f"v(xfixture_{copy}.{outside.get(node, 'xlna.' + node)})"
             for port, node in zip(core_ports, macro_nodes) if port in BIASED_PORTS}
@@ -300,7 +300,7 @@ def core_bias(elements, includes, netlist, folder, environment):
     for port, vector in vectors.items():
         printed = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)", log)
         if not printed:
-            raise FitError(f"the operating point prints no {vector}")
+            raise DesignError(f"the operating point prints no {vector}")
         bias[port] = float(printed[1])
     return bias
 
@@ -359,11 +359,11 @@ def core_noise(elements, bias, includes, probe, folder, environment):
         match = re.fullmatch(r"onoise\.m\.xcore_n\.(\w+)\.msky130_fd_pr__\w+", name)
         if match:
             if match[1] not in roles:
-                raise FitError(f"noise vector {name} names no device of the core")
+                raise DesignError(f"noise vector {name} names no device of the core")
             group = roles[match[1]]
             groups[group] = groups.get(group, 0.0) + float(values[0].real) ** 2
     if "m1" not in groups or "m2" not in groups:
-        raise FitError("the core's noise run names no device of M1 or M2")
+        raise DesignError("the core's noise run names no device of M1 or M2")
     return groups
 
 
@@ -409,7 +409,7 @@ def core_parameters(admittance, omega):
             if name.startswith("c_") and value > -2e-15:
                 values[name] = 0.0
             else:
-                raise FitError(f"{name} of {value:.4g} is negative")
+                raise DesignError(f"{name} of {value:.4g} is negative")
     return values
 
 
@@ -522,10 +522,10 @@ def s21_error_db(model_s21, circuit_s21):
 def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
-        raise FitError(f"{OSDI} is missing (make build compiles model/lna.va)")
+        raise DesignError(f"{OSDI} is missing (make build compiles model/lna.va)")
     missing = [str(path) for path in LEVELS_ABOVE if not path.is_file()]
     if missing:
-        raise FitError(f"{', '.join(missing)} not found")
+        raise DesignError(f"{', '.join(missing)} not found")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nosdi {OSDI}\n")
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
@@ -576,14 +576,14 @@ def compare(header, netlist, parameters, folder, environment):
     noise_frequency, nf = noise_figure("model", model_includes, noise_body,
                                        f"lin {SWEEP_POINTS} {SWEEP[0]:g} {SWEEP[1]:g}", folder, environment)
     if not np.allclose(noise_frequency, frequency, rtol=1e-9):
-        raise FitError("the model's noise and s-parameter sweeps differ in frequency")
+        raise DesignError("the model's noise and s-parameter sweeps differ in frequency")
     rows = ["frequency s11_db s21_db s22_db nf_db"]
     rows += [f"{f:.9g} {a:.6f} {b:.6f} {c:.6f} {n:.6f}"
              for f, a, b, c, n in zip(frequency, db(sweep["s_1_1"]), db(sweep["s_2_1"]), db(sweep["s_2_2"]), nf)]
     (folder / "model_sweep.txt").write_text("\n".join(rows) + "\n")
     centre_index = int(np.argmin(np.abs(frequency - CENTER)))
     if abs(frequency[centre_index] - CENTER) > 1.0:
-        raise FitError("the model's sweep misses the centre frequency")
+        raise DesignError("the model's sweep misses the centre frequency")
     return {
         "s21_error_db": s21_error_db(model["s_2_1"][0], circuit["s_2_1"][0]),
         "model_s21_db": float(db(model["s_2_1"][0])),
@@ -606,13 +606,13 @@ def main():
         folder = Path(folder)
         parameters, fit, environment = build_model(Path(header), Path(netlist), vdd, kelvin, folder)
         figures = compare(Path(header), Path(netlist), parameters, folder, environment)
-    except (FitError, ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+    except (DesignError, ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["core_reading_error_pct"] = 100 * fit
     for name in ("gm1", "gm2", "c_gs", "c_x", "c_m1", "c_m2", "gamma1", "gamma2"):
         figures[name] = parameters[name]
-    return clamp_fit.print_figures("model", figures)
+    return print_figures("model", figures)
 
 
 if __name__ == "__main__":

@@ -10,12 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from lna import clamp_fit, measure, post
+from lna import clamp_fit, measure, netlist, post
 from lna.ngspice import SimulationError
-from lna.clamp_fit import FitError
 from lna.measure import MeasurementError
+from lna.project import ROOT, DesignError
 
-ROOT = clamp_fit.ROOT
 RUNS = ROOT / "build" / "signoff" / "lna"
 CLAMP_RUNS = ROOT / "build" / "signoff" / "lna_clamp"
 MACRO_RUNS = ROOT / "build" / "signoff" / "lna_macro"
@@ -69,7 +68,7 @@ def header_vdd(path):
     values = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)", Path(path).read_text())
     if not values:
         raise PlotError(f"{path} sets no vdd")
-    return clamp_fit.spice_number(values[-1])
+    return netlist.spice_number(values[-1])
 
 
 def merge_zero(biases, values):
@@ -302,7 +301,7 @@ def main(argv=None):
         path = arguments.output / file_name
         try:
             draw(folders[configuration], path)
-        except (PlotError, FitError, SimulationError, MeasurementError, OSError, ValueError) as error:
+        except (PlotError, DesignError, SimulationError, MeasurementError, OSError, ValueError) as error:
             print(f"plots {name}: {error}", file=sys.stderr)
             failed += 1
             continue

@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from lna import clamp_fit, measure, post
+from lna import measure, post
 from lna.measure import MeasurementError
+from lna.project import ROOT
 
-ROOT = clamp_fit.ROOT
 RUNS = ROOT / "build" / "signoff" / "lna.sim.sp"
 VIEWS = ROOT / "build" / "views"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")

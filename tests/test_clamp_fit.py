@@ -6,6 +6,7 @@ import pytest
 
 from lna import clamp_fit, match
 from lna.clamp_fit import FitError
+from lna.project import ROOT
 
 KNOWN = {"wire": 20e-15, "overlap": 40e-15, "drain": 0.5, "body": 3.0, "cj0": 100e-15, "potential": 0.7, "grading": 0.45}
 
@@ -124,15 +125,6 @@ def test_wire_capacitance_fails_without_the_cell(tmp_path):
         clamp_fit.wire_capacitance(netlist)
 
 
-def test_spice_numbers():
-    assert clamp_fit.spice_number("25f") == pytest.approx(25e-15)
-    assert clamp_fit.spice_number("1.5MEG") == pytest.approx(1.5e6)
-    assert clamp_fit.spice_number("3m") == pytest.approx(3e-3)
-    assert clamp_fit.spice_number("10.437n") == pytest.approx(10.437e-9)
-    with pytest.raises(FitError):
-        clamp_fit.spice_number("{lg}")
-
-
 def test_s11_minimum_of_a_series_resonator():
     # 50 ohm in series with 10 nH and the capacitance that resonates it at 2.4312 GHz
     frequency = np.linspace(2.0e9, 3.0e9, 1001)
@@ -147,43 +139,6 @@ def test_s11_minimum_fails_at_the_edge():
     frequency = np.linspace(2.0e9, 3.0e9, 101)
     with pytest.raises(FitError):
         clamp_fit.s11_minimum(frequency, np.linspace(0.9, 0.1, 101))
-
-
-def test_match_parameters_fail_when_one_is_missing(tmp_path):
-    path = tmp_path / "match.spice"
-    path.write_text("* generated\n.param lg_value=10n\n.param lg_load_r=30 lg_load_l=0.3n\n")
-    with pytest.raises(FitError):
-        clamp_fit.match_parameters(path)
-
-
-def test_committed_match_file_holds_the_clamp_bench_parameters():
-    parameters = clamp_fit.match_parameters()
-    assert 1e-9 < parameters["lg_value"] < 30e-9
-    assert 0 < parameters["lg_load_c"] < 10e-12
-    assert 100e-15 < parameters["clamp_c0_tt"] < 300e-15
-
-
-MATCH_LINES = ".param lg_value=7.737n\n.param lg_load_r=35.89 lg_load_l=0.186n lg_load_c=586.3f\n"
-
-
-def test_match_parameters_read_the_tt_clamp_capacitance(tmp_path):
-    path = tmp_path / "match.spice"
-    path.write_text(MATCH_LINES + ".param clamp_c0_tt=183.3f\n")
-    assert clamp_fit.match_parameters(path)["clamp_c0_tt"] == pytest.approx(183.3e-15)
-
-
-def test_match_parameters_fail_without_the_tt_clamp_capacitance(tmp_path):
-    path = tmp_path / "match.spice"
-    path.write_text(MATCH_LINES)
-    with pytest.raises(FitError, match="clamp_c0_tt"):
-        clamp_fit.match_parameters(path)
-
-
-def test_match_parameters_fail_on_a_tt_clamp_capacitance_without_its_unit(tmp_path):
-    path = tmp_path / "match.spice"
-    path.write_text(MATCH_LINES + ".param clamp_c0_tt=183.3\n")
-    with pytest.raises(FitError, match="clamp_c0_tt"):
-        clamp_fit.match_parameters(path)
 
 
 def input_s11(frequency, capacitance, parameters, pad=100e-15):
@@ -202,7 +157,7 @@ def test_fixed_capacitors_move_the_s11_minimum_as_computed_by_hand(tmp_path):
     cell = tmp_path / "cell.spice"
     cell.write_text(".subckt lna_clamp pad vss\ncclamp pad vss 183.3f\n.ends lna_clamp\n")
     capacitors = {"fixed": 183.3e-15, "tt": 150e-15, "junction": 90e-15}
-    minima = clamp_fit.s11_minima([cell, clamp_fit.ROOT / "spice" / "inductor.spice"], parameters, capacitors, tmp_path)
+    minima = clamp_fit.s11_minima([cell, ROOT / "spice" / "inductor.spice"], parameters, capacitors, tmp_path)
 
     fine = np.linspace(2.0e9, 3.0e9, 1_000_001)
     expected = {name: fine[np.argmin(np.abs(input_s11(fine, value, parameters)))] for name, value in capacitors.items()}
@@ -223,7 +178,7 @@ def test_shift_deck_fails_on_a_capacitor_in_the_wrong_unit(tmp_path):
 
 def test_clamp_cell_fits_at_tt(tmp_path):
     """A short ngspice run of the real cell: the fit holds and the clamp stays inside its 300 fF budget."""
-    netlist = clamp_fit.ROOT / "spice" / "lna_clamp.spice"
+    netlist = ROOT / "spice" / "lna_clamp.spice"
     (tmp_path / "header.spice").write_text(match.kit_header())
     network, residuals, low_frequency = clamp_fit.sweep_and_fit([tmp_path / "header.spice", netlist], netlist, 1.8,
                                                                 tmp_path)

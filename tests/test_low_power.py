@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lna import low_power
-from lna.clamp_fit import FitError
+from lna.project import DesignError
 from test_clamp_fit import write_raw
 from test_measure import CASES
 
@@ -24,7 +24,7 @@ def test_least_passing_point():
 
 def test_grid_where_the_nominal_fails():
     table = {300: figures(nf_db=5.2), 275: figures(), 250: figures()}
-    with pytest.raises(FitError, match="300 uA"):
+    with pytest.raises(DesignError, match="300 uA"):
         low_power.least_passing(table)
 
 
@@ -65,7 +65,7 @@ def test_noise_figure_of_the_source_alone():
 
 
 def test_noise_figure_refuses_no_noise():
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         low_power.noise_figure_db(0.0)
 
 
@@ -95,7 +95,7 @@ def test_power_below_the_reference_alone_fails(tmp_path):
     write_raw(tmp_path / "input_0.raw", frequency, np.full(len(frequency), 9 / 7, complex))
     write_raw(tmp_path / "output_0.raw", frequency, np.full(len(frequency), 4 / 7, complex))
     (tmp_path / "noise_0.txt").write_text("frequency inoise_spectrum\n2.44e9 1e-9\n")
-    with pytest.raises(FitError, match="less than"):
+    with pytest.raises(DesignError, match="less than"):
         low_power.copy_figures(tmp_path, 0, 300, 200e-6, 1.8)
 
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from lna import clamp_fit, match
-from lna.clamp_fit import FitError
+from lna import match, netlist
+from lna.project import ROOT, DesignError
+from test_netlist import CASE_FIXTURE
 
 OMEGA = 2 * np.pi * 2.44e9
 # lumped inductor with a Q of 10 at 2.44 GHz, per henry
@@ -33,7 +34,7 @@ def test_tank_inductance_of_a_lossless_inductor():
 
 
 def test_tank_inductance_fails_on_an_inductive_node():
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         match.tank_inductance(1e-3 - 1e-3j, PER_HENRY)
 
 
@@ -56,7 +57,7 @@ def test_solve_input_fails_outside_the_grid():
     omega_t = 2 * np.pi * 15e9
     ls_values = np.array([1.0e-9, 1.2e-9, 1.4e-9])
     gates = 10 + omega_t * ls_values + 1j * (OMEGA * ls_values - 1 / (OMEGA * 0.6e-12))
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         match.solve_input(match.target_impedance(2.44e9, 1j * OMEGA * 400e-15), PER_HENRY, ls_values, gates)
 
 
@@ -113,7 +114,7 @@ def test_match_file_parses_for_the_clamp_bench(tmp_path):
               "clamp_c0": 176.26e-15}
     path = tmp_path / "match.spice"
     path.write_text(match.match_file(result))
-    parameters = clamp_fit.match_parameters(path)
+    parameters = netlist.match_parameters(path)
     assert parameters["ls_value"] == pytest.approx(0.674e-9)
     assert parameters["lg_load_c"] == pytest.approx(521.5e-15)
     assert parameters["clamp_c0_tt"] == pytest.approx(176.3e-15)
@@ -123,16 +124,15 @@ def test_match_file_parses_for_the_clamp_bench(tmp_path):
 def test_match_file_fails_on_a_garbled_clamp_capacitance(capacitance):
     result = {"lg": 8.423e-9, "ls": 0.674e-9, "lt": 5.907e-9, "load": (35.12, 0.36e-9, 521.5e-15),
               "clamp_c0": capacitance}
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         match.match_file(result)
 
 
 def test_committed_match_file_says_how_it_is_made():
-    lines = (clamp_fit.ROOT / "spice" / "match.spice").read_text().splitlines()
+    lines = (ROOT / "spice" / "match.spice").read_text().splitlines()
     assert lines[0] == match.FIRST_LINE
 
 
-CASE_FIXTURE = clamp_fit.ROOT / "tests" / "cases" / "fixture" / "fixture.spice"
 CASE_NODES = {"supply": "supply_a", "drive": "drive_a", "rfin": "rfin_a"}
 
 
@@ -155,37 +155,20 @@ def test_fixture_copy_drops_named_elements():
 
 
 def test_fixture_copy_fails_on_an_element_it_lacks():
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         match.fixture_copy("a", CASE_NODES, {}, drop=("xlt",), path=CASE_FIXTURE)
 
 
 def test_fixture_copy_fails_on_wrong_ports():
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         match.fixture_copy("a", {"supply": "s", "rfin": "r"}, {}, path=CASE_FIXTURE)
 
 
 def test_fixture_copy_fails_on_an_element_of_unknown_kind(tmp_path):
     path = tmp_path / "fixture.spice"
     path.write_text(".subckt fixture a\nd1 a 0 diode\n.ends fixture\n")
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         match.fixture_copy("a", {"a": "a"}, {}, path=path)
-
-
-def test_pad_capacitance_is_the_fixture_value():
-    assert clamp_fit.pad_capacitance(CASE_FIXTURE) == pytest.approx(100e-15)
-    assert clamp_fit.pad_capacitance() == pytest.approx(100e-15)
-
-
-def test_pad_capacitance_fails_without_its_default(tmp_path):
-    path = tmp_path / "fixture.spice"
-    path.write_text(".subckt fixture a\ncpad_in a 0 {pad}\n.ends fixture\n")
-    with pytest.raises(FitError):
-        clamp_fit.pad_capacitance(path)
-
-
-def test_pad_capacitance_fails_without_a_fixture(tmp_path):
-    with pytest.raises(FitError):
-        clamp_fit.pad_capacitance(tmp_path / "absent.spice")
 
 
 # centring over the corners
@@ -221,7 +204,7 @@ def test_kit_header_of_the_typical_corner_takes_nominal_passives():
 
 
 def test_kit_header_fails_on_a_process_the_kit_lacks():
-    with pytest.raises(FitError, match="missing"):
+    with pytest.raises(DesignError, match="missing"):
         match.kit_header({"name": "xx", "process": "xx", "vdd": 1.8, "temp": 27})
 
 
@@ -230,5 +213,5 @@ def test_sign_off_corners_are_the_locked_four():
 
 
 def test_sign_off_corners_fail_without_the_file(tmp_path):
-    with pytest.raises(FitError, match="no corners"):
+    with pytest.raises(DesignError, match="no corners"):
         match.sign_off_corners(tmp_path / "missing.toml")

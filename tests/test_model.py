@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from lna import model
-from lna.clamp_fit import FitError
+from lna.project import DesignError
 
 OMEGA = 2 * math.pi * 2.44e9
 KNOWN = {"c_gs": 330e-15, "c_gx": 27e-15, "c_gd": 2e-15, "c_g": 25e-15, "c_s": 15e-15, "c_sx": 35e-15,
@@ -65,7 +65,7 @@ def test_core_parameters_read_a_delayed_input_transconductance_as_its_transcapac
 def test_core_parameters_fail_on_a_negative_transconductance():
     y = known_admittance()
     y[2, 0] = -y[2, 0]
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         model.core_parameters(y, OMEGA)
 
 
@@ -98,9 +98,9 @@ def test_probe_netlist_makes_the_inner_node_a_port(tmp_path):
 def test_probe_netlist_fails_without_the_node(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt lna_core g s d vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n.ends\n")
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         model.probe_netlist(path)
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         model.probe_netlist(path, cell="lna_other")
 
 
@@ -118,14 +118,14 @@ def test_macro_elements_fail_on_an_element_the_model_lacks(tmp_path):
     text = model.MACRO.read_text().replace(".ends lna", "cextra ld vss 10f\n.ends lna")
     path = tmp_path / "lna.spice"
     path.write_text(text)
-    with pytest.raises(FitError, match="cextra"):
+    with pytest.raises(DesignError, match="cextra"):
         model.macro_elements(path)
 
 
 def test_check_topology_fails_on_a_moved_resistor():
     elements = model.macro_elements()
     elements["xrd"] = ["xrd", "ld", "vss", "vss", "sky130_fd_pr__res_high_po_1p41", "l=4.9"]
-    with pytest.raises(FitError, match="xrd"):
+    with pytest.raises(DesignError, match="xrd"):
         model.check_topology(elements)
 
 
@@ -147,7 +147,7 @@ def test_bias_vectors_follow_the_core_through_the_macro_to_the_fixture(tmp_path)
 def test_bias_vectors_fail_on_a_core_without_its_supply(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt lna_core g s d vcas iref en supply vss\n.ends\n")
-    with pytest.raises(FitError, match="vdd"):
+    with pytest.raises(DesignError, match="vdd"):
         model.bias_vectors(model.macro_elements(), path)
 
 
@@ -187,42 +187,42 @@ def test_wiring_parameters_of_the_toy():
 
 
 def test_wiring_parameters_fail_on_a_leaf_counted_twice():
-    with pytest.raises(FitError, match="c_in_wire"):
+    with pytest.raises(DesignError, match="c_in_wire"):
         model.wiring_parameters(toy_wiring(instances=TOY_INSTANCES * 2), **TOY_TABLES)
 
 
 def test_wiring_parameters_never_ground_a_coupling_between_signal_nets():
     tables = TOY_TABLES | {"couplings": {frozenset({"in", "xleaf_n"}): "c_in_n"}}
-    with pytest.raises(FitError, match="in and out"):
+    with pytest.raises(DesignError, match="in and out"):
         model.wiring_parameters(toy_wiring(), **tables)
 
 
 def test_wiring_parameters_fail_on_a_net_the_macro_lacks():
     tables = TOY_TABLES | {"quiet": {"mid": "c_mid_wire", "supply": "c_supply_wire"}}
-    with pytest.raises(FitError, match="supply"):
+    with pytest.raises(DesignError, match="supply"):
         model.wiring_parameters(toy_wiring(), **tables)
 
 
 def test_macro_wiring_fails_on_a_missing_or_garbled_netlist(tmp_path):
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         toy_wiring(flat=tmp_path / "none.spice")
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         toy_wiring(leaf=tmp_path / "none.spice")
-    with pytest.raises(FitError):
+    with pytest.raises(DesignError):
         toy_wiring(instances=[["xleaf", "in", "mid", "toy_leaf"]])
     text = (WIRING / "flat.spice").read_text()
     for garbled in (text.replace("Cw8 out vss 6f", "Cw8 out vss"), text.replace("6f", "six"),
                     text.replace(".ends toy", "")):
         path = tmp_path / "flat.spice"
         path.write_text(garbled)
-        with pytest.raises(FitError):
+        with pytest.raises(DesignError):
             toy_wiring(flat=path)
 
 
 def test_wiring_parameters_fail_when_the_leaf_holds_more_than_the_macro(tmp_path):
     path = tmp_path / "flat.spice"
     path.write_text((WIRING / "flat.spice").read_text().replace("Cw1 in vss 2e-14", "Cw1 in vss 2e-15"))
-    with pytest.raises(FitError, match="c_in_wire"):
+    with pytest.raises(DesignError, match="c_in_wire"):
         model.wiring_parameters(toy_wiring(flat=path), **TOY_TABLES)
 
 
