@@ -1,5 +1,5 @@
 * testbench network around the lna macro
-.subckt fixture supply reference drive en rfin rfout pad=100f reference_current=300u
+.subckt fixture supply reference drive gain_drive en rfin rfout pad=100f reference_current=300u
 
 * supply lead, so the macro works from its own decoupling
 lsupply supply lead 1n
@@ -10,8 +10,9 @@ ireference reference iref {reference_current}
 rreference reference iref 1meg
 creference reference iref 1p
 
-* enable drive
+* enable and gain drives
 renable drive en 1k
+rgain gain_drive gain 1k
 
 * pad capacitance
 cpad_in rfin 0 {pad}
@@ -22,5 +23,5 @@ xlg rfin lg inductor l={lg_value}
 xls ls 0 inductor l={ls_value}
 xlt ld vdd inductor l={lt_value}
 
-xlna rfin lg ls ld rfout en iref vdd 0 lna
+xlna rfin lg ls ld rfout en gain iref vdd 0 lna
 .ends fixture

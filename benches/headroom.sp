@@ -6,7 +6,7 @@ lna bias voltages and saturation margins
 * the conditions of benches/tran.sp without the tone
 vdd supply 0 {vdd}
 venable drive 0 {vdd}
-xfixture supply supply drive enable rfin rfout fixture
+xfixture supply supply drive drive enable rfin rfout fixture
 rsource rfin 0 50
 rload rfout 0 50
 

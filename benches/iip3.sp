@@ -5,7 +5,7 @@ lna two-tone intercept at -30 dBm a tone
 
 vdd supply 0 {vdd}
 venable drive 0 {vdd}
-xfixture supply supply drive enable rfin rfout fixture
+xfixture supply supply drive drive enable rfin rfout fixture
 
 * -30 dBm available a tone from 50 ohm, 5 MHz apart, both on the 5 MHz grid of the window
 vlow source middle sin(0 20m 2.440g)

@@ -8,7 +8,7 @@ lna noise figure at 2.44 GHz
 
 vdd supply 0 {vdd}
 venable drive 0 {vdd}
-xfixture supply supply drive enable rfin rfout fixture
+xfixture supply supply drive drive enable rfin rfout fixture
 
 * source and load are noiseless, and the source's own noise enters nf_db at 290 K
 vsource source 0 dc 0 ac 1

@@ -7,7 +7,7 @@ lna power-down current, device by device
 vdd supply 0 {vdd}
 vreference reference 0 {vdd}
 venable drive 0 0
-xfixture supply reference drive enable rfin rfout fixture
+xfixture supply reference drive drive enable rfin rfout fixture
 rsource rfin 0 50
 rload rfout 0 50
 

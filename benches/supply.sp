@@ -6,7 +6,7 @@ lna board supply ripple to the macro's vdd and to rfout
 * the ripple rides on the board supply, ahead of the supply lead
 vdd supply 0 dc {vdd} ac 1
 venable drive 0 {vdd}
-xfixture supply supply drive enable rfin rfout fixture
+xfixture supply supply drive drive enable rfin rfout fixture
 
 rsource rfin 0 50
 rload rfout 0 50

@@ -5,7 +5,7 @@ lna gain and supply power for a -40 dBm tone
 
 vdd supply 0 {vdd}
 venable drive 0 {vdd}
-xfixture supply supply drive enable rfin rfout fixture
+xfixture supply supply drive drive enable rfin rfout fixture
 
 * -40 dBm available from 50 ohm
 vtone source 0 sin(0 6.325m 2.44g)

@@ -6,7 +6,9 @@ lna wake-up from enable with a -40 dBm tone
 vdd supply 0 {vdd}
 * enable rises at 100 ns, so the settled window from 0.6 us leaves 500 ns
 venable drive 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
-xfixture supply supply drive enable rfin rfout fixture
+* gain stays high, as an enabled chip would hold it
+vgain gain_drive 0 {vdd}
+xfixture supply supply drive gain_drive enable rfin rfout fixture
 
 * -40 dBm available from 50 ohm
 vtone source 0 sin(0 6.325m 2.44g)

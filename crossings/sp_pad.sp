@@ -5,7 +5,7 @@ lna s-parameters between 50 ohm ports, with the pads of a crossing corner
 
 vdd supply 0 {vdd}
 venable drive 0 {vdd}
-xfixture supply supply drive enable rfin rfout fixture pad={pad_crossing}
+xfixture supply supply drive drive enable rfin rfout fixture pad={pad_crossing}
 
 vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 vout rfout 0 dc 0 ac 1 portnum 2 z0 50

@@ -19,6 +19,9 @@ MINIMUM_OFF_ISOLATION_DB = 20.0
 MAXIMUM_SETTLED_DRIFT_DB = 0.1
 WAKE_BAND_DB = 1.0
 
+# the gain step between the modes that a switching run must show
+STEP_RANGE_DB = (10.0, 14.0)
+
 POINTS_PER_CYCLE = 64
 HARMONICS = 5
 
@@ -307,6 +310,22 @@ def rising_crossing(time, values, level):
     return float(time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i]))
 
 
+def crossing_after(time, values, level, start, rising, what="the control"):
+    """First crossing of level after start, rising or falling, interpolated between points."""
+    after = np.flatnonzero(time >= start)
+    if after.size < 2:
+        raise MeasurementError(f"the run ends before {what} can change")
+    first = after[0]
+    above = values[first:] >= level
+    if above[0] == rising:
+        raise MeasurementError(f"{what} already sits on the far side of its edge")
+    edges = np.flatnonzero(above[:-1] != above[1:])
+    if edges.size == 0:
+        raise MeasurementError(f"{what} never crosses vdd/2")
+    i = first + edges[0]
+    return float(time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i]))
+
+
 def cycle_amplitudes(time, values, start, stop, frequency=TONE_HZ):
     """Amplitude of each whole cycle between start and stop, on a grid aligned to start."""
     cycles = whole_cycles(start, stop, frequency)
@@ -319,7 +338,7 @@ def cycle_amplitudes(time, values, start, stop, frequency=TONE_HZ):
 
 
 def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-9,
-            frequency=TONE_HZ):
+            frequency=TONE_HZ, minimum_gain_db=MINIMUM_WAKE_GAIN_DB):
     """Time from enable crossing vdd/2 to the end of the last cycle outside 1 dB of settled.
 
     Returns (wake time in seconds, settled gain in dB, whether the output settled). An output
@@ -339,7 +358,7 @@ def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-
     late = tone_amplitude(time, output, settled_stop, half, frequency)
     gain = gain_db(final)
     drift = abs(db(early) - db(late))
-    if gain < MINIMUM_WAKE_GAIN_DB or drift > MAXIMUM_SETTLED_DRIFT_DB:
+    if gain < minimum_gain_db or drift > MAXIMUM_SETTLED_DRIFT_DB:
         return float(settled_stop - enabled), gain, False
 
     quiet = tone_amplitude(time, output, enabled, enabled - quiet_from, frequency)
@@ -355,6 +374,50 @@ def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-
     if outside.size == 0:
         raise MeasurementError("no cycle lies outside the band, so enable had no effect")
     return float(ends[outside[-1]] - enabled), gain, True
+
+
+def settling(time, control, output, vdd, start, settled, rising, frequency=TONE_HZ):
+    """Time from the control's edge after start to the end of the last cycle outside 1 dB of settled.
+
+    Returns (settling time in seconds, settled amplitude, amplitude before the edge, whether the
+    output settled). An output whose settled window drifts by more than 0.1 dB gives the time
+    from the edge to the end of the window, a lower bound, so that the settling row fails. The
+    amplitude before the edge is the mean over the cycle before it.
+    """
+    settled_start, settled_stop = settled
+    edge = crossing_after(time, control, vdd / 2, start, rising, "the gain pin")
+    if edge >= settled_start:
+        raise MeasurementError("the gain pin changes inside the settled window")
+    covers(time, start, settled_stop, "settling")
+
+    half = (settled_stop - settled_start) / 2
+    final = tone_amplitude(time, output, settled_stop, settled_stop - settled_start, frequency)
+    early = tone_amplitude(time, output, settled_start + half, half, frequency)
+    late = tone_amplitude(time, output, settled_stop, half, frequency)
+    before = tone_amplitude(time, output, edge, 1 / frequency * math.floor((edge - start) * frequency), frequency)
+    if not final > 0 or not before > 0:
+        raise MeasurementError("the output holds no tone")
+    if abs(db(early) - db(late)) > MAXIMUM_SETTLED_DRIFT_DB:
+        return float(settled_stop - edge), final, before, False
+
+    ends, amplitudes = cycle_amplitudes(time, output, edge, settled_stop, frequency)
+    with np.errstate(divide="ignore"):
+        deviation = np.abs(20 * np.log10(amplitudes / final))
+    outside = np.flatnonzero(deviation > WAKE_BAND_DB)
+    if outside.size == 0:
+        return 0.0, final, before, True
+    return float(ends[outside[-1]] - edge), final, before, True
+
+
+def step_between(high, low, limits=STEP_RANGE_DB):
+    """Gain step in dB between two amplitudes, which must lie within limits."""
+    if not high > 0 or not low > 0:
+        raise MeasurementError("the output holds no tone")
+    step = 20 * math.log10(high / low)
+    if not limits[0] <= step <= limits[1]:
+        raise MeasurementError(f"the step between the modes is {step:.3g} dB, outside "
+                               f"{limits[0]:g} to {limits[1]:g} dB, so the gain pin did not switch the mode")
+    return step
 
 
 # noise contributions
@@ -476,6 +539,13 @@ def noise_group(vector, roles):
     if roles[path] is None:
         raise MeasurementError(f"noise vector {vector} names a device that makes no noise")
     return roles[path]
+
+
+def noise_figure_db(input_density, source_ohms=50.0):
+    """NF from the input-referred density in V^2/Hz of a noiseless source, its own noise taken at 290 K."""
+    if not input_density > 0:
+        raise MeasurementError("noise: the input-referred noise is not a positive number")
+    return 10 * math.log10(1 + input_density / (4 * BOLTZMANN * NOISE_REFERENCE_K * source_ohms))
 
 
 def noise_contributions(columns, frequency, roles, source_ohms=50.0):

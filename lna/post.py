@@ -12,6 +12,9 @@ TRAN_WINDOW = 20e-9
 PD_STOP = 1e-6
 PD_WINDOW = 100e-9
 WAKE_STOP = 0.8e-6
+SWITCH_STOP = 2.2e-6
+# the switching run's segments: enable with gain low, gain up, gain down
+SWITCH_SEGMENTS = ((0.0, (0.6e-6, 0.8e-6)), (0.8e-6, (1.3e-6, 1.5e-6)), (1.5e-6, (2.0e-6, 2.2e-6)))
 IIP3_STOP = 250e-9
 IIP3_WINDOW = 200e-9
 IIP3_TONES_HZ = (2.440e9, 2.445e9)
@@ -47,13 +50,17 @@ def waveforms(folder, name):
     return measure.read_waveforms(path)
 
 
-def sp(folder):
-    names = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
-    sweeps = {name: waveforms(folder, name) for name in ("sp_sweep.txt", "sp_edge.txt",
-                                                         "sp_band.txt")}
-    band = sweeps["sp_band.txt"]
-    frequency = measure.column(band, "frequency", "sp_band.txt").real
-    s11, s12, s21, s22 = (measure.column(band, n, "sp_band.txt") for n in names)
+S_NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+
+
+def two_port(folder, prefix):
+    """Figures of the decade sweep, the 20 GHz point and the band that a deck wrote as PREFIX_*.txt."""
+    names = S_NAMES
+    files = [f"{prefix}_{part}.txt" for part in ("sweep", "edge", "band")]
+    sweeps = {name: waveforms(folder, name) for name in files}
+    band = sweeps[files[2]]
+    frequency = measure.column(band, "frequency", files[2]).real
+    s11, s12, s21, s22 = (measure.column(band, n, files[2]) for n in names)
 
     # the decade sweep stops short of 20 GHz, so a point of its own closes the span
     every_frequency = np.concatenate([measure.column(data, "frequency", name).real
@@ -70,6 +77,31 @@ def sp(folder):
         ("s22_db", float(measure.db(at_tone["s_2_2"]))),
         ("s12_db", float(measure.db(at_tone["s_1_2"]))),
         ("mu_min", mu),
+    ]
+
+
+def sp(folder):
+    return two_port(folder, "sp")
+
+
+def modes(folder):
+    low = dict(two_port(folder, "modes_low"))
+    high = waveforms(folder, "modes_high.txt")
+    frequency = measure.column(high, "frequency", "modes_high.txt").real
+    s21_high = measure.db(measure.value_at(frequency, measure.column(high, "s_2_1", "modes_high.txt"),
+                                           measure.TONE_HZ))
+    noise_data = waveforms(folder, "modes_low_noise.txt")
+    noise_frequency = measure.column(noise_data, "frequency", "modes_low_noise.txt").real
+    density = measure.value_at(noise_frequency, measure.column(noise_data, "inoise_spectrum", "modes_low_noise.txt"),
+                               measure.TONE_HZ).real ** 2
+    return [
+        ("step_db", float(s21_high) - low["s21_db"]),
+        ("s21_high_db", float(s21_high)),
+        ("s21_low_db", low["s21_db"]),
+        ("s11_low_max_db", low["s11_max_db"]),
+        ("s22_low_db", low["s22_db"]),
+        ("mu_low_min", low["mu_min"]),
+        ("nf_low_db", measure.noise_figure_db(density)),
     ]
 
 
@@ -103,13 +135,17 @@ def tran(folder):
 def pd(folder):
     data = waveforms(folder, "pd.txt")
     time = measure.column(data, "time", "pd.txt")
-    current = measure.column(data, "i(vdd)", "pd.txt")
-    microamperes = measure.supply_current_ua(time, current, PD_STOP - PD_WINDOW, PD_STOP)
-    # The bench lists ipd_ua in as_printed, so that signoff reads a figure of a few pA,
-    # and a negative reading would then meet the max row. It is refused here instead.
-    if microamperes < 0:
-        raise MeasurementError(f"the supply takes {-microamperes:.4g} uA back in power-down")
-    return [("ipd_ua", microamperes)]
+    figures = {}
+    for level in ("high", "low"):
+        current = measure.column(data, f"i(vdd_{level})", "pd.txt")
+        microamperes = measure.supply_current_ua(time, current, PD_STOP - PD_WINDOW, PD_STOP)
+        # The bench lists these in as_printed, so that signoff reads a figure of a few pA,
+        # and a negative reading would then meet the max row. It is refused here instead.
+        if microamperes < 0:
+            raise MeasurementError(f"the supply takes {-microamperes:.4g} uA back in power-down "
+                                   f"with gain {level}")
+        figures[f"ipd_{level}_ua"] = microamperes
+    return [("ipd_ua", max(figures.values())), *figures.items()]
 
 
 def wake(folder):
@@ -124,6 +160,49 @@ def wake(folder):
         print(f"post wake: the output has not settled at {gain:.3g} dB of gain by the end of the "
               "run, so wake_ns is the time from enable to the end of the run", file=sys.stderr)
     return [("wake_ns", seconds * 1e9), ("gain_db", gain)]
+
+
+def switch(folder):
+    data = waveforms(folder, "switch.txt")
+    time = measure.column(data, "time", "switch.txt")
+    output = measure.column(data, "v(rfout)", "switch.txt")
+    enable = measure.column(data, "v(enable)", "switch.txt")
+    gain = measure.column(data, "v(xfixture.gain)", "switch.txt")
+    supply = measure.column(data, "v(supply)", "switch.txt")
+    reference = measure.column(data, "v(xfixture.iref)", "switch.txt")
+    measure.covers(time, 0, SWITCH_STOP, "switch")
+    vdd = float(np.median(supply))
+
+    (_, wake_window), (up_start, up_window), (down_start, down_window) = SWITCH_SEGMENTS
+    waking, low_gain, woke = measure.wake_up(time, enable, output, vdd, wake_window,
+                                             minimum_gain_db=measure.MINIMUM_WAKE_GAIN_DB - measure.STEP_RANGE_DB[1])
+    up, high, _, up_settled = measure.settling(time, gain, output, vdd, up_start, up_window, rising=True)
+    down, low, _, down_settled = measure.settling(time, gain, output, vdd, down_start, down_window, rising=False)
+    for settled, what in ((woke, "enable"), (up_settled, "the rising gain pin"), (down_settled, "the falling gain pin")):
+        if not settled:
+            print(f"post switch: the output has not settled after {what}, so its time runs to the end "
+                  "of its segment", file=sys.stderr)
+    return [
+        ("wake_low_ns", waking * 1e9),
+        ("settle_up_ns", up * 1e9),
+        ("settle_down_ns", down * 1e9),
+        ("settle_ns", max(up, down) * 1e9),
+        ("step_db", measure.step_between(high, low)),
+        ("gain_low_db", low_gain),
+        ("iref_peak_v", float(reference.max())),
+    ]
+
+
+def compression_low(folder):
+    data = waveforms(folder, "compression_low.txt")
+    time = measure.column(data, "time", "compression_low.txt")
+    gains = {}
+    for dbm in (-40, -10):
+        output = measure.column(data, f"v(rfout_{level_name(dbm)})", "compression_low.txt")
+        amplitude = measure.tone_amplitude(time, output, LINEARITY_STOP, LINEARITY_WINDOW)
+        gains[dbm] = measure.gain_at_level_db(amplitude, dbm)
+    return [("low_m10_db", gains[-40] - gains[-10]), ("gain_low_m40_db", gains[-40]),
+            ("gain_low_m10_db", gains[-10])]
 
 
 def iip3(folder):
@@ -197,7 +276,8 @@ def supply(folder):
 
 
 BENCHES = {"sp": sp, "noise": noise, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3,
-           "compression": compression, "blocker": blocker, "supply": supply, "overload": overload}
+           "compression": compression, "blocker": blocker, "supply": supply, "overload": overload,
+           "modes": modes, "switch": switch, "compression_low": compression_low}
 
 
 def main(arguments):

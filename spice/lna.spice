@@ -1,8 +1,8 @@
-.subckt lna rfin lg ls ld rfout en iref vdd vss
+.subckt lna rfin lg ls ld rfout en gain iref vdd vss
 
 * leaf cells
 xclamp rfin vss lna_clamp
-xcore g ls ld vcas iref en vdd vss lna_core
+xcore g ls ld vcas vcash vcasl iref en gain vdd vss lna_core
 
 * Each mim below is the array that layout/lna.tcl draws, in units of at most 30 um a side,
 * with its metal3 bottom plate (c1) on the quieter node.
@@ -23,10 +23,15 @@ xcout rfout ld sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 * rbl: 2 kohm gives rfout a dc level and the output port loss at low frequency
 xrbl rfout vss vss sky130_fd_pr__res_high_po_0p69 l=3.2
 
-* cascode gate
-* ccas: 5 pF, 13 ohm at 2.44 GHz, holds m2's gate near an ac ground, and the cascode divider
-* still charges it within the wake-up budget
-xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.67 l=27.6 m=4
+* cascode gates
+* Each cascode gate has a mim of its own, because a switch between a gate and a shared
+* capacitor would leave that cascode with a resistive gate. ccas and ccash keep the 16
+* fingers a pF that ccas gave the whole cascode before the gain step (13 ohm at 2.44 GHz for
+* 80 fingers), so high gain keeps its gain.
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.67 l=27.6
+xccash vcash vss sky130_fd_pr__cap_mim_m3_1 w=22.67 l=27.6 m=3
+* ccasl: the one unit left free above cblk, since m3 only dumps into vdd
+xccasl vcasl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * supply decoupling
 * csup: 20 pF against the 1 nH supply lead
