@@ -7,19 +7,22 @@ rreference supply iref 1meg
 creference supply iref 1p
 xcbias iref 0 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
-* enable rises at 10 ns through 1 kohm, so the run starts from power-down
+* enable rises at 10 ns through 1 kohm, so the run starts from power-down, with gain high
 venable drive 0 pulse(0 {vdd} 10n 1n 1n 1 2)
 renable drive en 1k
+rgain supply gain 1k
 
-* gate bias through rb, cascode gate decoupled by ccas
+* gate bias through rb, cascode gates decoupled as in the macro
 xrb iref g 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xccas vcas 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xccas vcas 0 sky130_fd_pr__cap_mim_m3_1 w=22.67 l=27.6
+xccash vcash 0 sky130_fd_pr__cap_mim_m3_1 w=22.67 l=27.6 m=3
+xccasl vcasl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * drain held at the supply, source on the dc resistance of ls
 rdrain supply d 10
 rsource s 0 1
 
-xcore g s d vcas iref en supply 0 lna_core
+xcore g s d vcas vcash vcasl iref en gain supply 0 lna_core
 
 .control
 save v(supply) v(d) v(iref)

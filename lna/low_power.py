@@ -78,7 +78,7 @@ def s_parameters(input_voltage, output_voltage):
 def copy_lines(copy, reference_ua):
     return [f"vsupply_{copy} supply_{copy} 0 {{vdd}}",
             f"venable_{copy} drive_{copy} 0 {{vdd}}",
-            f"xfixture_{copy} supply_{copy} supply_{copy} drive_{copy} en_{copy} rfin_{copy} rfout_{copy} fixture "
+            f"xfixture_{copy} supply_{copy} supply_{copy} drive_{copy} drive_{copy} en_{copy} rfin_{copy} rfout_{copy} fixture "
             f"reference_current={reference_ua:g}u",
             f"vsource_{copy} source_{copy} 0 dc {PAD_BIAS:g} ac 2",
             f"rsource_{copy} source_{copy} rfin_{copy} {SOURCE_OHMS:g} noisy=0",

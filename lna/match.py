@@ -153,7 +153,7 @@ def fixture_copy(copy, nodes, values, drop=(), path=netlist.FIXTURE):
 def testbench(copy, lg, ls, lt, drop=()):
     """The fixture around the macro, fed from its bench supply and enable, with the output load."""
     nodes = {"supply": f"supply_{copy}", "reference": f"supply_{copy}", "drive": f"drive_{copy}",
-             "en": f"en_{copy}", "rfin": f"rfin_{copy}", "rfout": f"rfout_{copy}"}
+             "gain_drive": f"drive_{copy}", "en": f"en_{copy}", "rfin": f"rfin_{copy}", "rfout": f"rfout_{copy}"}
     values = {name: value for name, value in (("lg_value", lg), ("ls_value", ls), ("lt_value", lt)) if value is not None}
     return [f"vsupply_{copy} supply_{copy} 0 {{vdd}}",
             f"venable_{copy} drive_{copy} 0 {{vdd}}",

@@ -468,7 +468,7 @@ def passive_parameters(values):
 
 def fixture_lines(copy):
     return [f"vdd_{copy} supply_{copy} 0 {{vdd}}", f"venable_{copy} drive_{copy} 0 {{vdd}}",
-             f"xfixture_{copy} supply_{copy} supply_{copy} drive_{copy} enable_{copy} rfin_{copy} rfout_{copy} fixture"]
+             f"xfixture_{copy} supply_{copy} supply_{copy} drive_{copy} drive_{copy} enable_{copy} rfin_{copy} rfout_{copy} fixture"]
 
 
 def model_subcircuit(parameters):
