@@ -96,8 +96,8 @@ signoff: $(VENV)/ready
 
 test: build pytest signoff
 
-# sp, tran, pd, the core's bias and the supply ripple once at the corners beyond the
-# sign-off's, and sp with other pads, outside CI
+# sp, tran, pd, the core's bias, the supply ripple and the gain modes once at the corners
+# beyond the sign-off's, and sp with other pads, outside CI
 CROSSING_CORNERS := ff_cold ff_low_supply_hot ss_low_rc_hot ff_high_rc_hot sf fs ss_high_supply_cold
 PAD_CORNERS := tt_pad_50 tt_pad_200
 
@@ -108,15 +108,18 @@ crossings: $(VENV)/ready layout
 	  done; \
 	  signoff sim crossings/lna_core.toml bias --corner $$corner || status=1; \
 	  signoff sim crossings/lna_macro.toml supply --corner $$corner || status=1; \
+	  signoff sim crossings/lna_modes.toml modes --corner $$corner --samples 0 || status=1; \
 	done; \
 	for corner in $(PAD_CORNERS); do \
 	  signoff sim crossings/lna.toml sp_pad --corner $$corner --samples 0 || status=1; \
 	done; \
 	exit $$status
 
-# Touchstone files of the extracted macro's two-port at the four corners, from sp runs of their own
+# Touchstone files of the extracted macro's two-port at the four corners in both gain modes, from
+# sp and modes runs of their own
 views: $(VENV)/ready layout
 	signoff sim signoff/lna.toml sp --corner tt,ss_hot,ss_cold,ff_hot --samples 0
+	signoff sim signoff/lna_modes.toml modes --corner tt,ss_hot,ss_cold,ff_hot --samples 0
 	$(PYTHON) -m lna.views
 
 # datasheet plots from the runs that signoff left in build/signoff, outside CI
@@ -124,11 +127,12 @@ plots: $(VENV)/ready
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m lna.plots
 
 # iip3, 1 dB compression, blockers at 2.0 and 5.5 GHz and the recovery from a 0 dBm tone at
-# the four corners on the extracted macro, outside CI
+# the four corners on the extracted macro, and the compression curve in low gain, outside CI
 linearity: $(VENV)/ready layout
 	@status=0; for bench in iip3 compression blocker overload; do \
 	  signoff sim signoff/lna.toml $$bench --corner tt,ss_hot,ss_cold,ff_hot --samples 0 || status=1; \
 	done; \
+	signoff sim signoff/lna_modes.toml linearity_low --corner tt,ss_hot,ss_cold,ff_hot --samples 0 || status=1; \
 	exit $$status
 
 clean:

@@ -19,6 +19,7 @@ RUNS = ROOT / "build" / "signoff" / "lna"
 CLAMP_RUNS = ROOT / "build" / "signoff" / "lna_clamp"
 MACRO_RUNS = ROOT / "build" / "signoff" / "lna_macro"
 COMPRESSION_RUNS = ROOT / "build" / "signoff" / "lna.sim.compression"
+LOW_COMPRESSION_RUNS = ROOT / "build" / "signoff" / "lna_modes.sim.linearity_low"
 IMAGES = ROOT / "doc" / "images"
 
 CLAMP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
@@ -239,24 +240,29 @@ def draw_supply(runs, path, corners=SUPPLY_CORNERS):
 
 # large-signal gain
 
-def compression_gains(folder):
+def compression_gains(folder, name="compression.txt"):
     """Input levels in dBm and the gain of a 2.44 GHz tone at each, as the compression bench takes them."""
-    figures = dict(post.compression(Path(folder)))
+    figures = dict(post.compression(Path(folder), name))
     gains = [figures[f"gain_{post.level_name(dbm)}_db"] for dbm in post.COMPRESSION_LEVELS_DBM]
     return np.array(post.COMPRESSION_LEVELS_DBM, float), np.array(gains), figures["p1db_dbm"]
 
 
 def draw_compression(runs, path, corners=COMPRESSION_CORNERS):
-    curves = {corner: compression_gains(run_folder(runs, "compression", corner)) for corner in corners}
+    """Both gain modes, high gain from the compression bench and low gain from linearity_low."""
+    high_runs, low_runs = runs
+    curves = {(corner, "high"): compression_gains(run_folder(high_runs, "compression", corner))
+              for corner in corners}
+    curves |= {(corner, "low"): compression_gains(run_folder(low_runs, "linearity_low", corner), "linearity_low.txt")
+               for corner in corners}
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    for corner, (levels, gains, p1db) in curves.items():
-        axes.plot(levels, gains, "o-", color=COLOURS[corner], linewidth=1.2, markersize=3.5,
-                  label=f"{corner}, P1dB {p1db:.1f} dBm")
+    for (corner, mode), (levels, gains, p1db) in curves.items():
+        axes.plot(levels, gains, "o-" if mode == "high" else "s--", color=COLOURS[corner], linewidth=1.2,
+                  markersize=3.5, label=f"{corner}, {mode} gain, P1dB {p1db:.1f} dBm")
     axes.set_xlabel("available input power (dBm)")
     axes.set_ylabel("gain (dB)")
     axes.set_title("Large-signal gain at 2.44 GHz, extracted macro")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, path)
 
 
@@ -287,13 +293,15 @@ def main(argv=None):
     parser.add_argument("--macro-runs", type=Path, default=MACRO_RUNS, help="signoff's folder for signoff/lna_macro.toml")
     parser.add_argument("--compression-runs", type=Path, default=COMPRESSION_RUNS,
                         help="signoff's folder for the compression bench of make linearity")
+    parser.add_argument("--low-compression-runs", type=Path, default=LOW_COMPRESSION_RUNS,
+                        help="signoff's folder for the linearity_low bench of make linearity")
     parser.add_argument("--output", type=Path, default=IMAGES)
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.figures if name not in FIGURES]
     if unknown:
         parser.error(f"no figure {', '.join(unknown)}; the figures are {', '.join(FIGURES)}")
     folders = {"lna": arguments.runs, "clamp": arguments.clamp_runs, "macro": arguments.macro_runs,
-               "compression": arguments.compression_runs}
+               "compression": (arguments.compression_runs, arguments.low_compression_runs)}
 
     failed = 0
     for name in dict.fromkeys(arguments.figures or FIGURES):

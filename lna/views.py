@@ -10,18 +10,20 @@ from lna.measure import MeasurementError
 from lna.project import ROOT
 
 RUNS = ROOT / "build" / "signoff" / "lna.sim.sp"
+MODES_RUNS = ROOT / "build" / "signoff" / "lna_modes.sim.modes"
 VIEWS = ROOT / "build" / "views"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
-SWEEPS = ("sp_sweep.txt", "sp_edge.txt", "sp_band.txt")
+SWEEPS = ("sweep", "edge", "band")
 NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 SPAN_HZ = (10e6, 20e9)
 REFERENCE_OHMS = 50.0
 
 
-def two_port(folder):
-    """Frequencies and 2 by 2 S-matrices of one sp run, its three sweeps merged in rising frequency."""
+def two_port(folder, prefix="sp"):
+    """Frequencies and 2 by 2 S-matrices of one run, its three sweeps PREFIX_*.txt merged in rising frequency."""
     frequency, matrices = [], []
-    for name in SWEEPS:
+    for part in SWEEPS:
+        name = f"{prefix}_{part}.txt"
         data = post.waveforms(Path(folder), name)
         frequency.append(measure.column(data, "frequency", name).real)
         s11, s12, s21, s22 = (measure.column(data, vector, name) for vector in NAMES)
@@ -53,23 +55,29 @@ def write_view(frequency, matrices, path, comment):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.views")
     parser.add_argument("--runs", type=Path, default=RUNS, help="signoff's folder of the sp bench's runs")
+    parser.add_argument("--modes-runs", type=Path, default=MODES_RUNS,
+                        help="signoff's folder of the modes bench's runs, for the low-gain views")
     parser.add_argument("--output", type=Path, default=VIEWS)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     arguments = parser.parse_args(argv)
 
+    # the high-gain view comes from the sp bench, the low-gain one from the modes bench's low-gain sweeps
+    sources = {"high": (arguments.runs, "sp", "sp testbench"),
+               "low": (arguments.modes_runs, "modes", "modes testbench with the gain pin low")}
     failed = 0
     for corner in arguments.corners:
-        folder = arguments.runs / "spec" / "sp" / corner
-        comment = (f"lna, flat extraction of the drawn macro in the sp testbench at {corner}, 50 ohm ports, "
-                   "written by python3 -m lna.views (make views)")
-        try:
-            frequency, matrices = two_port(folder)
-            path = write_view(frequency, matrices, arguments.output / f"lna_{corner}.s2p", comment)
-        except (MeasurementError, OSError, ValueError) as error:
-            print(f"views {corner}: {error}", file=sys.stderr)
-            failed += 1
-            continue
-        print(f"wrote {path} ({len(frequency)} frequencies)")
+        for mode, (runs, bench, what) in sources.items():
+            folder = runs / "spec" / bench / corner
+            comment = (f"lna in {mode} gain, flat extraction of the drawn macro in the {what} at {corner}, "
+                       "50 ohm ports, written by python3 -m lna.views (make views)")
+            try:
+                frequency, matrices = two_port(folder, "sp" if mode == "high" else "modes_low")
+                path = write_view(frequency, matrices, arguments.output / f"lna_{corner}_{mode}_gain.s2p", comment)
+            except (MeasurementError, OSError, ValueError) as error:
+                print(f"views {corner} {mode} gain: {error}", file=sys.stderr)
+                failed += 1
+                continue
+            print(f"wrote {path} ({len(frequency)} frequencies)")
     return 1 if failed else 0
 
 

@@ -272,7 +272,7 @@ def test_supply_figure_fails_loudly_without_a_corner(tmp_path, capsys):
     assert "supply/ss_hot is missing" in capsys.readouterr().err
 
 
-def write_compression(folder, gains_db):
+def write_compression(folder, gains_db, name="compression.txt"):
     """A 2.44 GHz tone at each compression level, with the gain given at that level."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("* compression\n")
@@ -285,7 +285,7 @@ def write_compression(folder, gains_db):
         amplitude = 10 ** (gain / 20) * measure.available_peak(dbm) / 2
         names.append(f"v(rfout_{post.level_name(dbm)})")
         columns.append(amplitude * np.sin(2 * np.pi * 2.44e9 * time_points))
-    with open(folder / "compression.txt", "w") as stream:
+    with open(folder / name, "w") as stream:
         stream.write(" ".join(names) + "\n")
         np.savetxt(stream, np.column_stack(columns), fmt="%.12g")
 
@@ -305,3 +305,17 @@ def test_compression_figure_fails_loudly_without_a_corner(tmp_path, capsys):
     assert plots.main(["--compression-runs", str(tmp_path / "runs"), "--output", str(tmp_path / "images"),
                        "compression"]) == 1
     assert "compression/ss_hot is missing" in capsys.readouterr().err
+
+
+def test_compression_figure_needs_the_low_gain_curve(tmp_path, capsys):
+    for corner in plots.COMPRESSION_CORNERS:
+        write_compression(tmp_path / "runs" / "spec" / "compression" / corner, [15.0, 14.9, 14.7, 14.2, 13.0, 10.0, 6.0])
+    assert plots.main(["--compression-runs", str(tmp_path / "runs"), "--low-compression-runs", str(tmp_path / "low"),
+                       "--output", str(tmp_path / "images"), "compression"]) == 1
+    assert "linearity_low/tt is missing" in capsys.readouterr().err
+    for corner in plots.COMPRESSION_CORNERS:
+        write_compression(tmp_path / "low" / "spec" / "linearity_low" / corner, [2.0, 2.0, 1.9, 1.7, 1.2, 0.0, -2.0],
+                          "linearity_low.txt")
+    assert plots.main(["--compression-runs", str(tmp_path / "runs"), "--low-compression-runs", str(tmp_path / "low"),
+                       "--output", str(tmp_path / "images"), "compression"]) == 0
+    assert (tmp_path / "images" / "large_signal_gain.png").is_file()

@@ -27,15 +27,15 @@ def write_sweep(path, frequency, values):
     path.write_text("\n".join(lines) + "\n")
 
 
-def sp_run(folder, decade=(10e6, 20e9)):
+def sp_run(folder, decade=(10e6, 20e9), prefix="sp"):
     """The three sweeps of an sp run, written after its deck as signoff leaves them."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("* sp\n")
     past = time.time() - 60
     os.utime(folder / "run.sp", (past, past))
-    sweeps = {"sp_sweep.txt": np.logspace(np.log10(decade[0]), np.log10(decade[1]) - 0.01, 200),
-              "sp_edge.txt": np.array([decade[1]]),
-              "sp_band.txt": np.linspace(2.40e9, 2.48e9, 33)}
+    sweeps = {f"{prefix}_sweep.txt": np.logspace(np.log10(decade[0]), np.log10(decade[1]) - 0.01, 200),
+              f"{prefix}_edge.txt": np.array([decade[1]]),
+              f"{prefix}_band.txt": np.linspace(2.40e9, 2.48e9, 33)}
     for name, frequency in sweeps.items():
         write_sweep(folder / name, frequency, attenuator(frequency))
     return folder
@@ -91,6 +91,17 @@ def test_view_fails_on_a_garbled_sweep(tmp_path):
 
 def test_views_command_fails_loudly_without_a_corner(tmp_path, capsys):
     sp_run(tmp_path / "runs" / "spec" / "sp" / "tt")
-    assert views.main(["--runs", str(tmp_path / "runs"), "--output", str(tmp_path / "views")]) == 1
+    sp_run(tmp_path / "modes" / "spec" / "modes" / "tt", prefix="modes_low")
+    assert views.main(["--runs", str(tmp_path / "runs"), "--modes-runs", str(tmp_path / "modes"),
+                       "--output", str(tmp_path / "views")]) == 1
     assert "ss_hot" in capsys.readouterr().err
-    assert (tmp_path / "views" / "lna_tt.s2p").is_file()
+    assert (tmp_path / "views" / "lna_tt_high_gain.s2p").is_file()
+    assert (tmp_path / "views" / "lna_tt_low_gain.s2p").is_file()
+
+
+def test_low_gain_view_reads_the_modes_sweeps(tmp_path):
+    folder = sp_run(tmp_path / "run", prefix="modes_low")
+    frequency, matrices = views.two_port(folder, "modes_low")
+    assert frequency[-1] == pytest.approx(20e9)
+    with pytest.raises(MeasurementError, match="sp_sweep.txt"):
+        views.two_port(folder)
