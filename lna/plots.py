@@ -20,10 +20,12 @@ CLAMP_RUNS = ROOT / "build" / "signoff" / "lna_clamp"
 MACRO_RUNS = ROOT / "build" / "signoff" / "lna_macro"
 COMPRESSION_RUNS = ROOT / "build" / "signoff" / "lna.sim.compression"
 LOW_COMPRESSION_RUNS = ROOT / "build" / "signoff" / "lna_modes.sim.linearity_low"
+MODES_RUNS = ROOT / "build" / "signoff" / "lna_modes"
 IMAGES = ROOT / "doc" / "images"
 
 CLAMP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 WAKE_CORNERS = ("tt", "ss_hot")
+SWITCH_CORNERS = ("tt", "ss_hot", "ff_hot")
 SWEEP_CORNERS = ("tt", "ss_hot", "ff_hot")
 NOISE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 SUPPLY_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
@@ -145,6 +147,37 @@ def draw_wake(runs, path, corners=WAKE_CORNERS):
     axes.set_ylabel("output amplitude (mV)")
     axes.set_title("Wake-up envelope, extracted macro, -40 dBm tone at 2.44 GHz")
     axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def switch_envelope(folder):
+    """Centre of each whole cycle of the switching run, the output amplitude over it, and the gain pin's edges."""
+    data = post.waveforms(Path(folder), "switch.txt")
+    time = measure.column(data, "time", "switch.txt")
+    output = measure.column(data, "v(rfout)", "switch.txt")
+    gain = measure.column(data, "v(xfixture.gain)", "switch.txt")
+    supply = measure.column(data, "v(supply)", "switch.txt")
+    measure.covers(time, 0, post.SWITCH_STOP, "switch")
+    vdd = float(np.median(supply))
+    (_, _), (up_start, _), (down_start, _) = post.SWITCH_SEGMENTS
+    edges = (measure.crossing_after(time, gain, vdd / 2, up_start, True, "the gain pin"),
+             measure.crossing_after(time, gain, vdd / 2, down_start, False, "the gain pin"))
+    ends, amplitudes = measure.cycle_amplitudes(time, output, WAKE_START, post.SWITCH_STOP)
+    return ends - 0.5 / measure.TONE_HZ, amplitudes, edges
+
+
+def draw_switch(runs, path, corners=SWITCH_CORNERS):
+    envelopes = {corner: switch_envelope(run_folder(runs, "switch", corner)) for corner in corners}
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    for corner, (time, amplitude, edges) in envelopes.items():
+        axes.semilogy(time * 1e9, amplitude * 1e3, color=COLOURS[corner], linewidth=1.0, label=corner)
+    for edge in next(iter(envelopes.values()))[2]:
+        axes.axvline(edge * 1e9, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("time (ns); en rises at 100 ns, the gain pin at 800 ns and falls at 1500 ns")
+    axes.set_ylabel("output amplitude (mV)")
+    axes.set_title("Gain switching, extracted macro, -40 dBm tone at 2.44 GHz")
+    axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
     save(figure, path)
 
@@ -282,6 +315,7 @@ FIGURES = {
     "noise": ("noise_figure.png", draw_noise, "lna"),
     "supply": ("supply_ripple.png", draw_supply, "macro"),
     "compression": ("large_signal_gain.png", draw_compression, "compression"),
+    "switch": ("gain_switching.png", draw_switch, "modes"),
 }
 
 
@@ -293,6 +327,8 @@ def main(argv=None):
     parser.add_argument("--macro-runs", type=Path, default=MACRO_RUNS, help="signoff's folder for signoff/lna_macro.toml")
     parser.add_argument("--compression-runs", type=Path, default=COMPRESSION_RUNS,
                         help="signoff's folder for the compression bench of make linearity")
+    parser.add_argument("--modes-runs", type=Path, default=MODES_RUNS,
+                        help="signoff's folder for signoff/lna_modes.toml")
     parser.add_argument("--low-compression-runs", type=Path, default=LOW_COMPRESSION_RUNS,
                         help="signoff's folder for the linearity_low bench of make linearity")
     parser.add_argument("--output", type=Path, default=IMAGES)
@@ -301,7 +337,8 @@ def main(argv=None):
     if unknown:
         parser.error(f"no figure {', '.join(unknown)}; the figures are {', '.join(FIGURES)}")
     folders = {"lna": arguments.runs, "clamp": arguments.clamp_runs, "macro": arguments.macro_runs,
-               "compression": (arguments.compression_runs, arguments.low_compression_runs)}
+               "compression": (arguments.compression_runs, arguments.low_compression_runs),
+               "modes": arguments.modes_runs}
 
     failed = 0
     for name in dict.fromkeys(arguments.figures or FIGURES):

@@ -155,6 +155,41 @@ def test_wake_envelope_fails_without_enable(tmp_path):
         plots.wake_envelope(tmp_path)
 
 
+def write_switch(folder, low=1.0e-3, high=4.0e-3, tau=30e-9, vdd=1.8):
+    """A 2.44 GHz tone at low amplitude, stepping to high 800.5 ns and back 1500.5 ns, each with time constant tau."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("* switch\n")
+    past = time.time() - 60
+    os.utime(folder / "run.sp", (past, past))
+    time_points = np.arange(0, 2.2e-6 + 1e-15, 20e-12)
+    gain = vdd * (np.clip((time_points - 800e-9) / 1e-9, 0, 1) - np.clip((time_points - 1500e-9) / 1e-9, 0, 1))
+    up = np.where(time_points > 800.5e-9, 1 - np.exp(-(time_points - 800.5e-9) / tau), 0)
+    down = np.where(time_points > 1500.5e-9, 1 - np.exp(-(time_points - 1500.5e-9) / tau), 0)
+    amplitude = low + (high - low) * (up - down)
+    enable = vdd * np.clip((time_points - 100e-9) / 1e-9, 0, 1)
+    rows = np.column_stack([time_points, amplitude * np.sin(2 * np.pi * 2.44e9 * time_points), enable, gain,
+                            np.full_like(time_points, vdd), np.full_like(time_points, 0.8)])
+    with open(folder / "switch.txt", "w") as stream:
+        stream.write("time v(rfout) v(enable) v(xfixture.gain) v(supply) v(xfixture.iref)\n")
+        np.savetxt(stream, rows, fmt="%.12g")
+
+
+def test_switch_envelope_follows_the_gain_pin(tmp_path):
+    write_switch(tmp_path, low=1.0e-3, high=4.0e-3, tau=30e-9)
+    time_points, amplitude, edges = plots.switch_envelope(tmp_path)
+    assert edges == pytest.approx((800.5e-9, 1500.5e-9), abs=1e-11)
+    assert np.interp(700e-9, time_points, amplitude) == pytest.approx(1.0e-3, rel=1e-2)
+    assert np.interp(1400e-9, time_points, amplitude) == pytest.approx(4.0e-3, rel=1e-2)
+    assert np.interp(830.5e-9, time_points, amplitude) == pytest.approx(1e-3 + 3e-3 * (1 - math.exp(-1)), rel=2e-2)
+    assert np.interp(2100e-9, time_points, amplitude) == pytest.approx(1.0e-3, rel=1e-2)
+
+
+def test_switch_figure_fails_loudly_without_a_corner(tmp_path, capsys):
+    write_switch(tmp_path / "runs" / "spec" / "switch" / "tt")
+    assert plots.main(["--modes-runs", str(tmp_path / "runs"), "--output", str(tmp_path / "images"), "switch"]) == 1
+    assert "switch/ss_hot is missing" in capsys.readouterr().err
+
+
 def test_wake_envelope_fails_without_the_run(tmp_path):
     with pytest.raises(plots.MeasurementError):
         plots.wake_envelope(tmp_path)
