@@ -376,13 +376,17 @@ def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-
     return float(ends[outside[-1]] - enabled), gain, True
 
 
-def settling(time, control, output, vdd, start, settled, rising, frequency=TONE_HZ):
+def settling(time, control, output, vdd, start, settled, rising, previous, frequency=TONE_HZ):
     """Time from the control's edge after start to the end of the last cycle outside 1 dB of settled.
 
-    Returns (settling time in seconds, settled amplitude, amplitude before the edge, whether the
-    output settled). An output whose settled window drifts by more than 0.1 dB gives the time
-    from the edge to the end of the window, a lower bound, so that the settling row fails. The
-    amplitude before the edge is the mean over the cycle before it.
+    previous is the settled amplitude before the edge, or None where the output had not settled
+    by then and the earlier figure is already a lower bound. Returns (settling time in seconds,
+    amplitude at the end, step in dB, whether the output settled). The step is the rise on a
+    rising edge and the fall on a falling one, and None unless both amplitudes settled. An
+    output whose settled window drifts by more than 0.1 dB gives the time from the edge to the
+    end of the window, a lower bound, so that the settling row fails. A settled output whose
+    step lies outside 10 to 14 dB fails, because an edge that did not switch the mode would
+    otherwise read a settling time of nothing.
     """
     settled_start, settled_stop = settled
     edge = crossing_after(time, control, vdd / 2, start, rising, "the gain pin")
@@ -394,23 +398,26 @@ def settling(time, control, output, vdd, start, settled, rising, frequency=TONE_
     final = tone_amplitude(time, output, settled_stop, settled_stop - settled_start, frequency)
     early = tone_amplitude(time, output, settled_start + half, half, frequency)
     late = tone_amplitude(time, output, settled_stop, half, frequency)
-    before = tone_amplitude(time, output, edge, 1 / frequency * math.floor((edge - start) * frequency), frequency)
-    if not final > 0 or not before > 0:
-        raise MeasurementError("the output holds no tone")
     if abs(db(early) - db(late)) > MAXIMUM_SETTLED_DRIFT_DB:
-        return float(settled_stop - edge), final, before, False
+        return float(settled_stop - edge), final, None, False
+    if previous is None:
+        step = None
+    elif rising:
+        step = step_between(final, previous)
+    else:
+        step = step_between(previous, final)
 
     ends, amplitudes = cycle_amplitudes(time, output, edge, settled_stop, frequency)
     with np.errstate(divide="ignore"):
         deviation = np.abs(20 * np.log10(amplitudes / final))
     outside = np.flatnonzero(deviation > WAKE_BAND_DB)
     if outside.size == 0:
-        return 0.0, final, before, True
-    return float(ends[outside[-1]] - edge), final, before, True
+        return 0.0, final, step, True
+    return float(ends[outside[-1]] - edge), final, step, True
 
 
 def step_between(high, low, limits=STEP_RANGE_DB):
-    """Gain step in dB between two amplitudes, which must lie within limits."""
+    """Gain step in dB from the low amplitude up to the high one, which must lie within limits."""
     if not high > 0 or not low > 0:
         raise MeasurementError("the output holds no tone")
     step = 20 * math.log10(high / low)
@@ -445,8 +452,16 @@ MACRO_RESISTORS = {frozenset(("iref", "g")): "rb", frozenset(("d", "vdd")): "rd"
                    frozenset(("vdd", "damp")): "rdamp"}
 
 
+# nets that a power-down switch pulls to vss
+PULLED_NETS = {"iref", "g", "cascode", "vcas", "vcash", "vcasl"}
+
+
 def device_role(name, nets, model, cell):
-    """Noise group of one device, from the nets it touches as the core names them."""
+    """Noise group of one device, from the nets it touches as the core names them.
+
+    The dividers' heads, replica diodes and feet, and the enable and gain decode that drives
+    them, reach the signal only through the cascode gates, so they count as the cascode's bias.
+    """
     if "res_" in model:
         return MACRO_RESISTORS.get(frozenset(nets[:2]), "cascode_bias")
     if "cap_" in model:
@@ -454,17 +469,20 @@ def device_role(name, nets, model, cell):
     if "fet_" not in model or len(nets) != 4:
         raise MeasurementError(f"{name} in {cell} is not a device the noise groups know")
     drain, gate, source, _ = nets
-    if "rfin" in (drain, source):
+    channel = {drain, source}
+    if "rfin" in channel:
         return "clamp"
     if gate == "g":
         return "m1"
-    if gate == "vcas" and "d" in (drain, source):
+    if gate in ("vcas", "vcash") and "d" in channel:
         return "m2"
-    if "mirror" in (drain, source):
+    if gate == "vcasl" and "x" in channel:
+        return "m3"
+    if "mirror" in channel:
         return "mirror"
-    if gate == "replica":
-        return "cascode_bias"
-    return "switches"
+    if channel & PULLED_NETS:
+        return "switches"
+    return "cascode_bias"
 
 
 def core_roles(netlist, cell="lna_core"):

@@ -92,8 +92,11 @@ def modes(folder):
                                            measure.TONE_HZ))
     noise_data = waveforms(folder, "modes_low_noise.txt")
     noise_frequency = measure.column(noise_data, "frequency", "modes_low_noise.txt").real
-    density = measure.value_at(noise_frequency, measure.column(noise_data, "inoise_spectrum", "modes_low_noise.txt"),
-                               measure.TONE_HZ).real ** 2
+    referred = measure.value_at(noise_frequency, measure.column(noise_data, "inoise_spectrum", "modes_low_noise.txt"),
+                                measure.TONE_HZ).real
+    if not referred > 0:
+        raise MeasurementError("modes_low_noise.txt: the input-referred noise is not a positive number")
+    density = referred ** 2
     return [
         ("step_db", float(s21_high) - low["s21_db"]),
         ("s21_high_db", float(s21_high)),
@@ -176,21 +179,35 @@ def switch(folder):
     (_, wake_window), (up_start, up_window), (down_start, down_window) = SWITCH_SEGMENTS
     waking, low_gain, woke = measure.wake_up(time, enable, output, vdd, wake_window,
                                              minimum_gain_db=measure.MINIMUM_WAKE_GAIN_DB - measure.STEP_RANGE_DB[1])
-    up, high, _, up_settled = measure.settling(time, gain, output, vdd, up_start, up_window, rising=True)
-    down, low, _, down_settled = measure.settling(time, gain, output, vdd, down_start, down_window, rising=False)
+    woken = settled_amplitude(time, output, wake_window) if woke else None
+    up, high, step_up, up_settled = measure.settling(time, gain, output, vdd, up_start, up_window,
+                                                     rising=True, previous=woken)
+    down, _, step_down, down_settled = measure.settling(time, gain, output, vdd, down_start, down_window,
+                                                        rising=False, previous=high if up_settled else None)
     for settled, what in ((woke, "enable"), (up_settled, "the rising gain pin"), (down_settled, "the falling gain pin")):
         if not settled:
             print(f"post switch: the output has not settled after {what}, so its time runs to the end "
                   "of its segment", file=sys.stderr)
+    steps = [(f"step_{direction}_db", step) for direction, step in (("up", step_up), ("down", step_down))
+             if step is not None]
     return [
         ("wake_low_ns", waking * 1e9),
         ("settle_up_ns", up * 1e9),
         ("settle_down_ns", down * 1e9),
         ("settle_ns", max(up, down) * 1e9),
-        ("step_db", measure.step_between(high, low)),
+        *steps,
         ("gain_low_db", low_gain),
         ("iref_peak_v", float(reference.max())),
     ]
+
+
+def settled_amplitude(time, output, window):
+    start, stop = window
+    return measure.tone_amplitude(time, output, stop, stop - start)
+
+
+def linearity_low(folder):
+    return compression(folder, "linearity_low.txt")
 
 
 def compression_low(folder):
@@ -214,12 +231,12 @@ def iip3(folder):
     return [("iip3_dbm", intercept)]
 
 
-def compression(folder):
-    data = waveforms(folder, "compression.txt")
-    time = measure.column(data, "time", "compression.txt")
+def compression(folder, name="compression.txt"):
+    data = waveforms(folder, name)
+    time = measure.column(data, "time", name)
     gains = []
     for dbm in COMPRESSION_LEVELS_DBM:
-        output = measure.column(data, f"v(rfout_{level_name(dbm)})", "compression.txt")
+        output = measure.column(data, f"v(rfout_{level_name(dbm)})", name)
         amplitude = measure.tone_amplitude(time, output, LINEARITY_STOP, LINEARITY_WINDOW)
         gains.append(20 * np.log10(2 * amplitude / measure.available_peak(dbm)))
     figures = [(f"gain_{level_name(dbm)}_db", gain) for dbm, gain in zip(COMPRESSION_LEVELS_DBM, gains)]
@@ -277,7 +294,7 @@ def supply(folder):
 
 BENCHES = {"sp": sp, "noise": noise, "tran": tran, "pd": pd, "wake": wake, "iip3": iip3,
            "compression": compression, "blocker": blocker, "supply": supply, "overload": overload,
-           "modes": modes, "switch": switch, "compression_low": compression_low}
+           "modes": modes, "switch": switch, "compression_low": compression_low, "linearity_low": linearity_low}
 
 
 def main(arguments):

@@ -136,6 +136,9 @@ def test_value_at_needs_the_exact_point():
 
 # waveform files
 
+PD_NAMES = ["time", "i(vdd_high)", "i(vdd_low)"]
+
+
 def test_missing_sweep_fails(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path)
     simulate_attenuator(folder)
@@ -151,14 +154,16 @@ def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys, damage):
     folder = run_folder(tmp_path)
     time = np.linspace(0, 1e-6, 1001)
     current = np.full_like(time, -1e-6)
-    write_waveforms(folder / "pd.txt", ["time", "i(vdd)"], [time, current])
+    write_waveforms(folder / "pd.txt", PD_NAMES, [time, current, current])
+    status, _, err = run_post("pd", folder, monkeypatch, capsys)
+    assert status == 0, err
     lines = (folder / "pd.txt").read_text().splitlines()
     if damage == "letter":
         lines[500] = lines[500].replace("e-", "x-", 1)
     elif damage == "short_row":
-        lines[500] = lines[500].split()[0]
+        lines[500] = " ".join(lines[500].split()[:2])
     elif damage == "nan":
-        lines[500] = f" {time[499]:.16e} nan"
+        lines[500] = " ".join(lines[500].split()[:2] + ["nan"])
     elif damage == "no_header":
         lines = lines[1:]
     elif damage == "header_only":
@@ -175,7 +180,7 @@ def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys, damage):
 
 def test_waveform_from_an_earlier_run_fails(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 1e-6, 1001)
-    write_waveforms(tmp_path / "pd.txt", ["time", "i(vdd)"], [time, np.full_like(time, -1e-6)])
+    write_waveforms(tmp_path / "pd.txt", PD_NAMES, [time, *[np.full_like(time, -1e-6)] * 2])
     past = clock.time() - 120
     os.utime(tmp_path / "pd.txt", (past, past))
     (tmp_path / "run.sp").write_text("deck copy\n")
@@ -187,10 +192,10 @@ def test_waveform_from_an_earlier_run_fails(tmp_path, monkeypatch, capsys):
 def test_wrong_vector_fails(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path)
     time = np.linspace(0, 1e-6, 1001)
-    write_waveforms(folder / "pd.txt", ["time", "i(vref)"], [time, np.full_like(time, -1e-6)])
+    write_waveforms(folder / "pd.txt", ["time", "i(vdd_high)", "i(vref)"], [time, *[np.full_like(time, -1e-6)] * 2])
     status, figures, err = run_post("pd", folder, monkeypatch, capsys)
     assert status != 0 and figures == {}
-    assert "i(vdd)" in err
+    assert "i(vdd_low)" in err
 
 
 # supply power and current
@@ -233,20 +238,23 @@ def test_power_needs_the_whole_window():
 def test_power_down_current_of_resistor_load(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path)
     time, _, current = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, -1)
-    write_waveforms(folder / "pd.txt", ["time", "i(vdd)"], [time, current])
+    write_waveforms(folder / "pd.txt", PD_NAMES, [time, current, current])
     status, figures, err = run_post("pd", folder, monkeypatch, capsys)
     assert status == 0, err
-    assert figures == {"ipd_ua": pytest.approx(1.0, rel=1e-9)}
+    assert figures == {name: pytest.approx(1.0, rel=1e-9) for name in ("ipd_ua", "ipd_high_ua", "ipd_low_ua")}
 
 
-def test_power_down_current_into_the_source_fails_the_post(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_power_down_current_into_the_source_fails_the_post(tmp_path, monkeypatch, capsys, level):
     folder = run_folder(tmp_path)
-    time, _, current = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, +1)
-    write_waveforms(folder / "pd.txt", ["time", "i(vdd)"], [time, current])
+    time, _, current = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, -1)
+    _, _, back = resistor_load(1e-6, 100e-9, 1.8, 1.8e6, +1)
+    columns = {"high": current, "low": current} | {level: back}
+    write_waveforms(folder / "pd.txt", PD_NAMES, [time, columns["high"], columns["low"]])
     status, figures, err = run_post("pd", folder, monkeypatch, capsys)
     assert status == 1
     assert figures == {}
-    assert "back in power-down" in err
+    assert "back in power-down" in err and f"gain {level}" in err
 
 
 def test_power_down_current_into_the_source_keeps_its_sign():
@@ -553,6 +561,10 @@ def test_noise_groups_of_the_macro():
     assert group("onoise.m.xfixture.xlna.xclamp.xm7.msky130_fd_pr__nfet_01v8") == "clamp"
     assert group("onoise.m.xfixture.xlna.xcore.xmb.msky130_fd_pr__nfet_01v8") == "mirror"
     assert group("onoise.m.xfixture.xlna.xcore.xmdiv.msky130_fd_pr__nfet_01v8") == "switches"
+    assert group("onoise.m.xfixture.xlna.xcore.xm2b.msky130_fd_pr__nfet_01v8") == "m2"
+    assert group("onoise.m.xfixture.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8") == "m3"
+    assert group("onoise.m.xfixture.xlna.xcore.xmslowp.msky130_fd_pr__pfet_01v8") == "cascode_bias"
+    assert group("onoise_r.xfixture.xlna.xcore.xrtopl.x0.rbody") == "cascode_bias"
     assert group("onoise_r.xfixture.xlna.xrb.x0.rbody") == "rb"
     assert group("onoise_r.xfixture.xlna.xrb.x0.rhead") == "rb"
     assert group("onoise_r.xfixture.xlna.xrdamp.rsky130_fd_pr__res_generic_po") == "rdamp"
@@ -581,12 +593,26 @@ def test_noise_vector_outside_the_fixture_fails():
 
 def test_core_roles_of_the_schematic():
     assert CORE_ROLES["xm1"] == "m1"
-    assert CORE_ROLES["xm2"] == "m2"
+    assert CORE_ROLES["xm2a"] == "m2"
+    assert CORE_ROLES["xm2b"] == "m2"
+    assert CORE_ROLES["xm3"] == "m3"
     assert CORE_ROLES["xmb"] == "mirror"
     assert CORE_ROLES["xmbc"] == "mirror"
-    assert CORE_ROLES["xmrep"] == "cascode_bias"
     assert CORE_ROLES["xrtop"] == "cascode_bias"
     assert CORE_ROLES["xmgate"] == "switches"
+
+
+def test_core_roles_of_the_schematic_leave_only_pull_downs_among_the_switches():
+    roles = list(CORE_ROLES.values())
+    assert {name for name, role in CORE_ROLES.items() if role == "switches"} == {
+        "xmdiv", "xmgate", "xmvcas", "xmcascode", "xmpullh", "xmpulll"}
+    assert roles.count("m2") == 2 and roles.count("m3") == 1
+
+
+@pytest.mark.parametrize("device", ["xmcas", "xmheadh", "xrcasl", "xmrepm", "xmreph", "xmfootv", "xmfootl",
+                                    "xmi1p", "xmslown", "xmdelay", "xmhp2", "xmln3"])
+def test_core_roles_give_the_dividers_and_the_decode_to_the_cascode_bias(device):
+    assert CORE_ROLES[device] == "cascode_bias"
 
 
 RENUMBERED_CORE = """.subckt lna_core g s d vcas iref en vdd vss
@@ -596,6 +622,10 @@ X2 vss iref mirror vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X3 top cascode vss sky130_fd_pr__res_high_po_0p35 l=28
 X4 g en vss vss sky130_fd_pr__nfet_01v8 w=0.42
 + l=0.15
+X5 x vcash d vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X6 x vcasl vdd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X7 low_replica low_replica low_foot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X8 vcash high_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 C0 x d 35f
 .ends
 """
@@ -603,10 +633,12 @@ C0 x d 35f
 
 def test_core_roles_of_renumbered_devices():
     roles = measure.core_roles(RENUMBERED_CORE)
-    assert roles == {"x0": "m1", "x1": "m2", "x2": "mirror", "x3": "cascode_bias", "x4": "switches"}
+    assert roles == {"x0": "m1", "x1": "m2", "x2": "mirror", "x3": "cascode_bias", "x4": "switches", "x5": "m2",
+                     "x6": "m3", "x7": "cascode_bias", "x8": "switches"}
     macro = ".subckt lna rfin lg ls ld rfout en iref vdd vss\nxcore g ls ld vcas iref en vdd vss lna_core\n.ends\n"
     roles = measure.macro_roles(macro + RENUMBERED_CORE)
     assert measure.noise_group("onoise.m.xfixture.xlna.xcore.x1.msky130_fd_pr__nfet_01v8", roles) == "m2"
+    assert measure.noise_group("onoise.m.xfixture.xlna.xcore.x6.msky130_fd_pr__nfet_01v8", roles) == "m3"
 
 
 def test_macro_roles_of_a_flat_extraction():
@@ -621,13 +653,23 @@ X6 xcore_mirror iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X7 g lg sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 X8 vdd ld vss sky130_fd_pr__res_high_po_1p41 l=4.9
 X9 xcore_enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+X10 xcore_x vcash ld vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X11 vdd vcasl xcore_x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X12 xcore_x vcasl vdd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X13 vcasl xcore_low_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X14 xcore_high_foot xcore_high_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X15 xcore_high_top xcore_high_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+X16 xcore_low_n xcore_gain_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Cw0 g vss 20f
 .ends
 """
     roles = measure.macro_roles(netlist)
     assert roles == {"x0": "m1", "x1": "m2", "x2": "clamp", "x3": "rb", "x4": "rdamp", "x5": "cascode_bias",
-                     "x6": "mirror", "x7": None, "x8": "rd", "x9": "switches"}
+                     "x6": "mirror", "x7": None, "x8": "rd", "x9": "cascode_bias", "x10": "m2", "x11": "m3",
+                     "x12": "m3", "x13": "switches", "x14": "cascode_bias", "x15": "cascode_bias",
+                     "x16": "cascode_bias"}
     assert measure.noise_group("onoise.m.xfixture.xlna.x0.msky130_fd_pr__nfet_01v8", roles) == "m1"
+    assert measure.noise_group("onoise.m.xfixture.xlna.x11.msky130_fd_pr__nfet_01v8", roles) == "m3"
     assert measure.noise_group("onoise_r.xfixture.xlna.x4.rsky130_fd_pr__res_generic_po", roles) == "rdamp"
     assert measure.noise_group("onoise_r.xfixture.xlna.x3.x0.rbody", roles) == "rb"
     with pytest.raises(MeasurementError, match="no noise"):
