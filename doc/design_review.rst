@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification alone, and the first circuit
-and the revised plan were reviewed a second time. Each finding below is a case worked through the
+and the revised plan were reviewed a second time. Later rounds took the bias as built, the drawn
+macro and the gain step. Each finding below is a case worked through the
 plan that breaks it, with the fix taken into the design and the test or run that now covers it.
 No limit of the specification was eased.
 
@@ -279,3 +280,69 @@ macro and damp its supply was then reviewed by hand calculation against the as-b
      - a record that can't fail usefully
      - The pd bench lists ipd_ua in as_printed, and its post script refuses a negative current.
      - ``make crossings``, and ``test_power_down_current_into_the_source_fails_the_post``
+
+Fifth round: the gain step
+--------------------------
+
+The drawn macro was read as netlists, layout scripts, S-parameter sweeps and waveforms, and run
+against start-up, re-wake, large-tone, supply-ripple and supply-step testbenches at tt, ss_cold and
+ff_hot, all of which held. The plan then added a low-gain mode by current steering, and that plan
+was reviewed by hand calculation against the kit's cards and the as-built files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 31
+     - In low gain M2a's channel noise leaves its source into x and returns mostly through M3,
+       so three quarters of it reaches ld while a quarter of the signal does. The steering pair
+       and the output side, referred through 12 dB less gain, put the low-gain noise figure near
+       5.5 dB at tt and 7 dB at ss_hot, not the 3.5 to 4.5 dB first planned.
+     - target missed, model would read about 2 dB low
+     - The low-gain noise figure is reported at every corner, the datasheet states the input
+       level above which low gain should be selected, and the model carries M2a's noise
+       returned through M3.
+     - nf_low_db of the modes bench at every corner (row nf_low, printed), and the model's
+       low-gain figures in the model bench
+   * - 32
+     - A divider of today's resistors is 13.3 kohm Thevenin at tt and 15.8 kohm at ss_hot. With
+       4 pF on the incoming gate, settling to within 13 mV of vcas takes 258 to 334 ns, and a
+       fixed release after 180 ns leaves the gate 97 mV short at ss_hot.
+     - 250 ns target missed at the slow corners
+     - The vcash and vcasl dividers have half of vcas's resistance (l = 13.85 and 9.75 um, set
+       so that the heads keep the ratio), and the release is delayed by a slow inverter into a
+       MOS capacitor, sized for about three of the switched dividers' time constants at ss_hot.
+     - row settle of signoff/lna_modes.toml at every corner
+   * - 33
+     - A 1.5 us switching deck holds three judgements of 500 ns only with segments of about
+       467 ns, so a mode that never settles prints a lower bound under the limit, and a decode
+       that ignores the gain pin leaves the amplitude flat and reads 0 ns.
+     - a row that can't fail
+     - The switching deck is 2.2 us long with segments of 700 ns, and its post script fails
+       when the step seen at either edge lies outside 10 to 14 dB or has the wrong sign.
+     - the gain_decode_exchanged fault, and the flat-envelope tests in tests/test_modes.py
+   * - 34
+     - At enable, vcas and the selected gate are discharged on dividers that share the replica
+       diode with MBC's, so at ss_cold MBC's gate starts 0.11 V short and the mirror closes in
+       about 35 ns. A switched divider whose foot stays on the diode draws 29 uA from it and
+       lowers every cascode gate by about 28 mV.
+     - start-up and headroom margin
+     - Every divider has a replica diode of its own at 20 uA a finger. The switched dividers
+       open at the head and under the diode, and MBC's and vcas's dividers carry always-on
+       dummies of those switches, so the four levels agree within 2 mV. A first version with
+       the foot switch above a shared diode barely conducted at ss_cold (design notes).
+     - iref_peak_v of the switch bench, ``make headroom`` in both modes, and rows
+       core_current and iref_headroom of signoff/lna_core.toml
+   * - 35
+     - Ccas ran to the macro's right edge and up to the supply band, and the only free area
+       above Cblk held one 30 um unit, so two 4 pF MIMs beside Ccas could not be drawn.
+     - floor plan can't be built as stated
+     - Ccas keeps one unit for vcas, its other three go to vcash, so vcas and vcash keep the
+       16 fingers a pF that Ccas gave the whole cascode, and vcasl takes the free unit above
+       Cblk, since M3 only dumps into vdd.
+     - high-gain S21 and NF against their budget at every corner, and DRC and LVS of lna
