@@ -290,6 +290,36 @@ kept, except where a bench is named.
        it, so S11 moved by up to 0.34 dB between decks with the same circuit.
      - The low-power bench holds its pads at +1 uV, so every copy sits on the same side. Its
        300 uA figures then differ from the sp bench's at 0 V by up to 0.34 dB of S11 at tt.
+   * - foot switch of a switched divider barely conducting
+     - The first switched dividers had their foot switch between the lower resistor and a
+       replica diode shared with vcas's divider. Its source sat near 0.73 V and its gate at
+       1.62 V, so with the body effect it dropped 0.52 V at ss_cold, vcas read 1.366 V against
+       MBC's 1.077 V and M1 carried 3.46 mA (schematic op at ss_cold).
+     - Every divider has a diode of its own, and each switch sits under its diode with its
+       source on vss. MBC's and vcas's dividers carry always-on dummies of those switches, so
+       vcas, vcash, vcasl and MBC's gate agree within 2 mV at every corner.
+   * - shared diode at three times the current density
+     - With the vcas and switched dividers on one diode of three fingers, vcas sat 33 mV above
+       MBC's gate at tt, which moves the mirror ratio.
+     - One diode a divider, each at 20 uA a finger as before the step.
+   * - make-before-break release too early
+     - A slow inverter of 16 um2 of MOS capacitance released the outgoing gate 36 to 58 ns after
+       the gain pin's edge, while the incoming vcash had reached only 56 to 69% of its level, and
+       M1's drain fell from 0.254 to 0.177 V at ss_cold (schematic transient).
+     - The MOS capacitor is 8 by 4 um. The release comes 64 to 102 ns after the edge, with vcash
+       at 82 to 92% of its level, and M1's drain stays at 0.186 V or more at ss_cold.
+   * - low-gain noise read from the wrong plot
+     - ngspice numbers its plots across the analyses of a run, so in a deck that runs sp before
+       .noise the noise spectrum was not noise1.
+     - The modes bench selects the plot before the integrated noise (setplot previous) and its
+       post script checks the frequency and the sign of what it reads.
+   * - low-gain compression above its row at the slow corners
+     - At -10 dBm M1's current swings from 0 to 13.9 mA on its 2.85 mA bias at ss_cold, so M1
+       itself compresses: 1.32 dB at ss_cold and 1.17 dB at ss_hot against 0.73 dB at tt
+       (compression_low bench on the schematic). High gain loses 1.3 to 1.5 dB there too.
+     - Not mended. Raising every cascode gate by about 60 mV gave 1.20 dB at ss_cold, and three
+       times the MIM on vcasl 1.34 dB. The input device, its bias and the match stay as they
+       are in both modes, so the row stays open (signoff/pending).
 
 The pd bench lists ipd_ua in ``as_printed``, because at tt its figure (0.0002 uA) and at several
 crossing corners figures under about 2 nA look to signoff like values without their unit prefix.
