@@ -6,8 +6,10 @@ nfet_01v8 devices with a grounded-gate NMOS ESD clamp on the RF pad. The input m
 on a parasitic network fitted to ngspice sweeps of the extracted clamp at every corner, rather
 than on a fixed capacitor. A 1:10 wide-swing cascode mirror fed by a 300 uA reference biases the
 input device, so the core draws 3.0 mA within 10% at every corner. An enable pin powers the
-amplifier down with a defined wake-up. The gate, source and tank inductors are lumped models with
-a Q of 10, outside the macro.
+amplifier down with a defined wake-up. A gain pin selects a low-gain mode about 12 dB lower for
+strong inputs, which steers three quarters of M1's signal current past the tank through a dump
+cascode, so the input device, its bias and the input match are the same in both modes. The
+gate, source and tank inductors are lumped models with a Q of 10, outside the macro.
 
 ```
  vdd ──┬── Csup ── vss
@@ -15,19 +17,21 @@ a Q of 10, outside the macro.
  vdd ──────── Lt ─────┬──── Rd ──── vdd
                       ld ─── Cout ─── rfout ── Rbl ── vss
                       │
-              vcas ── M2      (Ccas on vcas)
+    vcas ── M2a   vcash ── M2b   vcasl ── M3 ── vdd    (each gate with its own MIM)
+                      │
+                      x
  rfin ── Lg ── lg ── Cblk ── g ── M1
   │                         │     │
  lna_clamp, pad cap        Rb    ls ── Ls ── vss
                             │
-                          iref ── lna_core: MB with a replica of M2 on its drain,
-                            │       cascode dividers, switches, enable inverter
+                          iref ── lna_core: MB with a replica cascode on its drain,
+                            │       cascode dividers, switches, enable and gain decode
                           Cbias
 ```
 
 The macro is drawn whole in Magic from the kit's device generators (layout/lna.tcl): the two
 leaf cells lna_clamp and lna_core, every MIM capacitor and resistor, and the wiring, 131.04 um
-by 454.00 um with its nine pins on metal4 at the edge. Every figure below is simulated on the
+by 454.00 um with its ten pins on metal4 at the edge. Every figure below is simulated on the
 flat extraction of that macro (capacitance only). The macro carries its own supply decoupling,
 whose resonance with the bond wire is damped by a resistor in series with three times Csup.
 
@@ -41,6 +45,7 @@ whose resonance with the bond wire is damped by a resistor in series with three 
 | ld | inout | tank node, to vdd through Lt |
 | rfout | out | RF output, 50 ohm |
 | en | in | 1.8 V CMOS enable, high amplifies |
+| gain | in | 1.8 V CMOS gain select, high for high gain, low for the low-gain mode, ignored while en is low |
 | iref | in | 300 uA reference current |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
@@ -86,7 +91,7 @@ model's curves.
 The macro's views are the layout scripts, the LEF abstracts in lef/ (lef/lna.lef for the macro,
 written by Magic from the layout scripts and checked against a fresh build), the SPICE netlists
 in spice/, the Verilog-A model in model/lna.va, compiled by OpenVAF into build/model/lna.osdi, and
-Touchstone files of the extracted macro's two-port at each corner (`make views`).
+Touchstone files of the extracted macro's two-port at each corner in each gain mode (`make views`).
 
 A low-power mode with 150 uA of reference, which the chip's bias block selects, keeps S21, S11 and
 NF within the specification's limits at every corner at 2.7 to 3.7 mW (low_power bench of
@@ -106,11 +111,11 @@ environment in .venv from requirements.txt. A few more targets serve the design 
 | target | what it does |
 |---|---|
 | `make match` | regenerates spice/match.spice on the extracted macro, centred over the four corners |
-| `make headroom` | bias voltages and saturation margins of M1, M2, MB and the replica cascode, on the schematic at the four corners |
+| `make headroom` | bias voltages and saturation margins of M1, the cascodes, MB and the replica cascode in both gain modes, on the schematic at the four corners |
 | `make pd-budget` | power-down current device by device, on the schematic at ff_hot |
-| `make crossings` | sp, tran, pd, the core's bias and the supply ripple at seven corners beyond the sign-off's, outside CI |
-| `make linearity` | IIP3, 1 dB compression, blockers at 2.0 and 5.5 GHz and the recovery from a 0 dBm tone at the four corners, outside CI |
-| `make views` | Touchstone files of the extracted macro's two-port in build/views, one a corner, with scikit-rf |
+| `make crossings` | sp, tran, pd, the core's bias, the supply ripple and the gain modes at seven corners beyond the sign-off's, outside CI |
+| `make linearity` | IIP3, 1 dB compression, blockers at 2.0 and 5.5 GHz and the recovery from a 0 dBm tone at the four corners, and the compression curve in low gain, outside CI |
+| `make views` | Touchstone files of the extracted macro's two-port in build/views, one a corner and a gain mode, with scikit-rf |
 | `make plots` | the datasheet's curves in doc/images, from the runs that `make test` leaves in build/ |
 | `make pictures` | the pictures of the macro and its leaves in doc/images, with KLayout |
 
