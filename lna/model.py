@@ -2,12 +2,13 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from lna import clamp_fit, measure, ngspice
-from lna.netlist import fixture_elements, spice_number
+from lna.netlist import FIXTURE, fixture_elements, spice_number
 from lna.project import ROOT, DesignError, print_figures
 
 OSDI = ROOT / "build" / "model" / "lna.osdi"
@@ -38,16 +39,25 @@ PASSIVES = {
     "xrdamp": ("r_damp", {"vdd", "damp"}),
     "xcdamp": ("c_damp", {"damp", "vss"}),
 }
-# bias decoupling that the core's bench puts around the core as lna.spice does
-CORE_SURROUNDINGS = ("xcbias", "xccas")
+# the macro's capacitors that the core's bench puts on the core's nets as lna.spice does
+CORE_SURROUNDINGS = {"xcbias": "iref", "xccas": "vcas", "xccash": "vcash", "xccasl": "vcasl"}
 CELLS = ("xclamp", "xcore")
 
 # the core's probed ports, in the order of the admittance matrix
-PORTS = ("g", "s", "x", "d", "iref")
-# the core's ports that its bench holds at the circuit's operating point, with en on the drive's vdd as there
+PORTS = ("g", "s", "x", "d", "iref", "vdd")
+# the core's ports that its bench holds at the circuit's operating point
 BIASED_PORTS = ("g", "s", "d", "iref", "vdd")
-# each leaf's nets whose capacitance the model takes from the leaf's own bench
-LEAF_NETS = {"lna_clamp": ("pad",), "lna_core": PORTS}
+# the logic pins, each fed through the fixture's resistor from its drive, en always high and gain high in high gain
+PIN_DRIVES = {"en": "drive", "gain": "gain_drive"}
+# noise groups of the core's transistors by the nets at the ends of their channel: m2 passes to ld, m3 dumps into vdd
+CHANNELS = {frozenset({"x", "s"}): "m1", frozenset({"x", "d"}): "m2", frozenset({"x", "vdd"}): "m3"}
+# Each leaf's nets whose capacitance the model takes from the leaf's own bench. The core's bench probes vdd for
+# the dump cascode's current alone, so the core's capacitance between vdd and its quiet nets stays wiring.
+LEAF_NETS = {"lna_clamp": ("pad",), "lna_core": ("g", "s", "x", "d", "iref")}
+# the model's parameters of the cascode side, read in each mode and named NAME_low in low gain
+MODE_PARAMETERS = ("c_x", "gm2", "gds2", "gamma2", "c_m2", "c_xd", "c_d")
+# the dump cascode's, read in low gain alone
+DUMP_PARAMETERS = ("gm3", "gds3", "gamma3", "c_m3")
 
 # Each net of the flat macro that swings at rf has the model's parameter for its wiring to ac ground. The flat
 # macro names a leaf's inner net after its instance, so M1's drain is xcore_x.
@@ -55,6 +65,9 @@ SIGNAL_WIRING = {"rfin": "c_rfin_wire", "lg": "c_lg_wire", "g": "c_gate_wire", "
                  "ld": "c_ld_wire", "rfout": "c_rfout_wire"}
 # quiet nets, ac ground to the signal nets, each with the model's parameter for its own wiring to vss
 QUIET_WIRING = {"iref": "c_iref_wire", "vdd": "c_supply_wire", "damp": "c_damp_wire"}
+# nets that the model holds at ac ground with no element of their own, the cascode gates on their mims and the
+# logic pins
+HELD_NETS = ("vss", "vcas", "vcash", "vcasl", "en", "gain")
 # couplings between signal nets that the model holds as elements
 COUPLINGS = {
     frozenset({"g", "lg"}): "c_block_wire",
@@ -116,6 +129,11 @@ def check_topology(elements):
         if found != nodes:
             raise DesignError(f"{name} joins {' and '.join(sorted(found))}, but the model's {parameter} joins "
                               f"{' and '.join(sorted(nodes))}")
+    for name, net in CORE_SURROUNDINGS.items():
+        found = {node.lower() for node in element_nodes(elements[name])}
+        if found != {net, "vss"}:
+            raise DesignError(f"{name} joins {' and '.join(sorted(found))}, but the core's bench puts it from {net} "
+                              "to vss")
 
 
 # wiring of the drawn macro
@@ -170,17 +188,28 @@ def macro_wiring(flat_netlist, leaf_netlist, instances, cell="lna", leaf_nets=LE
     return wiring
 
 
-def wiring_parameters(wiring, signal=SIGNAL_WIRING, quiet=QUIET_WIRING, couplings=COUPLINGS):
+def holds_leaves(netlist, elements, cell="lna"):
+    """Whether the macro holds its leaves as instances, as its schematic does, rather than flat."""
+    leaves = {elements[name][-1].lower() for name in CELLS}
+    return any(model in leaves for _, _, model in measure.subcircuit_devices(read_netlist(netlist), cell))
+
+
+def wiring_parameters(wiring, signal=SIGNAL_WIRING, quiet=QUIET_WIRING, couplings=COUPLINGS, held=HELD_NETS,
+                      leaves=CELLS):
     """The model's parameters for the macro's own wiring, from its capacitance between each pair of nets.
 
     A coupling between two signal nets stays a coupling where the model holds one, since its two ends swing
-    apart. A coupling to a quiet net, or to any net that the model lacks, is wiring to ac ground at each end that
-    the model has.
+    apart. A coupling to a quiet or held net, or to a leaf's inner net that the model lacks, is wiring to ac
+    ground at each end that the model has. Every other net of the macro must be in one of the tables.
     """
     nets = set().union(*wiring) if wiring else set()
     missing = sorted((set(signal) | set(quiet)) - nets)
     if missing:
         raise DesignError(f"the flat macro has no net {', '.join(missing)}")
+    inner = tuple(f"{leaf}_" for leaf in leaves)
+    unknown = sorted(net for net in nets - set(signal) - set(quiet) - set(held) if not net.startswith(inner))
+    if unknown:
+        raise DesignError(f"the model has no place for the net {', '.join(unknown)} of the flat macro")
     grounded = signal | quiet
     parameters = dict.fromkeys([*grounded.values(), *couplings.values()], 0.0)
     for pair, value in wiring.items():
@@ -266,36 +295,62 @@ def subcircuit_ports(netlist, cell):
     return [word.lower() for word in match[1].split() if "=" not in word]
 
 
-def bias_vectors(elements, netlist, copy="op"):
-    """The fixture's vector for each of the core's ports that its bench holds at the circuit's bias."""
+def core_nets(elements, netlist):
+    """Each of the core's ports with the macro's net on it, in the core's order."""
     core_ports = subcircuit_ports(netlist, "lna_core")
     macro_nodes = [word.lower() for word in elements["xcore"][1:-1]]
     if len(macro_nodes) != len(core_ports):
         raise DesignError(f"xcore has {len(macro_nodes)} nodes, but lna_core has {len(core_ports)} ports")
-    missing = sorted(set(BIASED_PORTS) - set(core_ports))
-    if missing:
-        raise DesignError(f"lna_core has no port {', '.join(missing)}")
+    return dict(zip(core_ports, macro_nodes))
+
+
+def fixture_nets(netlist, fixture_path=FIXTURE):
+    """The fixture's net on each port of the macro."""
     macro_ports = subcircuit_ports(netlist, "lna")
-    _, _, fixture = fixture_elements()
+    _, _, fixture = fixture_elements(fixture_path)
     instance = next((words for words in fixture if words[0].lower() == "xlna"), [])
     if len(instance) != len(macro_ports) + 2:
         raise DesignError("the fixture's xlna does not match the ports of lna")
-    outside = dict(zip(macro_ports, (node.lower() for node in instance[1:-1])))
+    return dict(zip(macro_ports, (node.lower() for node in instance[1:-1])))
+
+
+def bias_vectors(elements, netlist, copy="op"):
+    """The fixture's vector for each of the core's ports that its bench holds at the circuit's bias."""
+    nets = core_nets(elements, netlist)
+    missing = sorted(set(BIASED_PORTS) - set(nets))
+    if missing:
+        raise DesignError(f"lna_core has no port {', '.join(missing)}")
+    outside = fixture_nets(netlist)
     return {port: f"v(xfixture_{copy}.{outside.get(node, 'xlna.' + node)})"
-            for port, node in zip(core_ports, macro_nodes) if port in BIASED_PORTS}
+            for port, node in nets.items() if port in BIASED_PORTS}
 
 
-def core_bias(elements, includes, netlist, folder, environment):
-    """Voltage on each of the core's ports where the whole circuit sits in the fixture.
+def pin_feeds(netlist, fixture_path=FIXTURE):
+    """The resistance through which the fixture feeds each logic pin from its drive."""
+    outside = fixture_nets(netlist, fixture_path)
+    _, _, fixture = fixture_elements(fixture_path)
+    feeds = {}
+    for pin, drive in PIN_DRIVES.items():
+        ends = {drive, outside.get(pin)}
+        found = [words for words in fixture if {word.lower() for word in words[1:3]} == ends]
+        if len(found) != 1 or not found[0][0].lower().startswith("r") or len(found[0]) < 4:
+            raise DesignError(f"the fixture feeds {pin} from {drive} through no single resistor")
+        feeds[pin] = spice_number(found[0][3])
+    return feeds
+
+
+def core_bias(elements, includes, netlist, folder, environment, low_gain=False):
+    """Voltage on each of the core's ports where the whole circuit sits in the fixture in one mode.
 
     Ls's series resistance lifts M1's source by about 4 mV at 3 mA, which takes some 6% of M1's current against
     the mirror. A bench that held the source at 0 V would read gm1 that much high, so every port is held where the
     circuit puts it.
     """
-    vectors = bias_vectors(elements, netlist)
-    lines = [f".include {path}" for path in includes] + fixture_lines("op")
+    copy = "op_low" if low_gain else "op"
+    vectors = bias_vectors(elements, netlist, copy)
+    lines = [f".include {path}" for path in includes] + fixture_lines(copy, low_gain)
     lines += [".control", "set num_threads=1", "op", *(f"print {vector}" for vector in vectors.values()), ".endc"]
-    log = run("operating point", folder, lines, environment, [])
+    log = run(f"operating point {copy}", folder, lines, environment, [])
     bias = {}
     for port, vector in vectors.items():
         printed = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)", log)
@@ -305,72 +360,137 @@ def core_bias(elements, includes, netlist, folder, environment):
     return bias
 
 
-def core_copy(copy, elements, bias, drive):
+@dataclass
+class CoreBench:
+    """What the core's bench puts around the core in one mode: the core's ports in order, the macro's mims with
+    the port and the device of each, the fixture's feed of each logic pin with its resistance and level, and the
+    bias of the probed ports."""
+    ports: list
+    mims: dict
+    pins: dict
+    bias: dict
+    low_gain: bool = False
+
+
+def core_bench(elements, netlist, bias, low_gain=False, fixture_path=FIXTURE):
+    """The core's surroundings in the macro and the fixture in one mode, with every port of the core given a place."""
+    nets = core_nets(elements, netlist)
+    missing = sorted(set(PORTS) - {"x"} - set(nets))
+    if missing:
+        raise DesignError(f"lna_core has no port {', '.join(missing)}")
+    ports = {net: port for port, net in nets.items()}
+    mims = {}
+    for name, net in CORE_SURROUNDINGS.items():
+        if net not in ports:
+            raise DesignError(f"{name} sits on {net}, which reaches no port of lna_core")
+        mims[name] = (ports[net], device_part(elements[name]))
+    pins = {pin: (ohms, "0" if pin == "gain" and low_gain else "{vdd}")
+            for pin, ohms in pin_feeds(netlist, fixture_path).items()}
+    placed = set(PORTS) | set(pins) | {port for port, _ in mims.values()} | {"vss"}
+    unplaced = sorted(set(nets) - placed)
+    if unplaced:
+        raise DesignError(f"the core's bench has no place for the port {', '.join(unplaced)} of lna_core")
+    return CoreBench(list(nets), mims, pins, bias, low_gain)
+
+
+def core_copy(copy, bench, drive):
     """The core at the circuit's operating point, each probed port held at its bias and driven through a capacitor
-    from a source of its own."""
-    ports = {port: f"{port}_{copy}" for port in PORTS}
-    lines = [f"vsupply_{copy} supply_{copy} 0 {bias['vdd']:.9g}",
-             f"venable_{copy} en_{copy} 0 {{vdd}}",
-             f"xcbias_{copy} iref_{copy} 0 {' '.join(device_part(elements['xcbias']))}",
-             f"xccas_{copy} vcas_{copy} 0 {' '.join(device_part(elements['xccas']))}",
-             f"xcore_{copy} g_{copy} s_{copy} d_{copy} vcas_{copy} iref_{copy} en_{copy} supply_{copy} 0 x_{copy} "
-             "lna_core_probe"]
+    from a source of its own, iref and the cascode gates on their mims and the logic pins fed as in the macro."""
+    nodes = {port: "0" if port == "vss" else f"{port}_{copy}" for port in bench.ports}
+    nodes["x"] = f"x_{copy}"
+    lines = [f"xcore_{copy} {' '.join(nodes[port] for port in bench.ports)} {nodes['x']} lna_core_probe"]
+    for name, (port, part) in bench.mims.items():
+        lines.append(f"{name}_{copy} {nodes[port]} 0 {' '.join(part)}")
+    for pin, (ohms, level) in bench.pins.items():
+        lines += [f"vpin_{pin}_{copy} pin_{pin}_{copy} 0 {level}",
+                  f"rpin_{pin}_{copy} pin_{pin}_{copy} {nodes[pin]} {ohms:g}"]
+
     # dc feeds that are open at rf
-    for port in ("g", "s", "d", "iref"):
-        lines += [f"vbias_{port}_{copy} bias_{port}_{copy} 0 {bias[port]:.9g}",
-                  f"lfeed_{port}_{copy} bias_{port}_{copy} {port}_{copy} 1k"]
-    for port, node in ports.items():
+    for port in BIASED_PORTS:
+        lines += [f"vbias_{port}_{copy} bias_{port}_{copy} 0 {bench.bias[port]:.9g}",
+                  f"lfeed_{port}_{copy} bias_{port}_{copy} {nodes[port]} 1k"]
+    for port in PORTS:
         level = 1 if port == drive else 0
-        lines += [f"cdrive_{port}_{copy} {node} drive_{port}_{copy} {DRIVE_FARADS:g}",
+        lines += [f"cdrive_{port}_{copy} {nodes[port]} drive_{port}_{copy} {DRIVE_FARADS:g}",
                   f"vport_{port}_{copy} drive_{port}_{copy} 0 dc 0 ac {level}"]
     return lines
 
 
-def core_admittance(elements, bias, includes, folder, environment):
-    """Admittance matrix of the biased core between g, s, x, d and iref at the centre."""
+def core_admittance(bench, includes, folder, environment):
+    """Admittance matrix of the biased core between its probed ports at the centre."""
+    mode = "low" if bench.low_gain else "high"
     lines = [f".include {path}" for path in includes]
     vectors = {}
     for index, port in enumerate(PORTS):
-        copy = f"p{index}"
-        lines += core_copy(copy, elements, bias, port)
+        copy = f"{mode}{index}"
+        lines += core_copy(copy, bench, port)
         for row, other in enumerate(PORTS):
-            vectors[f"y{row}{index}"] = f"-i(vport_{other}_{copy})"
+            vectors[f"y_{mode}_{row}{index}"] = f"-i(vport_{other}_{copy})"
     lines += [".control", "set num_threads=1", "set filetype=binary", f"ac lin 1 {CENTER:g} {CENTER:g}"]
     lines += write_vectors(folder, vectors) + [".endc"]
-    run("core admittance", folder, lines, environment, [f"{name}.raw" for name in vectors])
+    run(f"core admittance {mode}", folder, lines, environment, [f"{name}.raw" for name in vectors])
     result = read_vectors(folder, vectors)
     size = len(PORTS)
-    return np.array([[complex(result[f"y{row}{column}"][1][0]) for column in range(size)] for row in range(size)])
+    return np.array([[complex(result[f"y_{mode}_{row}{column}"][1][0]) for column in range(size)]
+                     for row in range(size)])
 
 
-def core_noise(elements, bias, includes, probe, folder, environment):
+def channel_groups(probe, cell="lna_core_probe"):
+    """Noise group of each of the core's devices, a transistor's by the nets at the two ends of its channel."""
+    groups = {}
+    for name, nets, model in measure.subcircuit_devices(probe, cell):
+        channel = frozenset((nets[0], nets[2])) if "fet_" in model and len(nets) == 4 else None
+        groups[name] = CHANNELS.get(channel)
+    return groups
+
+
+def core_noise(bench, includes, probe, folder, environment):
     """Noise current of each group of the core's devices into x, shorted to ac ground through 1 ohm."""
+    copy = "noise_low" if bench.low_gain else "noise"
     lines = [f".include {path}" for path in includes] + [".options sparse"]
-    lines += [line for line in core_copy("n", elements, bias, None) if not line.startswith(("cdrive_x_n", "vport_x_n"))]
-    lines += [f"cdrive_x_n x_n sense_n {DRIVE_FARADS:g}", f"rsense_n sense_n 0 {SENSE_OHMS:g} noisy=0"]
-    lines += [".control", "set num_threads=1", f"noise v(sense_n) vport_g_n lin 1 {CENTER:g} {CENTER:g} 1",
+    lines += [line for line in core_copy(copy, bench, None)
+              if not line.startswith((f"cdrive_x_{copy} ", f"vport_x_{copy} "))]
+    lines += [f"cdrive_x_{copy} x_{copy} sense_{copy} {DRIVE_FARADS:g}",
+              f"rsense_{copy} sense_{copy} 0 {SENSE_OHMS:g} noisy=0"]
+    output = f"{copy}.txt"
+    lines += [".control", "set num_threads=1", f"noise v(sense_{copy}) vport_g_{copy} lin 1 {CENTER:g} {CENTER:g} 1",
               "setplot noise1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
-              f"wrdata {Path(folder) / 'core_noise.txt'} all", ".endc"]
-    run("core noise", folder, lines, environment, ["core_noise.txt"])
-    columns = measure.read_waveforms(Path(folder) / "core_noise.txt")
-    roles = measure.core_roles(probe, cell="lna_core_probe")
+              f"wrdata {Path(folder) / output} all", ".endc"]
+    run(f"core {copy}", folder, lines, environment, [output])
+    columns = measure.read_waveforms(Path(folder) / output)
+    return noise_groups(columns, channel_groups(probe), f"xcore_{copy}", bench.low_gain)
+
+
+def noise_groups(columns, roles, instance, low_gain=False):
+    """Noise power of each group of the core's devices from the noise run's vectors of one instance."""
     groups = {}
     for name, values in columns.items():
-        match = re.fullmatch(r"onoise\.m\.xcore_n\.(\w+)\.msky130_fd_pr__\w+", name)
+        match = re.fullmatch(rf"onoise\.m\.{instance}\.(\w+)\.msky130_fd_pr__\w+", name)
         if match:
             if match[1] not in roles:
                 raise DesignError(f"noise vector {name} names no device of the core")
             group = roles[match[1]]
             groups[group] = groups.get(group, 0.0) + float(values[0].real) ** 2
-    if "m1" not in groups or "m2" not in groups:
-        raise DesignError("the core's noise run names no device of M1 or M2")
+    needed = ("m1", "m2", "m3") if low_gain else ("m1", "m2")
+    missing = [group.upper() for group in needed if group not in groups]
+    if missing:
+        raise DesignError(f"the core's noise run names no device of {', '.join(missing)}")
     return groups
 
 
 # model parameters
 
-def core_parameters(admittance, omega):
-    """Small-signal elements of M1, M2 and the wiring between g, s, x and d, read from the admittance matrix.
+def probed_matrix(admittance):
+    y = np.asarray(admittance)
+    if y.shape != (len(PORTS), len(PORTS)):
+        raise DesignError(f"the core's admittance matrix is {' by '.join(map(str, y.shape))}, not one row and column "
+                          f"for each of {', '.join(PORTS)}")
+    return y
+
+
+def core_parameters(admittance, omega, low_gain=False):
+    """Small-signal elements of M1, the cascode and the wiring between g, s, x and d in one mode, read from the
+    admittance matrix.
 
     The capacitances come from the gate's row and the off-diagonal terms above the controlled sources, and the
     transconductances from the real parts that the model's controlled sources give:
@@ -378,9 +498,11 @@ def core_parameters(admittance, omega):
     The channel charge does not follow the gate at once, so each controlled source has a transcapacitance as well,
     the imaginary part of its entry beyond the coupling that the reverse entry shows:
     I(x) = -jw (c_gx + c_m1) Vg + jw (c_m1 + c_mb1 - c_sx) Vs + ..., I(d) = jw (c_m2 - c_xd) Vx + ....
+    In low gain the dump cascode M3 draws I(vdd) = gds3 Vvdd - (gm3 + gds3) Vx + jw c_m3 Vx. vdd is an ac ground
+    to the core, so M3's coupling between x and vdd lies in c_x.
     """
-    y = np.asarray(admittance)
-    g, s, x, d, iref = range(len(PORTS))
+    y = probed_matrix(admittance)
+    g, s, x, d, iref, vdd = range(len(PORTS))
 
     def mutual(row, column):
         return -y[row, column].imag / omega
@@ -403,6 +525,11 @@ def core_parameters(admittance, omega):
                      + values["c_mb1"])
     values["c_x"] = y[x, x].imag / omega - values["c_gx"] - values["c_sx"] - values["c_xd"] + values["c_m2"]
     values["c_d"] = y[d, d].imag / omega - values["c_gd"] - values["c_sd"] - values["c_xd"]
+    if low_gain:
+        values["gds3"] = -y[x, vdd].real
+        values["gm3"] = -y[vdd, x].real - values["gds3"]
+        values["c_m3"] = y[vdd, x].imag / omega
+        values["c_x"] += values["c_m3"]
     # coupling that the extraction splits unevenly can read a few aF below zero
     for name, value in values.items():
         if value < 0:
@@ -413,8 +540,9 @@ def core_parameters(admittance, omega):
     return values
 
 
-def model_admittance(values, omega):
-    """The same four ports' admittance matrix as the model's elements give it, for a check of the reading."""
+def model_admittance(values, omega, low_gain=False):
+    """The same four ports' admittance matrix as the model's elements in one mode give it, for a check of the
+    reading."""
     v = values
     w = 1j * omega
     y = np.zeros((4, 4), complex)
@@ -436,21 +564,51 @@ def model_admittance(values, omega):
         y[row, s] += sign * source
         y[row, x] += sign * v["gds1"]
 
-    # m2 from d to x
+    # cascode from d to x
     control = -(v["gm2"] + v["gds2"]) + w * v["c_m2"]
     for row, sign in ((d, 1), (x, -1)):
         y[row, x] += sign * control
         y[row, d] += sign * v["gds2"]
+
+    # dump cascode from vdd, an ac ground, to x
+    if low_gain:
+        y[x, x] += v["gm3"] + v["gds3"] - w * v["c_m3"]
     return y
 
 
-def noise_factors(groups, admittance, values, kelvin):
-    """gamma of M1 and M2 from their noise currents into x, which divide between the sense resistor and x's own
-    admittance."""
+def reading_error(values, admittance, omega, low_gain=False):
+    """Largest difference between the matrix that the elements give and the measured one, as a share of its largest
+    entry."""
+    measured = np.asarray(admittance)[:4, :4]
+    reading = model_admittance(values, omega, low_gain)
+    return float(np.max(np.abs(reading - measured)) / np.max(np.abs(measured)))
+
+
+def noise_factors(groups, admittance, values, kelvin, low_gain=False):
+    """gamma of M1 and the cascodes from their noise currents into x, which divide between the sense resistor and
+    x's own admittance."""
     x = PORTS.index("x")
     division = abs(1 / SENSE_OHMS + admittance[x, x]) ** 2 * SENSE_OHMS ** 2
-    return {"gamma1": groups["m1"] * division / (4 * BOLTZMANN * kelvin * values["gm1"]),
-            "gamma2": groups["m2"] * division / (4 * BOLTZMANN * kelvin * values["gm2"])}
+    factors = {"gamma1": ("m1", "gm1"), "gamma2": ("m2", "gm2")}
+    if low_gain:
+        factors["gamma3"] = ("m3", "gm3")
+    return {name: groups[group] * division / (4 * BOLTZMANN * kelvin * values[gm])
+            for name, (group, gm) in factors.items()}
+
+
+def low_gain_share(admittance):
+    """Share of the current that x's voltage drives through the cascode into d rather than into vdd."""
+    y = probed_matrix(admittance)
+    x, d, vdd = (PORTS.index(port) for port in ("x", "d", "vdd"))
+    return abs(y[d, x] / (y[d, x] + y[vdd, x]))
+
+
+def mode_parameters(high, low):
+    """One parameter set for both modes: M1's from high gain, the cascode's from each mode, M3's from low gain."""
+    parameters = dict(high)
+    parameters |= {f"{name}_low": low[name] for name in MODE_PARAMETERS}
+    parameters |= {name: low[name] for name in DUMP_PARAMETERS}
+    return parameters
 
 
 def clamp_parameters(network):
@@ -466,17 +624,21 @@ def passive_parameters(values):
 
 # the whole circuit and the model in the same fixture
 
-def fixture_lines(copy):
+def fixture_lines(copy, low_gain=False):
+    """The fixture with en high, and the gain pin high or, for the low-gain mode, low."""
+    gain = "0" if low_gain else f"drive_{copy}"
     return [f"vdd_{copy} supply_{copy} 0 {{vdd}}", f"venable_{copy} drive_{copy} 0 {{vdd}}",
-             f"xfixture_{copy} supply_{copy} supply_{copy} drive_{copy} drive_{copy} enable_{copy} rfin_{copy} rfout_{copy} fixture"]
+            f"xfixture_{copy} supply_{copy} supply_{copy} drive_{copy} {gain} enable_{copy} rfin_{copy} rfout_{copy} "
+            "fixture"]
 
 
-def model_subcircuit(parameters):
-    """The macro's ports around the Verilog-A model, so that the fixture takes either."""
+def model_subcircuit(parameters, low_gain=False):
+    """The macro's ports around the Verilog-A model in one mode, so that the fixture takes either. The model is
+    linear and reads neither en nor gain."""
     values = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
     return [".model lna_small_signal lna_model " + values,
-            ".subckt lna rfin lg ls ld rfout en iref vdd vss",
-            "nmodel rfin lg ls ld rfout iref vdd vss lna_small_signal",
+            ".subckt lna rfin lg ls ld rfout en gain iref vdd vss",
+            f"nmodel rfin lg ls ld rfout iref vdd vss lna_small_signal low_gain={int(low_gain)}",
             ".ends lna"]
 
 
@@ -531,49 +693,66 @@ def prepare(folder):
 
 
 def build_model(header, netlist, vdd, kelvin, folder):
-    """The model's parameters at this corner, from the clamp, the core, the macro's passives and its wiring."""
+    """The model's parameters at this corner, from the clamp, the core in both modes, the macro's passives and its
+    wiring, with the figures of the core's reading."""
     environment = prepare(folder)
     elements = macro_elements()
     check_topology(elements)
     network, _, _ = clamp_fit.sweep_and_fit([header, netlist], netlist, vdd, folder / "clamp", environment)
     passives = passive_values(elements, [header], folder / "passives", environment)
-    bias = core_bias(elements, [header, netlist, *LEVELS_ABOVE], netlist, folder / "core", environment)
     probe_path = folder / "core_probe.spice"
     probe_path.write_text(probe_netlist(netlist))
     includes = [header, netlist, probe_path]
-    admittance = core_admittance(elements, bias, includes, folder / "core", environment)
     omega = 2 * math.pi * CENTER
-    core = core_parameters(admittance, omega)
-    groups = core_noise(elements, bias, includes, probe_path.read_text(), folder / "core", environment)
-    core |= noise_factors(groups, admittance, core, kelvin)
-    parameters = clamp_parameters(network) | passive_parameters(passives) | core
-    wiring = wiring_parameters(macro_wiring(netlist, netlist, [elements[name] for name in CELLS]))
+    core, figures = {}, {}
+    for low_gain in (False, True):
+        bias = core_bias(elements, [header, netlist, *LEVELS_ABOVE], netlist, folder / "core", environment, low_gain)
+        bench = core_bench(elements, netlist, bias, low_gain)
+        admittance = core_admittance(bench, includes, folder / "core", environment)
+        values = core_parameters(admittance, omega, low_gain)
+        groups = core_noise(bench, includes, probe_path.read_text(), folder / "core", environment)
+        core[low_gain] = values | noise_factors(groups, admittance, values, kelvin, low_gain)
+        error = 100 * reading_error(values, admittance, omega, low_gain)
+        if low_gain:
+            figures["core_low_reading_error_pct"] = error
+            figures["share_low"] = low_gain_share(admittance)
+        else:
+            figures["core_reading_error_pct"] = error
+    parameters = clamp_parameters(network) | passive_parameters(passives) | mode_parameters(core[False], core[True])
+
+    # the macro's wiring is the same in both modes, and a schematic macro has none
+    wiring = {}
+    if not holds_leaves(netlist, elements):
+        wiring = wiring_parameters(macro_wiring(netlist, netlist, [elements[name] for name in CELLS]))
     for name, value in wiring.items():
         parameters[name] = parameters.get(name, 0.0) + value
-    reading = model_admittance(core, omega)
-    measured = admittance[:4, :4]
-    scale = np.max(np.abs(measured))
-    fit = float(np.max(np.abs(reading - measured)) / scale)
-    return parameters, fit, environment
+        if name in MODE_PARAMETERS:
+            parameters[f"{name}_low"] += value
+    return parameters, figures, environment
 
 
 def compare(header, netlist, parameters, folder, environment):
-    """S21 of the whole circuit and of the model at the centre, and the model's long record."""
+    """S21 of the whole circuit and of the model at the centre in both modes, NF in low gain, and the model's long
+    record in high gain."""
     circuit_includes = [header, netlist, *LEVELS_ABOVE]
-    model_file = folder / "model.spice"
-    model_file.write_text("\n".join(model_subcircuit(parameters)) + "\n")
-    model_includes = [header, model_file, *LEVELS_ABOVE]
+    model_includes = {}
+    for low_gain, name in ((False, "model.spice"), (True, "model_low.spice")):
+        (folder / name).write_text("\n".join(model_subcircuit(parameters, low_gain)) + "\n")
+        model_includes[low_gain] = [header, folder / name, *LEVELS_ABOVE]
     centre = f"sp lin 1 {CENTER:g} {CENTER:g}"
     _, circuit = s_parameters("circuit", circuit_includes, fixture_lines("c") + two_port_lines("c"), centre,
                               folder, environment)
-    _, model = s_parameters("model", model_includes, fixture_lines("m") + two_port_lines("m"), centre,
+    _, model = s_parameters("model", model_includes[False], fixture_lines("m") + two_port_lines("m"), centre,
                             folder, environment)
-    _, band = s_parameters("band", model_includes, fixture_lines("m") + two_port_lines("m"),
+    _, circuit_low = s_parameters("circuit_low", circuit_includes, fixture_lines("c", True) + two_port_lines("c"),
+                                  centre, folder, environment)
+    _, model_low = s_parameters("model_low", model_includes[True], fixture_lines("m", True) + two_port_lines("m"),
+                                centre, folder, environment)
+    _, band = s_parameters("band", model_includes[False], fixture_lines("m") + two_port_lines("m"),
                            f"sp lin {BAND_POINTS} {BAND[0]:g} {BAND[1]:g}", folder, environment)
-    frequency, sweep = s_parameters("sweep", model_includes, fixture_lines("m") + two_port_lines("m"),
+    frequency, sweep = s_parameters("sweep", model_includes[False], fixture_lines("m") + two_port_lines("m"),
                                     f"sp lin {SWEEP_POINTS} {SWEEP[0]:g} {SWEEP[1]:g}", folder, environment)
-    noise_body = fixture_lines("noise")
-    noise_frequency, nf = noise_figure("model", model_includes, noise_body,
+    noise_frequency, nf = noise_figure("model", model_includes[False], fixture_lines("noise"),
                                        f"lin {SWEEP_POINTS} {SWEEP[0]:g} {SWEEP[1]:g}", folder, environment)
     if not np.allclose(noise_frequency, frequency, rtol=1e-9):
         raise DesignError("the model's noise and s-parameter sweeps differ in frequency")
@@ -584,6 +763,13 @@ def compare(header, netlist, parameters, folder, environment):
     centre_index = int(np.argmin(np.abs(frequency - CENTER)))
     if abs(frequency[centre_index] - CENTER) > 1.0:
         raise DesignError("the model's sweep misses the centre frequency")
+
+    # noise in low gain at the centre
+    centre_noise = f"lin 1 {CENTER:g} {CENTER:g}"
+    _, circuit_nf_low = noise_figure("circuit_low", circuit_includes, fixture_lines("noise", True), centre_noise,
+                                     folder, environment)
+    _, model_nf_low = noise_figure("model_low", model_includes[True], fixture_lines("noise", True), centre_noise,
+                                   folder, environment)
     return {
         "s21_error_db": s21_error_db(model["s_2_1"][0], circuit["s_2_1"][0]),
         "model_s21_db": float(db(model["s_2_1"][0])),
@@ -591,6 +777,11 @@ def compare(header, netlist, parameters, folder, environment):
         "model_s11_max_db": float(np.max(db(band["s_1_1"]))),
         "circuit_s11_db": float(db(circuit["s_1_1"][0])),
         "model_nf_db": float(nf[centre_index]),
+        "s21_low_error_db": s21_error_db(model_low["s_2_1"][0], circuit_low["s_2_1"][0]),
+        "model_s21_low_db": float(db(model_low["s_2_1"][0])),
+        "circuit_s21_low_db": float(db(circuit_low["s_2_1"][0])),
+        "model_nf_low_db": float(model_nf_low[0]),
+        "circuit_nf_low_db": float(circuit_nf_low[0]),
     }
 
 
@@ -604,13 +795,14 @@ def main():
         return 2
     try:
         folder = Path(folder)
-        parameters, fit, environment = build_model(Path(header), Path(netlist), vdd, kelvin, folder)
+        parameters, reading, environment = build_model(Path(header), Path(netlist), vdd, kelvin, folder)
         figures = compare(Path(header), Path(netlist), parameters, folder, environment)
     except (DesignError, ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    figures["core_reading_error_pct"] = 100 * fit
-    for name in ("gm1", "gm2", "c_gs", "c_x", "c_m1", "c_m2", "gamma1", "gamma2"):
+    figures |= reading
+    for name in ("gm1", "gm2", "c_gs", "c_x", "c_m1", "c_m2", "gamma1", "gamma2", "gm2_low", "gm3", "gamma2_low",
+                 "gamma3"):
         figures[name] = parameters[name]
     return print_figures("model", figures)
 

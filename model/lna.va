@@ -20,6 +20,9 @@ parameter real r_bias = 10e3 from (0:inf);
 parameter real r_mirror = 2.7e3 from (0:inf);
 parameter real c_mirror = 3e-12 from [0:inf);
 
+// gain mode, 1 for the low-gain mode
+(*type="instance"*) parameter integer low_gain = 0 from [0:1];
+
 // m1, with its drain into the cascode's source
 parameter real gm1 = 60e-3 from [0:inf);
 parameter real gmb1 = 0 from [0:inf);
@@ -34,15 +37,28 @@ parameter real c_g = 30e-15 from [0:inf);
 parameter real c_s = 20e-15 from [0:inf);
 parameter real c_sx = 30e-15 from [0:inf);
 parameter real c_sd = 0 from [0:inf);
-parameter real c_x = 300e-15 from [0:inf);
 
-// cascode as a current buffer, gate at ac ground
+// high gain, m2a and m2b as one current buffer into ld, gates at ac ground
+parameter real c_x = 300e-15 from [0:inf);
 parameter real gm2 = 80e-3 from [0:inf);
 parameter real gds2 = 0.2e-3 from [0:inf);
 parameter real gamma2 = 1.0 from [0:inf);
 parameter real c_m2 = 80e-15 from [0:inf);
 parameter real c_xd = 40e-15 from [0:inf);
 parameter real c_d = 200e-15 from [0:inf);
+
+// low gain, m2a alone into ld and the dump cascode m3 into vdd
+parameter real c_x_low = 300e-15 from [0:inf);
+parameter real gm2_low = 20e-3 from [0:inf);
+parameter real gds2_low = 0.05e-3 from [0:inf);
+parameter real gamma2_low = 1.0 from [0:inf);
+parameter real c_m2_low = 20e-15 from [0:inf);
+parameter real c_xd_low = 10e-15 from [0:inf);
+parameter real c_d_low = 200e-15 from [0:inf);
+parameter real gm3 = 60e-3 from [0:inf);
+parameter real gds3 = 0.15e-3 from [0:inf);
+parameter real gamma3 = 1.0 from [0:inf);
+parameter real c_m3 = 60e-15 from [0:inf);
 
 // tank and output
 parameter real r_d = 1.4e3 from (0:inf);
@@ -68,9 +84,24 @@ parameter real c_supply_wire = 0 from [0:inf);
 parameter real c_damp_wire = 0 from [0:inf);
 
 real four_kt;
+real c_x_mode, gm2_mode, gds2_mode, gamma2_mode, c_m2_mode, c_xd_mode, c_d_mode, gm3_mode, gds3_mode, c_m3_mode;
 
 analog begin
     four_kt = 4 * `P_K * $temperature;
+
+    // cascode of the selected mode
+    // The mode selects values rather than contributions. A branch with its current, charge and noise inside an
+    // if on a parameter put the compiled model 0.04 dB off in ac.
+    c_x_mode = low_gain ? c_x_low : c_x;
+    gm2_mode = low_gain ? gm2_low : gm2;
+    gds2_mode = low_gain ? gds2_low : gds2;
+    gamma2_mode = low_gain ? gamma2_low : gamma2;
+    c_m2_mode = low_gain ? c_m2_low : c_m2;
+    c_xd_mode = low_gain ? c_xd_low : c_xd;
+    c_d_mode = low_gain ? c_d_low : c_d;
+    gm3_mode = low_gain ? gm3 : 0;
+    gds3_mode = low_gain ? gds3 : 0;
+    c_m3_mode = low_gain ? c_m3 : 0;
 
     // clamp
     I(rfin, vss) <+ ddt(c_clamp_wire * V(rfin, vss));
@@ -99,14 +130,19 @@ analog begin
     I(ls, vss) <+ ddt(c_s * V(ls, vss));
     I(m1_drain, ls) <+ ddt(c_sx * V(m1_drain, ls));
     I(ls, ld) <+ ddt(c_sd * V(ls, ld));
-    I(m1_drain, vss) <+ ddt(c_x * V(m1_drain, vss));
 
-    // cascode
-    I(ld, m1_drain) <+ -gm2 * V(m1_drain, vss) + gds2 * V(ld, m1_drain);
-    I(ld, m1_drain) <+ ddt(c_m2 * V(m1_drain, vss));
-    I(ld, m1_drain) <+ white_noise(four_kt * gamma2 * gm2, "m2");
-    I(ld, m1_drain) <+ ddt(c_xd * V(ld, m1_drain));
-    I(ld, vss) <+ ddt(c_d * V(ld, vss));
+    // cascode into ld and dump cascode into vdd, gates at ac ground
+    // Keep M3 a buffer of its own rather than a share of gm2. In low gain M2a's noise leaves its source into
+    // m1_drain and returns mostly through M3, so three quarters of it reach ld against a quarter of the signal.
+    I(m1_drain, vss) <+ ddt(c_x_mode * V(m1_drain, vss));
+    I(ld, m1_drain) <+ -gm2_mode * V(m1_drain, vss) + gds2_mode * V(ld, m1_drain);
+    I(ld, m1_drain) <+ ddt(c_m2_mode * V(m1_drain, vss));
+    I(ld, m1_drain) <+ white_noise(four_kt * gamma2_mode * gm2_mode, "m2");
+    I(ld, m1_drain) <+ ddt(c_xd_mode * V(ld, m1_drain));
+    I(ld, vss) <+ ddt(c_d_mode * V(ld, vss));
+    I(vdd, m1_drain) <+ -gm3_mode * V(m1_drain, vss) + gds3_mode * V(vdd, m1_drain);
+    I(vdd, m1_drain) <+ ddt(c_m3_mode * V(m1_drain, vss));
+    I(vdd, m1_drain) <+ white_noise(four_kt * gamma3 * gm3_mode, "m3");
 
     // tank and output
     I(ld, vdd) <+ V(ld, vdd) / r_d;
