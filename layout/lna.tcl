@@ -62,8 +62,9 @@ proc column_height {side units} { return [expr {$units * ($side + 0.4) + ($units
 
 # floor plan
 # The RF path runs left to right along the bottom: rfin, the clamp and lg at the left edge,
-# Cblk, the core with ls, en and iref below it, then Cout, Rd and Rbl with ld and rfout at the
-# right edge. Cbias and Ccas sit on the core, and the supply band and the decoupling above.
+# Cblk, the core with ls, en, gain and iref below it, then Cout, Rd and Rbl with ld and rfout
+# at the right edge. Cbias, Ccas and Ccash sit on the core, Ccasl above Cblk, and the supply
+# band and the decoupling above.
 set core_x 50.5
 set core_y 10.1
 set rb_length 9.1
@@ -83,20 +84,26 @@ set bus_left [expr {$core_x + 0.9}]
 set bus_right [expr {$core_x + 45.66}]
 set s_bottom [expr {$core_y - 6.8}]
 set s_top [expr {$core_y - 3.8}]
-set d_bottom [expr {$core_y + 10.6}]
-set d_top [expr {$core_y + 13.6}]
+set d_bottom [expr {$core_y + 18.6}]
+set d_top [expr {$core_y + 21.4}]
 set en_x [expr {$core_x + 6.74}]
-set en_y [expr {$core_y + 14.2}]
+set en_y [expr {$core_y + 22.0}]
+set gain_x [expr {$core_x + 10.3}]
+set gain_y $en_y
 set iref_x [expr {$core_x + 25.2}]
-set iref_y [expr {$core_y + 17.0}]
-set vcas_x [expr {$core_x + 48.5}]
-set vcas_y [expr {$core_y + 14.05}]
-set vdd_y [expr {$core_y + 21.7}]
-set vss_rail_bottom [expr {$core_y + 15.35}]
-set vss_rail_top [expr {$core_y + 15.65}]
+set iref_y [expr {$core_y + 24.9}]
+set vcas_x [expr {$core_x + 46.2}]
+set vcas_y [expr {$core_y + 29.0}]
+set vcash_x [expr {$core_x + 47.0}]
+set vcash_y [expr {$core_y + 27.0}]
+set vcasl_x [expr {$core_x + 47.8}]
+set vcasl_y [expr {$core_y + 23.9}]
+set vdd_y [expr {$core_y + 29.5}]
+set vss_rail_bottom [expr {$core_y + 23.15}]
+set vss_rail_top [expr {$core_y + 23.45}]
 set vss_riser_x [expr {$core_x + 49.5}]
-set vss_riser_top [expr {$core_y + 28.0}]
-set core_top [expr {$core_y + 28.875}]
+set vss_riser_top [expr {$core_y + 55.0}]
+set core_top [expr {$core_y + 55.265}]
 
 # clamp landing and vss plate, from the clamp's own script
 # The clamp is mirrored, so that its pad landing meets rfin at the left edge.
@@ -118,7 +125,7 @@ box 0 0 0 0
 getcell lna_clamp h child 15.74 0 parent $clamp_x $clamp_y
 identify clamp
 foreach {name expected} [list core [list [expr {$core_x - 2.425}] [expr {$core_y - 6.8}] \
-        [expr {$core_x + 49.7}] [expr {$core_y + 28.88}]] \
+        [expr {$core_x + 49.7}] $core_top] \
         clamp [list $clamp_x [expr {$clamp_y - 1.6}] $clamp_right [expr {$clamp_y + 15.785}]]] {
     select cell $name
     foreach value [box values] reference $expected {
@@ -175,9 +182,13 @@ point $rb_iref $rb_y m1 m2
 rect m2 $rb_iref [expr {$rb_y - 0.2}] $iref_x [expr {$rb_y + 0.2}]
 point $iref_x $rb_y m2 m4
 
-# Cbias and Ccas
-# Ccas fills the rest of the width in two columns of two units, as tall as the space below
-# the vdd bus allows. One metal3 sheet joins its bottom plates to each other and to Cbias's.
+# Cbias and the cascode gates' mims
+# The cascode gates' units fill the rest of the width in two columns of two, as tall as the
+# space below the vdd bus allows. Ccas is the left column's lower unit and Ccash the other
+# three. The left column is mirrored, so that its upper unit's top plate faces the right
+# column's across the gap between them and joins it there, and its contact strip, 0.22 um
+# from Cbias's, is joined to it. One metal3 sheet joins all bottom plates to each other and
+# to Cbias's.
 set cbias_side 27.3
 set ccas_width 22.67
 set ccas_height 27.6
@@ -187,27 +198,61 @@ set cbias_right [expr {$cbias_x + [plate_width $cbias_side] / 2}]
 set cbias_top [expr {$cap_bottom + [column_height $cbias_side 2]}]
 place cbias $cbias_x [expr {($cap_bottom + $cbias_top) / 2}] \
     sky130_fd_pr__cap_mim_m3_1 w $cbias_side l $cbias_side ny 2
-set ccas_left [expr {$cbias_right + 0.2}]
-set ccas_right [expr {$ccas_left + 2 * [plate_width $ccas_width] + 1.2}]
+set column_width [plate_width $ccas_width]
+set left_column [expr {$cbias_right + 0.2}]
+set right_column [expr {$left_column + $column_width + 1.2}]
+set ccas_right [expr {$right_column + $column_width}]
 set ccas_top [expr {$cap_bottom + [column_height $ccas_height 2]}]
-place ccas [expr {($ccas_left + $ccas_right) / 2}] [expr {($cap_bottom + $ccas_top) / 2}] \
-    sky130_fd_pr__cap_mim_m3_1 w $ccas_width l $ccas_height nx 2 ny 2
+set unit_height [column_height $ccas_height 1]
+set upper_unit_y [expr {$ccas_top - $unit_height / 2}]
+place_mirrored ccas [expr {$left_column + $column_width / 2}] [expr {$cap_bottom + $unit_height / 2}] \
+    sky130_fd_pr__cap_mim_m3_1 w $ccas_width l $ccas_height
+place_mirrored ccash_upper [expr {$left_column + $column_width / 2}] $upper_unit_y \
+    sky130_fd_pr__cap_mim_m3_1 w $ccas_width l $ccas_height
+place ccash [expr {$right_column + $column_width / 2}] [expr {($cap_bottom + $ccas_top) / 2}] \
+    sky130_fd_pr__cap_mim_m3_1 w $ccas_width l $ccas_height ny 2
 rect m3 $cbias_right $cap_bottom $ccas_right $ccas_top
+rect m4 [expr {$cbias_right - 0.5}] $cap_bottom [expr {$left_column + 0.5}] $ccas_top
+rect m4 [expr {$right_column - 1.6}] [expr {$upper_unit_y - 1.0}] [expr {$right_column + 1.0}] [expr {$upper_unit_y + 1.0}]
 
-# iref, vcas and en
-# The en strap is too narrow for a metal3 pad, so its via3 stands alone.
+# Ccasl
+# Ccasl is the one 30 um unit that fits above Cblk, between the clamp and the vdd line. It is
+# mirrored, so that its top plate lies on the right and its bottom plate and contact strip
+# meet the clamp's own vss metal at the clamp's edge.
+set ccasl_left [expr {$clamp_right - 0.02}]
+set ccasl_top [expr {$cap_bottom + [column_height $unit 1]}]
+place_mirrored ccasl [expr {$ccasl_left + [plate_width $unit] / 2}] [expr {($cap_bottom + $ccasl_top) / 2}] \
+    sky130_fd_pr__cap_mim_m3_1 w $unit l $unit
+
+# iref, en and gain
+# The en strap is too narrow for a metal3 pad, so its via3 stands alone, like gain's.
 point $iref_x $iref_y m2 m4
 rect m4 [expr {$iref_x - 0.25}] 0 [expr {$iref_x + 0.25}] [expr {$cap_bottom + 1.0}]
-centred via3 $vcas_x $vcas_y 0.32 0.32
-rect m4 [expr {$vcas_x - 0.25}] [expr {$vcas_y - 0.25}] [expr {$vcas_x + 0.25}] [expr {$cap_bottom + 1.0}]
-centred via3 $en_x $en_y 0.32 0.32
-rect m4 [expr {$en_x - 0.25}] 0 [expr {$en_x + 0.25}] [expr {$en_y + 0.25}]
+foreach {x y} [list $en_x $en_y $gain_x $gain_y] {
+    centred via3 $x $y 0.32 0.32
+    rect m4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
 
-# The vcas line enters Ccas's left column and turns right below the plates, clear of the
-# ends of the left column's bottom plate strip, to rise into the right column.
-set vcas_right [expr {$ccas_left + [plate_width $ccas_width] + 1.2 + 1.0}]
-rect m4 [expr {$vcas_x - 0.25}] [expr {$cap_bottom - 1.5}] [expr {$vcas_right + 0.25}] [expr {$cap_bottom - 1.0}]
-rect m4 [expr {$vcas_right - 0.25}] [expr {$cap_bottom - 1.5}] [expr {$vcas_right + 0.25}] [expr {$cap_bottom + 1.0}]
+# cascode gates
+# vcas rises straight into Ccas. vcash turns right below the plates to rise into the right
+# column. vcasl runs left under both, crosses iref on metal3, and rises between Cblk and the
+# core into Ccasl.
+foreach {x y} [list $vcas_x $vcas_y $vcash_x $vcash_y $vcasl_x $vcasl_y] {
+    centred via3 $x $y 0.32 0.32
+}
+rect m4 [expr {$vcas_x - 0.25}] [expr {$vcas_y - 0.25}] [expr {$vcas_x + 0.25}] [expr {$cap_bottom + 1.0}]
+set vcash_right [expr {$right_column + 1.0}]
+rect m4 [expr {$vcash_x - 0.25}] [expr {$vcash_y - 0.25}] [expr {$vcash_x + 0.25}] [expr {$cap_bottom - 1.0}]
+rect m4 [expr {$vcash_x - 0.25}] [expr {$cap_bottom - 1.5}] [expr {$vcash_right + 0.25}] [expr {$cap_bottom - 1.0}]
+rect m4 [expr {$vcash_right - 0.25}] [expr {$cap_bottom - 1.5}] [expr {$vcash_right + 0.25}] [expr {$cap_bottom + 1.0}]
+set vcasl_riser [expr {$cblk_right + 0.35}]
+rect m4 [expr {$iref_x + 0.8}] [expr {$vcasl_y - 0.25}] [expr {$vcasl_x + 0.25}] [expr {$vcasl_y + 0.25}]
+rect m4 [expr {$vcasl_riser - 0.25}] [expr {$vcasl_y - 0.25}] [expr {$iref_x - 0.8}] [expr {$vcasl_y + 0.25}]
+foreach x [list [expr {$iref_x - 0.95}] [expr {$iref_x + 0.95}]] {
+    point $x $vcasl_y m3 m4
+}
+rect m3 [expr {$iref_x - 1.11}] [expr {$vcasl_y - 0.31}] [expr {$iref_x + 1.11}] [expr {$vcasl_y + 0.31}]
+rect m4 [expr {$vcasl_riser - 0.25}] [expr {$vcasl_y - 0.25}] [expr {$vcasl_riser + 0.25}] [expr {$cap_bottom + 1.0}]
 
 # ls
 # ls leaves the whole right part of the s bus straight down to its pin.
@@ -256,13 +301,13 @@ head $rd_x $rd_vdd 0.9 m2
 # supply band
 # vdd runs on a metal4 bus along the band and vss on metal3 under it, so that the bus also
 # couples vdd to vss.
-set band_bottom 98.0
-set vdd_bus_top 102.0
-set damp_bus_bottom 103.1
-set damp_bus_top 106.0
-set decoupling_bottom 107.0
+set band_bottom [expr {$ccas_top + 1.3}]
+set vdd_bus_top [expr {$band_bottom + 4.0}]
+set damp_bus_bottom [expr {$band_bottom + 5.1}]
+set damp_bus_top [expr {$band_bottom + 8.0}]
+set decoupling_bottom [expr {$band_bottom + 9.0}]
 set damp_x 120.0
-set damp_y 101.8
+set damp_y [expr {$band_bottom + 3.8}]
 rect m4 0 $band_bottom $width $vdd_bus_top
 
 # vdd lines
@@ -271,8 +316,8 @@ stack [expr {$core_x + 5.1}] [expr {$vdd_y - 0.16}] [expr {$core_x + 6.2}] [expr
 rect m4 $vdd_line [expr {$vdd_y - 0.35}] [expr {$core_x + 6.35}] [expr {$vdd_y + 0.35}]
 rect m4 $vdd_line [expr {$vdd_y - 0.35}] [expr {$vdd_line + 1.0}] $band_bottom
 
-# Rd's line runs on metal2 under Ccas to the foot of Rdamp's lower stack, which stands on
-# the vdd bus, because Ccas covers metal3 and metal4 up to the right edge.
+# Rd's line runs on metal2 under Ccash to the foot of Rdamp's lower stack, which stands on
+# the vdd bus, because Ccash covers metal3 and metal4 up to the right edge.
 rect m2 [expr {$rd_x - 0.6}] $rd_vdd [expr {$rd_x + 0.6}] [expr {$damp_y - 2.5}]
 
 # vss
@@ -322,9 +367,10 @@ pin ls m4 $ls_left 0 $bus_right 1.0 3 signal inout
 pin ld m4 [expr {$width - 2.0}] $d_bottom $width $ld_top 4 signal inout
 pin rfout m4 [expr {$width - 2.0}] [expr {$rfout_y - 1.0}] $width [expr {$rfout_y + 1.0}] 5 signal output
 pin en m4 [expr {$en_x - 0.25}] 0 [expr {$en_x + 0.25}] 1.0 6 signal input
-pin iref m4 [expr {$iref_x - 0.25}] 0 [expr {$iref_x + 0.25}] 1.0 7 signal input
-pin vdd m4 0 $band_bottom 2.0 $vdd_bus_top 8 power inout
-pin vss m4 0 $return_bottom $plate_left $return_top 9 ground inout
+pin gain m4 [expr {$gain_x - 0.25}] 0 [expr {$gain_x + 0.25}] 1.0 7 signal input
+pin iref m4 [expr {$iref_x - 0.25}] 0 [expr {$iref_x + 0.25}] 1.0 8 signal input
+pin vdd m4 0 $band_bottom 2.0 $vdd_bus_top 9 power inout
+pin vss m4 0 $return_bottom $plate_left $return_top 10 ground inout
 
 gds write build/gds/lna.gds
 lef write build/lef/lna.lef -hide

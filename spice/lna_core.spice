@@ -10,12 +10,14 @@ xm1 x g s vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=80 m=80 ad=0.825 as=0
 * steering cascodes
 * m1 always sees 80 fingers of cascode, 20 of m2a and 60 of m2b in high gain or of m3 in low
 * gain, so x and the input match stay, and the step is 20 log10(80 / 20) of identical fingers
+* x takes the shared stripes in both rows. m2a's groups lie inside the cascode row, so m2b
+* takes the outer d stripes, and m3's outer stripes are vdd.
 * m2a: on whenever en is high, the low-gain share
-xm2a d vcas x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=20 m=20 ad=0.861 as=0.825 pd=5.59 ps=5.33
+xm2a d vcas x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=20 m=20 ad=0.825 as=0.825 pd=5.33 ps=5.33
 * m2b: the rest of the high-gain cascode
-xm2b d vcash x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=60 m=60 ad=0.861 as=0.825 pd=5.59 ps=5.33
+xm2b d vcash x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=60 m=60 ad=0.873 as=0.825 pd=5.68 ps=5.33
 * m3: dumps three quarters of m1's current into vdd in low gain
-xm3 vdd vcasl x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=60 m=60 ad=0.861 as=0.825 pd=5.59 ps=5.33
+xm3 vdd vcasl x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=60 m=60 ad=0.873 as=0.825 pd=5.68 ps=5.33
 
 * bias mirror
 * mb: 8 of m1's fingers for 1:10, its drain held near m1's by a replica of m2
@@ -49,17 +51,18 @@ xmfootv vcas_foot enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58
 * Each has a head of its own like xmcas, half of vcas's resistance and twice its diode and
 * foot, with the lengths set so that the heads' 590 ohm keep the ratio. That gives a time
 * constant near 30 ns on the gate's mim. Both ends open when off, because a foot left on a
-* diode would draw from it and lower the gate it serves.
+* diode would draw from it and lower the gate it serves. The two fingers of each diode and
+* of each foot share their drain stripe.
 xmheadh high_top high_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrtoph high_top vcash vss sky130_fd_pr__res_high_po_0p35 l=13.85
 xrcash vcash high_replica vss sky130_fd_pr__res_high_po_0p35 l=9.75
 xmreph high_replica high_replica high_foot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=2 m=2 ad=0.825 as=1.55 pd=5.33 ps=10.62
-xmfooth high_foot high_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfooth high_foot high_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=2 m=2 ad=0.33 as=0.58 pd=2.33 ps=4.58
 xmheadl low_top low_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrtopl low_top vcasl vss sky130_fd_pr__res_high_po_0p35 l=13.85
 xrcasl vcasl low_replica vss sky130_fd_pr__res_high_po_0p35 l=9.75
 xmrepl low_replica low_replica low_foot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=2 m=2 ad=0.825 as=1.55 pd=5.33 ps=10.62
-xmfootl low_foot low_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfootl low_foot low_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=2 m=2 ad=0.33 as=0.58 pd=2.33 ps=4.58
 
 * power-down switches
 * iref diverter: 2 um sinks the 300 uA at 0.13 V
