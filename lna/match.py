@@ -55,6 +55,7 @@ S21_ROW_DB = 10.0
 S22_TARGET_DB = -10.0
 S11_TARGET_DB = -15.0
 CENTRE_POINTS = 9
+PAIRS_PER_DECK = 3
 
 
 def sign_off_corners(path=LIMITS):
@@ -296,28 +297,38 @@ def reverse_testbench(copy, lg, ls, lt):
                     f"rsource_{copy} source_{copy} rfout_{copy} {SOURCE_RESISTANCE:g}"]
 
 
-def corner_sweep(folder, corner, pairs, ls, environment):
-    """Worst S11 over the band, and S21 and S22 at the centre, for each pair of Lg and Lt at one corner."""
+def corner_sweep(folder, corner, pairs, ls, environment, first=0):
+    """Worst S11 over the band, and S21 and S22 at the centre, for each pair of Lg and Lt at one corner.
+
+    The pairs are numbered from first, so that decks of a few pairs each write files of their own.
+    """
     body, vectors = [], {}
-    for index, (lg, lt) in enumerate(pairs):
+    indices = range(first, first + len(pairs))
+    for index, (lg, lt) in zip(indices, pairs):
         forward, reverse = f"f{index}", f"r{index}"
         body += source(forward) + testbench(forward, lg, ls, lt) + reverse_testbench(reverse, lg, ls, lt)
         vectors[f"input{index}"] = f"v(rfin_{forward}) - 1"
         vectors[f"gain{index}"] = f"v(rfout_{forward})"
         vectors[f"output{index}"] = f"v(rfout_{reverse}) - 1"
-    result = simulate("corner sweep", folder, body, f"ac lin {CENTRE_POINTS} {BAND[0]:g} {BAND[1]:g}", vectors,
-                      environment, corner["name"])
+    result = simulate(f"corner{first} sweep", folder, body, f"ac lin {CENTRE_POINTS} {BAND[0]:g} {BAND[1]:g}",
+                      vectors, environment, corner["name"])
     return [{"s11_max_db": float(np.max(s11_db(result[f"input{index}"][1]))),
              "s21_db": float(s11_db(at_center(result[f"gain{index}"]))),
-             "s22_db": float(s11_db(at_center(result[f"output{index}"])))} for index in range(len(pairs))]
+             "s22_db": float(s11_db(at_center(result[f"output{index}"])))} for index in indices]
 
 
 def sweep_corners(folder, corners, pairs, ls, environment):
-    """corner_sweep at every corner at once, one ngspice run a corner, as rows of every corner's figures."""
-    with ThreadPoolExecutor(max_workers=max(1, min(len(corners), os.cpu_count() or 1))) as pool:
-        jobs = [pool.submit(corner_sweep, folder, corner, pairs, ls, environment) for corner in corners]
-        tables = [job.result() for job in jobs]
-    return [dict(zip((corner["name"] for corner in corners), rows)) for rows in zip(*tables)]
+    """corner_sweep at every corner at once, as rows of every corner's figures.
+
+    Each ngspice run holds at most PAIRS_PER_DECK pairs, because a deck of every pair of a grid,
+    two macro copies a pair, takes about 6 GB and four corners of those ran out of memory.
+    """
+    chunks = [(first, pairs[first:first + PAIRS_PER_DECK]) for first in range(0, len(pairs), PAIRS_PER_DECK)]
+    with ThreadPoolExecutor(max_workers=max(1, min(len(corners) * len(chunks), os.cpu_count() or 1))) as pool:
+        jobs = {corner["name"]: [pool.submit(corner_sweep, folder, corner, chunk, ls, environment, first)
+                                 for first, chunk in chunks] for corner in corners}
+        tables = {name: [row for job in corner_jobs for row in job.result()] for name, corner_jobs in jobs.items()}
+    return [dict(zip(tables, rows)) for rows in zip(*tables.values())]
 
 
 def output_margin(figures):
