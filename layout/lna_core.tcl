@@ -716,6 +716,49 @@ foreach {name x riser} [list mpullh $pull_x $vcash_riser mpulll [expr {$pull_x +
     via1_pad $x $pad
     control_tap $name $x $pad
 }
+
+# low-gain tie
+# Both tie pmos are one two-finger device, turned to run along x, so that tie_mid is its
+# middle stripe. It stands above the pull-downs with its low_off gate over mpulll's, in a
+# ring of its own that takes vdd from the decode's line, run on along the top edge.
+set tie_x [expr {$pull_x + 0.14}]
+set tie_y [expr {$pmos_top - 1.05}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mtie w 4 l 0.15 nf 2 guard 1 viagl 100
+select cell mtie
+rotate 90
+centre mtie $tie_x $tie_y
+rect m1 [expr {$decode_right + 1.2}] [expr {$pmos_top - 0.15}] [expr {$tie_x - 2.6}] [expr {$pmos_top + 0.15}]
+
+# tie gates
+# Each gate rises on metal2 from its track to its head, high_on's a step right of its head
+# to clear mfootl's gate tap.
+foreach {net head_x head_y x} [list \
+        high_on [expr {$tie_x - 2.32}] [expr {$tie_y + 0.24}] [expr {$tie_x - 2.0}] \
+        low_off [expr {$tie_x + 2.32}] [expr {$tie_y - 0.24}] [expr {$tie_x + 2.32}]] {
+    via2 $x $track($net)
+    rect m2 [expr {$x - 0.14}] [expr {$track($net) - 0.185}] [expr {$x + 0.14}] [expr {$head_y + 0.16}]
+    rect m2 [expr {min($x, $head_x) - 0.14}] [expr {$head_y - 0.16}] [expr {max($x, $head_x) + 0.14}] [expr {$head_y + 0.16}]
+    via1_stripe $head_x $head_y
+    set reach($net) [expr {max($x, $reach($net))}]
+}
+
+# tie ends
+# vcas and vcasl go on up their risers past the pull-downs and rise on metal2 to the outer
+# stripes, vcas to the upper one, and vcasl to the lower one after a step left that clears
+# mpulll's gate tap.
+set tie_step [expr {$upper_rail + 2.35}]
+set vcasl_drop [expr {$vcasl_riser - 0.7}]
+rect m3 [expr {$vcas_riser - 0.2}] [expr {$res_cas_y + 1.65}] [expr {$vcas_riser + 0.2}] [expr {$tie_step + 0.2}]
+rect m3 [expr {$vcasl_riser - 0.2}] [expr {$upper_rail + 1.47}] [expr {$vcasl_riser + 0.2}] [expr {$tie_step + 0.2}]
+rect m3 [expr {$vcasl_drop - 0.2}] [expr {$tie_step - 0.2}] [expr {$vcasl_riser + 0.2}] [expr {$tie_step + 0.2}]
+foreach {x y} [list $vcas_riser [expr {$tie_y + 0.48}] $vcasl_drop [expr {$tie_y - 0.48}]] {
+    via2 $x $tie_step
+    rect m2 [expr {$x - 0.14}] [expr {$tie_step - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.16}]
+    via1_pad $x $y
+}
+
+# control tracks
 foreach net {high_on low_on high_off low_off} {
     rect m3 $decode_right [expr {$track($net) - 0.2}] [expr {$reach($net) + 0.2}] [expr {$track($net) + 0.2}]
 }

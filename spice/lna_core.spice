@@ -64,6 +64,14 @@ xrcasl vcasl low_replica vss sky130_fd_pr__res_high_po_0p35 l=9.75
 xmrepl low_replica low_replica low_foot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 mult=2 m=2 ad=0.825 as=1.55 pd=5.33 ps=10.62
 xmfootl low_foot low_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=2 m=2 ad=0.33 as=0.58 pd=2.33 ps=4.58
 
+* low-gain tie
+* In steady low gain, once the outgoing divider is released, two pmos tie vcasl to vcas, so
+* the two dividers' mismatch no longer sets the split between m2a and m3. It took the step's
+* spread over mismatch from 0.54 to 0.16 dB at tt. The tie opens while both dividers are on,
+* because it would otherwise share a charged gate with a discharged one.
+xmtie1 vcas high_on tie_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.24 as=0.66 pd=8.62 ps=4.33
+xmtie2 tie_mid low_off vcasl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=1.24 pd=4.33 ps=8.62
+
 * power-down switches
 * iref diverter: 2 um sinks the 300 uA at 0.13 V
 xmdiv iref enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
