@@ -459,8 +459,9 @@ PULLED_NETS = {"iref", "g", "cascode", "vcas", "vcash", "vcasl"}
 def device_role(name, nets, model, cell):
     """Noise group of one device, from the nets it touches as the core names them.
 
-    The dividers' heads, replica diodes and feet, and the enable and gain decode that drives
-    them, reach the signal only through the cascode gates, so they count as the cascode's bias.
+    The dividers' heads, replica diodes and feet, the enable and gain decode that drives
+    them and the low-gain tie reach the signal only through the cascode gates, so they count
+    as the cascode's bias.
     """
     if "res_" in model:
         return MACRO_RESISTORS.get(frozenset(nets[:2]), "cascode_bias")
@@ -480,7 +481,8 @@ def device_role(name, nets, model, cell):
         return "m3"
     if "mirror" in channel:
         return "mirror"
-    if channel & PULLED_NETS:
+    # the low-gain tie touches two cascode gates too, but pulls nothing down to vss
+    if channel & PULLED_NETS and "vss" in channel:
         return "switches"
     return "cascode_bias"
 

@@ -610,7 +610,7 @@ def test_core_roles_of_the_schematic_leave_only_pull_downs_among_the_switches():
 
 
 @pytest.mark.parametrize("device", ["xmcas", "xmheadh", "xrcasl", "xmrepm", "xmreph", "xmfootv", "xmfootl",
-                                    "xmi1p", "xmslown", "xmdelay", "xmhp2", "xmln3"])
+                                    "xmi1p", "xmslown", "xmdelay", "xmhp2", "xmln3", "xmtie1", "xmtie2"])
 def test_core_roles_give_the_dividers_and_the_decode_to_the_cascode_bias(device):
     assert CORE_ROLES[device] == "cascode_bias"
 
