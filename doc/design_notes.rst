@@ -11,13 +11,46 @@ Bias
 ----
 
 M1 is 80 fingers of 5 um at L = 0.15 um and MB is 8 of the same fingers, so the mirror is 1:10.
-A replica of M2, MBC, sits on MB's drain with its gate at the cascode voltage, so MB's drain
+A replica of the cascode, MBC, sits on MB's drain with its gate at the cascode level, so MB's drain
 follows M1's at every corner. The iref pin is MB's gate and MBC's drain, one Vgs above vss, and Rb
-feeds M1's gate from it. The cascode voltages come from two equal dividers switched from vdd by a
-long-channel PMOS. Each is 28 um over 20 um of res_high_po_0p35 down to a replica diode of two
-fingers, so the cascode sits one Vgs plus a share of the supply headroom above vss. One divider
-drives M2's gate behind Ccas, and the other drives MBC's gate alone, so that the mirror closes
-within a few nanoseconds of enable while Ccas still charges.
+feeds M1's gate from it.
+
+The cascode is split into M2a (20 fingers, gate vcas) and M2b (60 fingers, gate vcash), both from
+M1's drain x to ld, and a dump cascode M3 of 60 fingers (gate vcasl) runs from x to vdd. M2a is
+on whenever en is high. In high gain vcash is at the cascode level and vcasl at vss, and in low
+gain the other way round, so M1 sees 80 fingers of cascode in either mode and its operating
+point and the input match stay. In low gain 20 of the 80 fingers pass M1's signal current to ld
+and the rest dump it into vdd, a step of 20 log10(80 / 20) = 12.0 dB set by identical fingers.
+
+Each of vcas, vcash, vcasl and MBC's gate has a divider of its own of res_high_po_0p35 from vdd
+down to a replica diode at 20 uA a finger, so each cascode gate sits one Vgs plus a share of the
+supply headroom above vss. The dividers of vcas and MBC's gate are 28 um over 20 um down to a
+one-finger diode, and one long-channel PMOS head (4 um at L = 0.5 um) switches both from vdd. The
+switched dividers of vcash and vcasl each have a head of their own of the same size, 13.85 um over
+9.75 um of resistor and a two-finger diode. That is half the resistance at the same level, with the
+lengths set so that each resistor's 590 ohm of contact heads keeps the ratio, and gives a time
+constant near 30 ns on the gate's MIM. Each switched divider has its foot switch under its diode,
+where the switch's gate sees the whole supply, and opens at both ends when it is off, because a
+foot left on would draw from the diode and lower the gate. The dividers of vcas and MBC's gate
+carry always-on dummies of those foot switches, so all four levels match. MBC's gate has no MIM, so
+the mirror closes within a few nanoseconds of enable while the cascode gates still charge.
+
+A gain decode of static CMOS gates selects the switched divider, with long-channel PMOS as in the
+enable inverter. With en low every cascode gate is pulled to vss and every divider is off,
+whatever the gain pin says. A mode change turns the incoming divider on at once and releases the
+outgoing one only once the incoming gate is up (make before break). The release comes through a
+slow inverter into an 8 by 4 um MOS capacitor, 64 to 102 ns after the gain pin's edge on the
+schematic. In steady low gain two PMOS tie vcasl to vcas, so the mismatch of the two dividers no
+longer sets the split between M2a and M3. The tie is open while both dividers are on, because it
+would otherwise share a charged gate with a discharged one. Over 30 mismatch samples at tt on the
+schematic the tie took the step's sigma from 0.544 dB to 0.164 dB. Of the two other cures tried
+there, diodes of four times the area gave 0.476 dB and resistors of four times the area 0.363 dB.
+
+Each cascode gate has a MIM of its own, because a switch between a gate and a shared capacitor
+would leave that cascode with a resistive gate. Ccas is one unit of 22.67 um by 27.6 um on vcas,
+and Ccash three such units on vcash, so M2a and M2b keep the capacitance per finger that Ccas gave
+the whole cascode before the gain step. Ccasl is one unit of 30 um on vcasl, the one that fits
+above Cblk, since M3 only dumps into vdd.
 
 The core's own bench (``signoff run signoff/lna_core.toml``, benches/bias.sp) reads the core
 current and the iref pin's distance below vdd.
@@ -29,75 +62,122 @@ current and the iref pin's distance below vdd.
      - core current
      - iref below vdd
    * - tt
-     - 2.980 mA
-     - 1.031 V
+     - 2.979 mA
+     - 1.032 V
    * - ss_hot
-     - 2.925 mA
-     - 0.840 V
+     - 2.921 mA
+     - 0.841 V
    * - ss_cold
-     - 2.897 mA
+     - 2.894 mA
      - 0.784 V
    * - ff_hot
      - 3.221 mA
-     - 1.274 V
+     - 1.275 V
 
-The current still rises 8% from ss_cold to ff_hot. M2 sees about 1.3 V across it and MBC about
-0.5 V, so drain-induced barrier lowering gives M2 the lower threshold, and M1's drain sits 20 to
-70 mV above MB's. ``make headroom`` (benches/headroom.sp, on the schematic, whose device names
-the margins need) gives the operating point and each device's margin above its saturation
-voltage.
+The current still rises 11% from ss_cold to ff_hot. The cascodes see 1.3 to 1.5 V across them and
+MBC about 0.5 V, so drain-induced barrier lowering gives the cascodes the lower threshold, and
+M1's drain sits 20 to 70 mV above MB's. ``make headroom`` (benches/headroom.sp, on the schematic,
+whose device names the margins need) gives the operating point in both gain modes. The switched
+gate that is on, vcash in high gain or vcasl in low gain, reads the same in either mode, within
+0.2 mV of vcas. The switched divider that is on draws the same current in either mode.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - vcas
-     - M1 drain
+     - vcash or vcasl
+     - M1 drain, high gain
+     - M1 drain, low gain
      - MB drain
-     - divider current
-     - M1 margin
-     - MB margin
-     - MBC margin
-     - M2 margin
+     - vcas and MBC dividers
+     - switched divider
    * - tt
-     - 1.121 V
-     - 0.354 V
-     - 0.315 V
-     - 39.9 uA
-     - 270 mV
-     - 229 mV
-     - 371 mV
-     - 1349 mV
+     - 1.1266 V
+     - 1.1266 V
+     - 0.359 V
+     - 0.360 V
+     - 0.319 V
+     - 39.6 uA
+     - 38.8 uA
    * - ss_hot
-     - 1.041 V
-     - 0.259 V
-     - 0.236 V
-     - 29.2 uA
-     - 156 mV
-     - 131 mV
-     - 444 mV
-     - 1243 mV
+     - 1.0466 V
+     - 1.0465 V
+     - 0.264 V
+     - 0.264 V
+     - 0.241 V
+     - 28.9 uA
+     - 28.4 uA
    * - ss_cold
-     - 1.081 V
-     - 0.246 V
-     - 0.225 V
-     - 28.6 uA
-     - 173 mV
-     - 150 mV
-     - 543 mV
-     - 1285 mV
+     - 1.0853 V
+     - 1.0855 V
+     - 0.250 V
+     - 0.250 V
+     - 0.228 V
+     - 28.4 uA
+     - 27.8 uA
    * - ff_hot
-     - 1.159 V
-     - 0.462 V
-     - 0.391 V
-     - 53.4 uA
-     - 369 mV
-     - 296 mV
-     - 214 mV
-     - 1413 mV
+     - 1.1657 V
+     - 1.1656 V
+     - 0.468 V
+     - 0.469 V
+     - 0.396 V
+     - 52.9 uA
+     - 52.0 uA
 
-Every margin is above 50 mV. The dividers draw 40 uA at tt, which with the 3.0 mA core and the
-reference gives 5.91 mW against the 6 mW budget.
+The same run gives each device's margin above its saturation voltage, MB's and MBC's in high
+gain alone, since the mode leaves the mirror as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - M1, high gain
+     - M1, low gain
+     - M2a and M2b, high gain
+     - M2a, low gain
+     - M3, low gain
+     - MB
+     - MBC
+   * - tt
+     - 275 mV
+     - 275 mV
+     - 1344 mV
+     - 1364 mV
+     - 1371 mV
+     - 233 mV
+     - 366 mV
+   * - ss_hot
+     - 161 mV
+     - 161 mV
+     - 1237 mV
+     - 1258 mV
+     - 1264 mV
+     - 136 mV
+     - 439 mV
+   * - ss_cold
+     - 177 mV
+     - 177 mV
+     - 1280 mV
+     - 1301 mV
+     - 1307 mV
+     - 153 mV
+     - 540 mV
+   * - ff_hot
+     - 375 mV
+     - 376 mV
+     - 1406 mV
+     - 1428 mV
+     - 1436 mV
+     - 301 mV
+     - 208 mV
+
+Every margin is above 50 mV, the least being MB's 136 mV at ss_hot. In low gain M3 carries 2.21 mA
+of M1's 2.95 mA at tt, three quarters. At tt the dividers draw 78 uA, 39.6 uA through the head of
+vcas's and MBC's dividers and 38.8 uA through the switched divider that is on. With the core and
+the 300 uA reference that gives 5.99 mW against the 6 mW budget (power row of ``signoff run
+signoff/lna.toml``, in high gain). Low gain draws the same within a few uA, since M1's current
+moves by 2 uA and the two switched dividers draw alike.
 
 Drawn cells
 -----------
@@ -114,36 +194,46 @@ own configuration (signoff/lna_macro.toml, signoff/lna_clamp.toml, signoff/lna_c
      - extracted wiring
      - arrangement
    * - lna
-     - 131.04 um by 454.00 um
+     - 131.04 um by 480.365 um
      - see below
-     - both leaves, Cblk, Rb and Cout with Rd and Rbl along the bottom, Cbias and Ccas above the
-       core, the supply band, then Csup (one column of 11 units) and Cdamp (three columns of
-       11) above
+     - both leaves, Cblk, Rb and Cout with Rd and Rbl along the bottom, Cbias with Ccas and Ccash
+       (two columns of two units) above the core, Ccasl above Cblk, the supply band, then Csup
+       (one column of 11 units) and Cdamp (three columns of 11) above
    * - lna_clamp
      - 17.34 um by 17.39 um
      - 56.5 fF
      - one nfet_01v8 of 20 fingers of 10 um at L = 0.18 um in a p-tap ring, drains on metal2
        and a 6.4 um metal3 bar to the pad landing, a metal4 vss plate over the ring
    * - lna_core
-     - 52.12 um by 35.68 um
-     - 306.3 fF
-     - M1 in two halves of 40 fingers with MB between them and a dummy at each end, M2 and MBC
-       above in the same columns, one p-tap ring, switches, replica diode and the PMOS well above,
-       resistors in the top right corner
+     - 52.175 um by 62.065 um
+     - 543.3 fF
+     - M1 in two halves of 40 fingers with MB between them and a dummy at each end, M3 in two
+       groups of 30 fingers above, then the cascode row with MBC above MB, all in the same
+       columns in one p-tap ring, then the switches, replica diodes and enable inverter, the
+       dividers' resistors in four rows on the right, the gain decode at the top left and the
+       switched dividers' heads, diodes and feet with the low-gain tie at the top right
+
+The gain step made the core 62.065 um tall, from 35.73 um, and the macro 480.365 um tall, from
+454.00 um. Each half of the cascode row runs M2b, M2a, M2b, M2a and M2b in groups of 5, 5, 20, 5
+and 5 fingers, so that M2a's 20 fingers see the gradients that M2b's 60 see. M3's row lies between
+M1's and the cascode's, so that x runs straight up each shared stripe from M1 through M3 into the
+cascode. The macro's ten pins are on metal4 at its edges, with gain at the bottom edge beside en.
 
 Each layout script also writes its cell's LEF abstract (lef/), which signoff holds to the layout
 and to a fresh build. M1's fingers are contacted at both ends of the gate. The extracted core puts
-113.5 fF on M1's drain x (35.7 fF of it to d and 34.5 fF to s), 81.2 fF on g, 73.2 fF on s and
-75.3 fF on d, summed from build/extracted/lna_core.spice. Most of the coupling on x is in the
-generator's own contact stripes.
+153.6 fF on M1's drain x, against 113.5 fF before the gain step, of which 34.4 fF is to d, 34.4 fF
+to s and 34.4 fF to vdd through M3's drain stripes. It puts 79.5 fF on g, 73.2 fF on s and 77.0 fF
+on d, summed from build/extracted/lna_core.spice. The flat macro holds 155.3 fF on x. Most of the
+coupling on x is in the generator's own contact stripes, and most of what the gain step added is
+the coupling to M3's vdd stripes beside them.
 
 The macro's own wiring, from its flat extraction less the leaves' own (the model bench's
-wiring at tt), is 31.4 fF on lg, 5.6 fF on g, 3.2 fF on ls, 13.4 fF on ld, 3.2 fF on rfout and
+wiring at tt), is 33.1 fF on lg, 7.2 fF on g, 3.9 fF on ls, 15.8 fF on ld, 3.8 fF on rfout and
 1.3 fF on rfin beyond the clamp. Magic also counts each MIM's metal4 top plate over its own
 metal3 bottom plate as a coupling of about 5% of the MIM, which the kit's MIM model already
-holds: 132.9 fF beside Cblk, 21.4 fF beside Cout, 1.03 pF on vdd beside Csup and 2.80 pF beside
-Cdamp. The rows simulate the extraction as it is, so Cout reads 4.8% high in every figure, and
-``make match`` designs Lt on that value.
+holds. That is 133.2 fF beside Cblk, 20.3 fF beside Cout, 1.09 pF on vdd beside Csup and 2.80 pF
+beside Cdamp. The rows simulate the extraction as it is, so Cout reads 4.5% high in every figure,
+and ``make match`` designs Lt on that value.
 
 Design failures
 ---------------
@@ -313,49 +403,84 @@ kept, except where a bench is named.
        .noise the noise spectrum was not noise1.
      - The modes bench selects the plot before the integrated noise (setplot previous) and its
        post script checks the frequency and the sign of what it reads.
-   * - low-gain compression above its row at the slow corners
+   * - low-gain compression above its row at ss_cold
      - At -10 dBm M1's current swings from 0 to 13.9 mA on its 2.85 mA bias at ss_cold, so M1
-       itself compresses: 1.32 dB at ss_cold and 1.17 dB at ss_hot against 0.73 dB at tt
-       (compression_low bench on the schematic). High gain loses 1.3 to 1.5 dB there too.
-     - Not mended. Raising every cascode gate by about 60 mV gave 1.20 dB at ss_cold, and three
-       times the MIM on vcasl 1.34 dB. The input device, its bias and the match stay as they
-       are in both modes, so the row stays open (signoff/pending).
+       itself compresses. The compression_low bench of ``signoff run signoff/lna_modes.toml``
+       reads 1.19 dB at ss_cold, 0.99 dB at ss_hot, 0.69 dB at ff_hot and 0.58 dB at tt. The
+       low-gain curve of ``make linearity`` puts the input 1 dB compression point at -11.4 dBm
+       at ss_cold, -10.0 dBm at ss_hot and -7.9 dBm at tt. High gain loses 1.41 dB at ss_cold
+       and 1.17 dB at ss_hot at -10 dBm too.
+     - Not mended. On the schematic at ss_cold, raising every cascode gate by about 60 mV took
+       it only from 1.32 dB to 1.20 dB, and three times the MIM on vcasl gave 1.34 dB. The input
+       device, its bias and the match stay as they are in both modes, so the row stays open
+       (signoff/pending).
+   * - match out of memory
+     - Once the macro grew, each corner's sweep of Lt ran its 15 pairs of Lg and Lt as one
+       deck of 30 macro copies, about 6 GB, and the four corners' decks at once ran out of
+       memory.
+     - The sweeps run decks of three pairs each (lna/match.py), as many at a time as there are
+       cores, and ``make match`` takes 55 s.
+   * - gain step spread over mismatch
+     - The first drawn version read 11.80 to 14.13 dB over the 30 mismatch samples at tt, one
+       sample above the 14 dB limit. The split between M2a and M3 followed the difference
+       between vcas and vcasl, each from a divider of its own, and on the schematic the step's
+       sigma was 0.544 dB.
+     - In steady low gain two PMOS tie vcasl to vcas, which took the sigma to 0.164 dB on the
+       schematic. The drawn macro reads 12.32 to 12.99 dB (row gain_step_mismatch).
 
-The pd bench lists ipd_ua in ``as_printed``, because at tt its figure (0.0002 uA) and at several
-crossing corners figures under about 2 nA look to signoff like values without their unit prefix.
-A negative reading would then meet the max row, so the post script refuses one.
+The pd bench lists ipd_ua, ipd_high_ua and ipd_low_ua in ``as_printed``, because at tt its figure
+(0.0002 uA) and at several crossing corners figures under about 2 nA look to signoff like values
+without their unit prefix. A negative reading would then meet the max row, so the post script
+refuses one.
+
 Power-down budget
 -----------------
 
 From ``make pd-budget`` (benches/pd_budget.sp at ff_hot on the schematic, whose device names the
-operating-point currents need, in the conditions of the pd bench). The deck fails when the listed
-devices differ from the supply current by more than 2%.
+operating-point currents need, in the conditions of the pd bench), with the gain pin high and then
+low. The deck fails when the listed devices differ from the supply current by more than 2%.
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - current at ff_hot
-   * - M1 and M2 stack, off, through ld
-     - 2.379 nA
-   * - M2 drain junction at ld
+     - gain high
+     - gain low
+   * - M1 with M2a and M2b, off, through ld
+     - 1.520 nA
+     - 1.520 nA
+   * - M2a and M2b drain junctions at ld
      - 0.225 nA
-   * - inverter PMOS, on, feeding the off NMOS
-     - 0.015 nA
-   * - divider PMOS, off
-     - 0.004 nA
+     - 0.225 nA
+   * - M1 with M3, off, from vdd
+     - 1.140 nA
+     - 1.140 nA
+   * - M3 drain junction at vdd
+     - 0.170 nA
+     - 0.170 nA
+   * - gain decode PMOS
+     - 0.051 nA
+     - 0.063 nA
+   * - enable inverter PMOS, on, feeding the off NMOS
+     - 0.019 nA
+     - 0.019 nA
+   * - divider heads, off
+     - 0.013 nA
+     - 0.013 nA
    * - total from the supply
-     - 2.624 nA
+     - 3.155 nA
+     - 3.167 nA
 
-The NMOS pull-downs, the dividers, Rd and the MIM decoupling see no voltage in power-down or
-carry no DC current. The pd bench on the extracted macro reads 0.0026 uA, a thousandth of the
-2 uA limit.
+The off stack leaks from vdd through M3 as well as from ld through the cascode, and the gain
+decode's PMOS are the only devices that the gain pin moves. The NMOS pull-downs, the dividers, the
+low-gain tie, Rd and the MIM decoupling see no voltage in power-down or carry no DC current. The
+pd bench on the extracted macro reads 0.0032 uA at either gain level, far inside the 2 uA limit.
 
 Noise contributions
 -------------------
 
-From the noise bench in ``signoff run signoff/lna.toml`` on the extracted macro, as shares of the
-noise factor less one. The source's own noise is taken at 290 K.
+From the noise bench in ``signoff run signoff/lna.toml`` on the extracted macro in high gain, as
+shares of the noise factor less one. The source's own noise is taken at 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -364,14 +489,14 @@ noise factor less one. The source's own noise is taken at 290 K.
      - tt
      - ss_hot
    * - M1
-     - 0.237
-     - 0.331
+     - 0.239
+     - 0.335
    * - Lg loss
-     - 0.270
-     - 0.326
-   * - M2
-     - 0.090
-     - 0.168
+     - 0.271
+     - 0.327
+   * - M2a and M2b
+     - 0.112
+     - 0.215
    * - Rb
      - 0.027
      - 0.029
@@ -379,38 +504,64 @@ noise factor less one. The source's own noise is taken at 290 K.
      - 0.015
      - 0.022
    * - Ls loss
-     - 0.015
-     - 0.018
+     - 0.014
+     - 0.017
    * - Rd
      - 0.011
      - 0.013
    * - Rdamp
      - 0.002
      - 0.002
-   * - Rbl, clamp, dividers, mirror and switches
+   * - Rbl, clamp, M3, dividers, decode, mirror and switches
      - 0.001
      - 0.002
    * - total (F - 1)
-     - 0.669 (NF 2.22 dB)
-     - 0.912 (NF 2.82 dB)
+     - 0.693 (NF 2.29 dB)
+     - 0.963 (NF 2.93 dB)
 
-M1 and M2 carry more than on the schematic (0.179 and 0.064 at tt), because the extracted
-capacitance at g and at M1's drain lowers M1's effective fT. M1's gate resistance is in neither
-the kit's model nor the extraction. A schematic run of the noise bench with a 1.67 ohm resistor in
-series with M1's gate gives it a share of 0.036 at tt and 0.043 at ss_hot, 0.096 and 0.101 dB of
-noise figure.
+Before the gain step the cascode's share was 0.090 at tt and 0.168 at ss_hot. M3's 60 fingers add
+their junctions and 40 fF of wiring to x, which lowers the x pole and raises the cascode's share
+of F - 1, while M1 and the losses barely move. M1's gate resistance is in neither the kit's model
+nor the extraction. A schematic run of the noise bench with a 1.67 ohm resistor in series with
+M1's gate gave it a share of 0.036 at tt and 0.043 at ss_hot, 0.096 and 0.101 dB of noise figure,
+before the gain step.
+
+In low gain the modes bench of ``signoff run signoff/lna_modes.toml`` prints the noise figure
+alone, not its contributions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure in low gain
+     - tt
+     - ss_hot
+   * - NF, circuit (modes bench)
+     - 7.11 dB
+     - 8.32 dB
+   * - NF, model (model bench)
+     - 7.08 dB
+     - 8.30 dB
+
+M2a's channel noise dominates there. It leaves M2a's source into x and returns mostly through M3,
+so three quarters of it reaches ld while only a quarter of the signal does, and the output side is
+referred to the input through 12 dB less gain. The model carries M2a's noise on that path, and its
+low-gain noise figure agrees with the circuit's within 0.05 dB at every corner (section Model).
+The stretch row nf_low, at most 7 dB, is missed at every corner but ss_cold (6.23 dB), and 8.32 dB
+at ss_hot is its worst.
 
 Match
 -----
 
-``make match`` designs the input and the tank at tt on the extracted macro and its leaves, and
-then centres them over the four corners. The match builds its decks from flattened copies of
-benches/fixture.spice, so the supply lead, reference, enable drive and pads are the testbenches'
-own. At tt it first solves Lt for the tank's resonance and Lg and Ls for S11 = 0, twice over. It
-then tries Lt from 0.96 to 1.24 times that value in steps of 2%, and keeps the one whose worst
-corner has the most margin of S21 over its 10 dB row and of S22 under its -10 dB target. Last it
-tries Lg from 0.96 to 1.04 times its value in steps of 1% and keeps the one whose worst corner has
-the most margin of S11 under -15 dB.
+``make match`` designs the input and the tank at tt on the extracted macro and its leaves, and then
+centres them over the four corners. The match builds its decks from flattened copies of
+benches/fixture.spice, so the supply lead, reference, enable and gain drives and pads are the
+testbenches' own, with the gain pin high. At tt it first solves Lt for the tank's resonance and Lg
+and Ls for S11 = 0, twice over. It then tries Lt from 0.96 to 1.24 times that value in steps of 2%,
+and keeps the one whose worst corner has the most margin of S21 over its 10 dB row and of S22 under
+its -10 dB target. Last it tries Lg from 0.96 to 1.04 times its value in steps of 1% and keeps the
+one whose worst corner has the most margin of S11 under -15 dB. Each corner's sweep runs in decks
+of three pairs of Lg and Lt, because a deck of every pair holds two macro copies a pair and took
+about 6 GB once the macro grew (section Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -419,43 +570,100 @@ the most margin of S11 under -15 dB.
      - designed at tt
      - centred
    * - Lg
-     - 8.014 nH
-     - 8.094 nH
+     - 8.037 nH
+     - 8.117 nH
    * - Ls
-     - 0.877 nH
-     - 0.877 nH
+     - 0.818 nH
+     - 0.818 nH
    * - Lt
-     - 6.024 nH
-     - 6.385 nH
+     - 5.931 nH
+     - 6.287 nH
 
 Lt comes out 6% above its tt resonance, because ff_hot's low capacitance corner puts its tank
 near 2.6 GHz at the tt value. Ls is more than twice the plan's 0.35 nH, because M1's fT at this
 bias with the drawn gate and drain wiring is near 6 GHz, not 15 GHz. The shunt at rfin is 297 fF
-(the fitted clamp at 197 fF and the 100 fF pad). The corners' figures in the match's own run are
-those of the sp bench within 0.05 dB.
+(the fitted clamp at 197 fF and the 100 fF pad). The corners' figures in the match's own run
+(build/match.log) are those of the sp bench within 0.05 dB.
+
+The match was centred again on the drawn gain step. Against the last ``signoff run
+signoff/lna.toml`` before the gain step, S21 in high gain falls by 0.03 dB at ss_hot and rises at
+the other corners, and NF rises by 0.05 to 0.11 dB, within the budget of 0.5 dB of S21 and 0.25 dB
+of NF at every corner. With the old match the drawn gain step had cost 0.09 to 0.27 dB of S21 and
+0.06 to 0.13 dB of NF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 before
+     - S21 now
+     - change
+     - NF before
+     - NF now
+     - change
+   * - tt
+     - 14.487 dB
+     - 14.519 dB
+     - +0.032 dB
+     - 2.224 dB
+     - 2.287 dB
+     - +0.063 dB
+   * - ss_hot
+     - 14.053 dB
+     - 14.022 dB
+     - -0.031 dB
+     - 2.815 dB
+     - 2.929 dB
+     - +0.114 dB
+   * - ss_cold
+     - 15.149 dB
+     - 15.232 dB
+     - +0.083 dB
+     - 1.759 dB
+     - 1.812 dB
+     - +0.053 dB
+   * - ff_hot
+     - 13.319 dB
+     - 13.347 dB
+     - +0.028 dB
+     - 2.622 dB
+     - 2.681 dB
+     - +0.059 dB
+
+The figures now are the sp and noise benches of ``signoff run signoff/lna.toml``.
 
 Model
 -----
 
 model/lna.va replaces the macro between the testbench's inductors, so the model and the circuit
 share Lg, Ls and Lt with their Q-of-10 losses, the pads and the supply lead. The model bench
-reads the core's elements from its admittance matrix between g, s, M1's drain x, d and iref at
-2.44 GHz. x is made a port by a copy of the extracted core's subcircuit with x added to its
-ports, so each element of M1 and M2 falls into one entry of the matrix. vcas with Ccas lies
-inside the matrix, so the cascode gate's own impedance and M2's couplings to it are held there.
+reads the core's elements from its admittance matrix between g, s, M1's drain x, d, iref and vdd
+at 2.44 GHz, once in each gain mode. x is made a port by a copy of the extracted core's subcircuit
+with x added to its ports, so each element of M1 and the cascodes falls into one entry of the
+matrix. vdd is a port for M3's current alone. The cascode gates with their MIMs lie inside the
+matrix, so each gate's own impedance and the cascodes' couplings to it are held there.
+
+The instance parameter low_gain selects the mode. M1's elements come from high gain, the
+cascode's (c_x, gm2, gds2, gamma2, c_m2, c_xd and c_d) from each mode, the low-gain set named with
+_low, and M3's (gm3, gds3, c_m3 and gamma3) from low gain. M3 is a current buffer of its own from
+x to vdd rather than a share of gm2, because in low gain M2a's channel noise leaves its source into
+x and returns mostly through M3, and a share of gm2 would lose that path. The mode selects values
+rather than contributions, since a branch with its current, charge and noise inside an if on a
+parameter put the compiled model 0.04 dB off in ac.
 
 The core's bench holds g, s, d, iref and vdd at the voltages that an operating point of the whole
-circuit in the fixture gives them. Ls's series resistance of 1.31 ohm carries M1's current, so
-M1's source sits about 4 mV above ground and M1 runs some 6% below the mirror's ratio. Each port
-is driven through 1 mF, since the round-off of a 1 F drive leaves about 25 uS on each port's own
-admittance.
+circuit in the fixture gives them in each mode. Ls's series resistance of 1.25 ohm carries M1's
+current, so M1's source sits about 4 mV above ground and M1 runs some 6% below the mirror's ratio.
+Each port is driven through 1 mF, since the round-off of a 1 F drive leaves about 25 uS on each
+port's own admittance.
 
-M1 and M2 each carry a transcapacitance beside their transconductance. The channel charge lags
-the gate, so Y(x, g), Y(x, s) and Y(d, x) hold susceptance beyond the couplings that the reverse
-entries show. c_m1 (83 to 96 fF over the corners) and c_m2 (72 to 95 fF) amount to a delay of
-about 2 ps in gm1 and gm2, and c_mb1 is the same lag in M1's body transconductance. The elements
-read back the matrix that they came from within 0.16 to 0.34% of its largest entry
-(core_reading_error_pct).
+M1 and the cascodes each carry a transcapacitance beside their transconductance. The channel
+charge lags the gate, so Y(x, g), Y(x, s) and Y(d, x) hold susceptance beyond the couplings that
+the reverse entries show. c_m1 (83 to 96 fF over the corners) and c_m2 (78 to 102 fF in high
+gain) amount to a delay of about 2 ps in gm1 and gm2, and c_mb1 is the same lag in M1's body
+transconductance. The elements read back the matrix that they came from within 0.09 to 0.27% of
+its largest entry in high gain and 0.17 to 0.34% in low gain (core_reading_error_pct and
+core_low_reading_error_pct).
 
 The model's table of passives (PASSIVES in lna/model.py) follows the drawn macro's netlist, in
 which Cblk and Rb meet at the core's g pin and a damping branch of res_generic_po and MIM lies
@@ -464,17 +672,17 @@ c_damp. It has no gate resistance, since the extraction has none either.
 
 The drawn macro's own wiring comes from its flat extraction pair by pair: the capacitance between
 two nets less what a leaf's own extraction holds between the ports those nets reach
-(macro_wiring). The core alone holds 81.2 fF on g, 73.2 fF on s and 75.3 fF on d, and the clamp
+(macro_wiring). The core alone holds 79.5 fF on g, 73.2 fF on s and 77.0 fF on d, and the clamp
 56.5 fF on its pad, so a flat total taken whole would count these twice. A coupling between two
-nets that the model has, such as the 132.9 fF beside Cblk between g and lg, stays a coupling in
+nets that the model has, such as the 133.2 fF beside Cblk between g and lg, stays a coupling in
 parallel with that element, because lumped to ground it would load M1's gate and cost 1.6 dB of
 S21. Couplings to vss, vdd and the bias nets go to ground. The bench stops on a wiring below zero,
 which is how a leaf counted twice shows, and on a coupling of 1 fF or more between two RF nets
 for which the model has no element.
 
-gamma reads 1.57 to 1.79 for M1 and 1.15 to 1.34 for M2, from their noise currents into x in a
-.noise run of the core. From the model bench and the noise bench of ``signoff run
-signoff/lna.toml``, on the extracted macro:
+gamma reads 1.57 to 1.78 for M1, 1.15 to 1.34 for M2a and M2b in either mode and 1.24 to 1.42
+for M3, from their noise currents into x in a .noise run of the core. From the model bench and the
+noise bench of ``signoff run signoff/lna.toml``, on the extracted macro in high gain:
 
 .. list-table::
    :header-rows: 1
@@ -485,30 +693,70 @@ signoff/lna.toml``, on the extracted macro:
      - NF, circuit
      - NF, model
    * - tt
+     - 14.519 dB
      - 14.487 dB
-     - 14.471 dB
-     - 2.224 dB
-     - 2.223 dB
+     - 2.287 dB
+     - 2.285 dB
    * - ss_hot
-     - 14.053 dB
-     - 14.048 dB
-     - 2.815 dB
-     - 2.808 dB
+     - 14.022 dB
+     - 14.011 dB
+     - 2.929 dB
+     - 2.920 dB
    * - ss_cold
-     - 15.149 dB
-     - 15.141 dB
-     - 1.759 dB
-     - 1.755 dB
+     - 15.232 dB
+     - 15.216 dB
+     - 1.812 dB
+     - 1.807 dB
    * - ff_hot
-     - 13.319 dB
-     - 13.288 dB
-     - 2.622 dB
-     - 2.618 dB
+     - 13.347 dB
+     - 13.294 dB
+     - 2.681 dB
+     - 2.679 dB
+
+In low gain the model bench compares the model with the circuit in the same fixture with the gain
+pin low. Its S21 error, s21_low_error_db, is the row model_low of ``signoff run
+signoff/lna_modes.toml``. The low-gain share, the part of x's current that passes M2a to ld, reads
+0.257 to 0.259 against the 0.25 of the finger ratio (share_low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 low, circuit
+     - S21 low, model
+     - error
+     - NF low, circuit
+     - NF low, model
+   * - tt
+     - 1.878 dB
+     - 1.868 dB
+     - 0.010 dB
+     - 7.110 dB
+     - 7.080 dB
+   * - ss_hot
+     - 1.472 dB
+     - 1.479 dB
+     - 0.007 dB
+     - 8.325 dB
+     - 8.298 dB
+   * - ss_cold
+     - 2.612 dB
+     - 2.613 dB
+     - 0.001 dB
+     - 6.225 dB
+     - 6.205 dB
+   * - ff_hot
+     - 0.631 dB
+     - 0.610 dB
+     - 0.021 dB
+     - 8.034 dB
+     - 7.985 dB
 
 Before the macro was drawn, the model read S21 0.30 to 0.38 dB high at every corner on the
 extracted leaves. Each idealisation of the model was put into that circuit one at a time, in the
-fixture, and S21 at 2.44 GHz compared with the circuit's. The exact admittance matrix in place of the core gives the circuit's S21
-within 0.0001 dB, so nothing outside the matrix's five ports is lost.
+fixture, and S21 at 2.44 GHz compared with the circuit's. The exact admittance matrix in place of
+the core gives the circuit's S21 within 0.0001 dB, so nothing outside the matrix's five ports is
+lost.
 
 .. list-table::
    :header-rows: 1
@@ -565,9 +813,9 @@ alone accounts for 0.008 to 0.014 dB. The last row is not an error of the model,
 holds Ccas, but it shows that the cascode gate was far from an AC ground at 2.44 GHz, which is
 why Ccas was then enlarged to 5.0 pF.
 
-With Lg and Ls exchanged in the match file, the source inductor's 11.8 ohm takes about a third
+With Lg and Ls exchanged in the match file, the source inductor's 12.4 ohm takes about a third
 of M1's current. The model bench used to catch that slip only because its core stayed at the
-designed bias. It now follows the circuit within 0.03 to 0.22 dB on the extracted macro, so the
+designed bias. It now follows the circuit within 0.05 to 0.24 dB on the extracted macro, so the
 entry lg_ls_exchanged_model stays as a listed miss and the slip is caught by the s11 row.
 model_s21 catches a slip in the model itself instead: Cblk and Cout exchanged in its equations
 put its S21 about 6 dB below the circuit's.
@@ -575,10 +823,12 @@ put its S21 about 6 dB below the circuit's.
 Crossings
 ---------
 
-``make crossings`` runs sp, tran, pd, the core's bias bench and the supply bench once on the
-extracted macro at seven corners beyond the sign-off's four, and sp with 50 fF and 200 fF pads at
-tt (crossings/). It took 297 s and exited 0, and no row is missed there. The pd bench lists its
-figure as printed, so power-down currents under 2 nA are read at every corner.
+``make crossings`` runs sp, tran, pd, the core's bias bench, the supply bench and the modes bench
+once on the extracted macro at seven corners beyond the sign-off's four, and sp with 50 fF and
+200 fF pads at tt (crossings/). On the drawn gain step it took 7 min 52 s and exited 0, and no row
+is missed there. The low-gain noise figure misses its 7 dB target, a row that gates nothing, at
+five of the seven corners. The pd bench lists its figures as printed, so power-down currents
+under 2 nA are read at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -594,79 +844,79 @@ figure as printed, so power-down currents under 2 nA are read at every corner.
      - iref below vdd
      - supply to vdd
    * - ff, 1.98 V, -40 C, low res and cap
-     - 14.97 dB
-     - -22.83 dB
-     - 1.019
-     - 14.97 dB
-     - 6.82 mW
-     - 0.17 nA
-     - 3.145 mA
+     - 15.13 dB
+     - -23.68 dB
+     - 1.027
+     - 15.14 dB
+     - 6.96 mW
+     - 0.33 nA
+     - 3.146 mA
      - 1.245 V
-     - 4.29 dB
+     - 4.32 dB
    * - ff, 1.62 V, 85 C, low res and cap
      - 12.88 dB
-     - -21.81 dB
-     - 1.024
-     - 12.88 dB
-     - 5.59 mW
-     - 2.75 nA
+     - -22.14 dB
+     - 1.030
+     - 12.89 dB
+     - 5.67 mW
+     - 3.28 nA
      - 3.150 mA
-     - 0.895 V
-     - 4.11 dB
+     - 0.896 V
+     - 4.14 dB
    * - ss, 1.62 V, 85 C, low res and cap
-     - 13.46 dB
-     - -25.40 dB
-     - 1.021
-     - 13.46 dB
-     - 5.23 mW
-     - 1.62 nA
-     - 2.927 mA
-     - 0.840 V
-     - 4.12 dB
+     - 13.41 dB
+     - -25.10 dB
+     - 1.026
+     - 13.41 dB
+     - 5.30 mW
+     - 2.10 nA
+     - 2.926 mA
+     - 0.841 V
+     - 4.15 dB
    * - ff, 1.98 V, 85 C, high res and cap
-     - 14.12 dB
-     - -23.61 dB
-     - 1.014
-     - 14.10 dB
-     - 6.97 mW
-     - 2.45 nA
-     - 3.201 mA
-     - 1.274 V
-     - 4.54 dB
+     - 14.16 dB
+     - -22.95 dB
+     - 1.022
+     - 14.14 dB
+     - 7.07 mW
+     - 2.97 nA
+     - 3.203 mA
+     - 1.275 V
+     - 4.56 dB
    * - sf, 1.8 V, 27 C
-     - 14.61 dB
-     - -24.43 dB
-     - 1.016
-     - 14.61 dB
-     - 5.91 mW
-     - 0.28 nA
+     - 14.68 dB
+     - -24.46 dB
+     - 1.023
+     - 14.68 dB
+     - 6.01 mW
+     - 0.44 nA
      - 2.987 mA
-     - 1.072 V
-     - 4.03 dB
+     - 1.073 V
+     - 4.06 dB
    * - fs, 1.8 V, 27 C
-     - 14.31 dB
-     - -25.53 dB
-     - 1.019
      - 14.30 dB
-     - 5.88 mW
-     - 0.17 nA
+     - -26.29 dB
+     - 1.025
+     - 14.29 dB
+     - 5.97 mW
+     - 0.32 nA
      - 2.973 mA
      - 0.990 V
-     - 4.04 dB
+     - 4.07 dB
    * - ss, 1.98 V, -40 C, high res and cap
-     - 15.38 dB
-     - -22.81 dB
-     - 1.014
-     - 15.36 dB
-     - 6.35 mW
-     - 0.16 nA
-     - 2.917 mA
+     - 15.48 dB
+     - -23.49 dB
+     - 1.020
+     - 15.46 dB
+     - 6.46 mW
+     - 0.33 nA
+     - 2.915 mA
      - 1.151 V
-     - 4.21 dB
+     - 4.24 dB
    * - tt, 50 fF pads
-     - 14.48 dB
-     - -23.43 dB
-     - 1.024
+     - 14.52 dB
+     - -23.78 dB
+     - 1.032
      -
      -
      -
@@ -674,9 +924,9 @@ figure as printed, so power-down currents under 2 nA are read at every corner.
      -
      -
    * - tt, 200 fF pads
-     - 14.48 dB
-     - -25.16 dB
-     - 1.011
+     - 14.51 dB
+     - -24.99 dB
+     - 1.015
      -
      -
      -
@@ -684,20 +934,80 @@ figure as printed, so power-down currents under 2 nA are read at every corner.
      -
      -
 
-The lowest gain, at ff with 1.62 V and 85 C, is 2.9 dB above the row, and the least mu, 1.011
-with 200 fF pads, sits at the 20 GHz edge like the sign-off corners'.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain step
+     - S21 in low gain
+     - worst S11 in low gain
+     - mu in low gain
+     - NF in low gain
+   * - ff, 1.98 V, -40 C, low res and cap
+     - 12.93 dB
+     - 2.21 dB
+     - -15.60 dB
+     - 1.030
+     - 5.93 dB
+   * - ff, 1.62 V, 85 C, low res and cap
+     - 12.64 dB
+     - 0.25 dB
+     - -17.69 dB
+     - 1.028
+     - 8.38 dB
+   * - ss, 1.62 V, 85 C, low res and cap
+     - 12.61 dB
+     - 0.79 dB
+     - -17.80 dB
+     - 1.025
+     - 8.44 dB
+   * - ff, 1.98 V, 85 C, high res and cap
+     - 12.61 dB
+     - 1.55 dB
+     - -20.04 dB
+     - 1.022
+     - 7.92 dB
+   * - sf, 1.8 V, 27 C
+     - 12.72 dB
+     - 1.96 dB
+     - -20.23 dB
+     - 1.025
+     - 7.04 dB
+   * - fs, 1.8 V, 27 C
+     - 12.56 dB
+     - 1.75 dB
+     - -18.78 dB
+     - 1.023
+     - 7.19 dB
+   * - ss, 1.98 V, -40 C, high res and cap
+     - 12.66 dB
+     - 2.82 dB
+     - -18.77 dB
+     - 1.021
+     - 6.07 dB
+
+The lowest gain, at ff with 1.62 V and 85 C, is 2.9 dB above the row, and the least mu, 1.015
+with 200 fF pads, sits at the 20 GHz edge like the sign-off corners'. The gain step stays within
+12.56 to 12.93 dB.
 
 Run time
 --------
 
-Each run below was timed with ``/usr/bin/time`` around ``signoff sim`` on the extracted macro at
-tt, one thread, post script included, while ``make linearity`` ran beside it. The whole
-``signoff run signoff/lna.toml`` took 209 s of wall time and 525 s of CPU on 8 cores, of which
-the spec check took 46 s and the faults 161 s. signoff/lna_macro.toml took 30 s, 25 s of it in
-DRC, and signoff/lna_clamp.toml and signoff/lna_core.toml took 5.4 s and 7.6 s. ``make build``
-spends about 50 s in the match, whose corner sweeps run the four corners at once. The whole of
-.ci/run, in a fresh clone with an empty HOME and ../shared beside it, took 5 min 59 s of wall time
-and 15 min 55 s of CPU on 8 cores, with the low-power bench and the runner's tests.
+The runs were timed with ``/usr/bin/time`` on 8 cores. ``signoff run signoff/lna.toml`` took
+13 min 21 s of wall time and 24 min 46 s of CPU, of which the spec check took 304 s and the faults
+495 s, while ``signoff run signoff/lna_modes.toml`` and ``make linearity`` shared the cores.
+signoff/lna_modes.toml took 10 min 23 s of wall time and 33 min 28 s of CPU beside the same runs,
+605 s of it in the spec check. ``make linearity``, with the low-gain compression curve, took
+47 min 25 s of wall time and 160 min of CPU, with the two sign-off runs beside it for part of that
+time. Run alone, signoff/lna_macro.toml took 39 s, 31 s of it in DRC, and signoff/lna_clamp.toml
+and signoff/lna_core.toml took 8.2 s and 9.5 s. ``make build`` spends about 55 s in the match,
+whose corner sweeps run in decks of three pairs. The whole of .ci/run, in a fresh clone with an
+empty HOME and ../shared beside it, took 5 min 59 s of wall time and 15 min 55 s of CPU on 8 cores,
+with the low-power bench and the runner's tests.
+
+Each bench below was timed before the gain step with ``/usr/bin/time`` around ``signoff sim`` on
+the extracted macro at tt, one thread, post script included, while ``make linearity`` ran beside
+it.
 
 .. list-table::
    :header-rows: 1
@@ -728,8 +1038,6 @@ and 15 min 55 s of CPU on 8 cores, with the low-power bench and the runner's tes
      - 9.6 to 14.5 s
    * - ``make crossings``, all corners
      - 297 s
-   * - ``make linearity``, four corners at once
-     - 594 s, of which overload 109 s
 
-The flat macro simulates about as fast as the two extracted leaves did, because the MIMs and
-resistors add few nodes beside the core's 180 finger instances.
+The flat macro then simulated about as fast as the two extracted leaves had, because the MIMs and
+resistors add few nodes beside the core's finger instances, 180 then and 244 since the gain step.

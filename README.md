@@ -31,7 +31,7 @@ gate, source and tank inductors are lumped models with a Q of 10, outside the ma
 
 The macro is drawn whole in Magic from the kit's device generators (layout/lna.tcl): the two
 leaf cells lna_clamp and lna_core, every MIM capacitor and resistor, and the wiring, 131.04 um
-by 454.00 um with its ten pins on metal4 at the edge. Every figure below is simulated on the
+by 480.365 um with its ten pins on metal4 at the edge. Every figure below is simulated on the
 flat extraction of that macro (capacitance only). The macro carries its own supply decoupling,
 whose resonance with the bond wire is damped by a resistor in series with three times Csup.
 
@@ -58,25 +58,41 @@ on which its row is judged (tt, ss_hot, ss_cold and ff_hot, defined in signoff/l
 
 | figure | limit | value | corner |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 13.32 dB | ff_hot |
-| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -22.43 dB | ff_hot |
-| noise figure at 2.44 GHz | at most 5 dB | 2.82 dB | ss_hot |
-| supply power, reference included | at most 12 mW (budget 6 mW) | 5.90 mW | tt |
-| power-down supply current | at most 2 uA | 0.0026 uA | ff_hot |
-| wake-up to within 1 dB | at most 500 ns | 223 ns | ss_hot |
-| transient gain, -40 dBm tone | at least 10 dB | 13.33 dB | ff_hot |
-| least mu, 10 MHz to 20 GHz | at least 1 | 1.014 | ss_hot |
+| S21 at 2.44 GHz | at least 10 dB | 13.35 dB | ff_hot |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -22.92 dB | ff_hot |
+| noise figure at 2.44 GHz | at most 5 dB | 2.93 dB | ss_hot |
+| supply power, reference included | at most 12 mW (budget 6 mW) | 5.99 mW | tt |
+| power-down supply current | at most 2 uA | 0.0032 uA | ff_hot |
+| wake-up to within 1 dB | at most 500 ns | 186 ns | ss_hot |
+| transient gain, -40 dBm tone | at least 10 dB | 13.35 dB | ff_hot |
+| least mu, 10 MHz to 20 GHz | at least 1 | 1.019 | ss_hot |
 | S21 over 30 mismatch samples | at least 10 dB | 14.24 dB | tt |
-| IIP3 (stretch) | at least -12 dBm | -0.55 dBm | tt |
-| model against extracted S21 | at most 1 dB | 0.031 dB | ff_hot |
+| IIP3 (stretch) | at least -12 dBm | -0.02 dBm | tt |
+| model against extracted S21 | at most 1 dB | 0.053 dB | ff_hot |
 
-These rows come from signoff/lna.toml. The drawn cells have configurations and rows of their own.
+These rows come from signoff/lna.toml, in high gain. The gain modes have a configuration of their
+own, signoff/lna_modes.toml, on the same corners and the same flat extraction. Its rows are the
+project's own, since the locked limits hold none for the low-gain mode.
+
+| figure | limit | value | corner |
+|---|---|---|---|
+| gain step, S21 in high gain less S21 in low gain at 2.44 GHz | 10 to 14 dB | 12.55 to 12.72 dB | ss_hot, ff_hot |
+| gain step over 30 mismatch samples | 10 to 14 dB | 12.32 to 12.99 dB | tt |
+| worst S11 in low gain, 2.40 to 2.48 GHz | at most -8 dB | -17.35 dB | ff_hot |
+| least mu in low gain, 10 MHz to 20 GHz | at least 1 | 1.019 | ss_hot |
+| low-gain compression of a -10 dBm tone | at most 1 dB | 1.19 dB, missed | ss_cold |
+| gain pin edge to within 1 dB of the new gain, slower direction | at most 500 ns | 122 ns | ss_hot |
+| model against extracted S21 in low gain | at most 1 dB | 0.021 dB | ff_hot |
+| noise figure in low gain (stretch) | at most 7 dB | 8.32 dB, missed | ss_hot |
+| wake-up to within 1 dB in low gain (stretch) | at most 500 ns | 184 ns | ss_hot |
+
+The drawn cells have configurations and rows of their own.
 
 | configuration | figure | limit | value | corner |
 |---|---|---|---|---|
-| signoff/lna_macro.toml | gain from the board supply to vdd, 10 MHz to 6 GHz | at most 6 dB | 4.56 dB | ss_hot |
+| signoff/lna_macro.toml | gain from the board supply to vdd, 10 MHz to 6 GHz | at most 6 dB | 4.59 dB | ss_hot |
 | signoff/lna_macro.toml | least reference that keeps S21, S11 and NF (a row of the project's own) | at most 200 uA | 125 uA | tt |
-| signoff/lna_core.toml | core current for the 300 uA reference | 2.7 to 3.3 mA | 2.90 to 3.22 mA | ss_cold, ff_hot |
+| signoff/lna_core.toml | core current for the 300 uA reference | 2.7 to 3.3 mA | 2.89 to 3.22 mA | ss_cold, ff_hot |
 | signoff/lna_core.toml | iref pin below vdd | at least 0.25 V | 0.78 V | ss_cold |
 | signoff/lna_clamp.toml | clamp capacitance at 0 V, wiring included | at most 300 fF | 214.5 fF | ss_hot |
 | signoff/lna_clamp.toml | residual of the clamp fit | at most 1% | 0.0010% | ss_hot |
@@ -128,7 +144,9 @@ rows, end in `SIGNOFF PASS`. The verdict of signoff/lna.toml is `SIGNOFF OPEN`, 
 signoff/pending lists two planted faults that their rows do not catch, each with its reason. The
 power-down row does not see the iref diverter driven by en, which the typical-corner gain row
 catches, and the model row follows the circuit through Lg and Ls exchanged, which the S11 row
-catches.
+catches. The verdict of signoff/lna_modes.toml is `SIGNOFF OPEN` as well, because signoff/pending
+lists its low-gain compression row, 1.19 dB at ss_cold against 1 dB. M1 itself compresses there,
+and the input device, its bias and the match stay the same in both modes.
 
 ## Layout of the repository
 
