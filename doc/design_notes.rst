@@ -1002,8 +1002,10 @@ signoff/lna_modes.toml took 10 min 23 s of wall time and 33 min 28 s of CPU besi
 time. Run alone, signoff/lna_macro.toml took 39 s, 31 s of it in DRC, and signoff/lna_clamp.toml
 and signoff/lna_core.toml took 8.2 s and 9.5 s. ``make build`` spends about 55 s in the match,
 whose corner sweeps run in decks of three pairs. The whole of .ci/run, in a fresh clone with an
-empty HOME and ../shared beside it, took 5 min 59 s of wall time and 15 min 55 s of CPU on 8 cores,
-with the low-power bench and the runner's tests.
+empty HOME and ../shared beside it, took 16 min 33 s of wall time and 56 min 37 s of CPU on 8 cores
+on the drawn gain step (5 min 59 s and 15 min 55 s before it), with 311 tests, the low-power bench
+and every configuration's faults. Its signoff/lna.toml spent 117 s in the spec check and 352 s
+in the faults.
 
 Each bench below was timed before the gain step with ``/usr/bin/time`` around ``signoff sim`` on
 the extracted macro at tt, one thread, post script included, while ``make linearity`` ran beside
