@@ -337,6 +337,25 @@ def cycle_amplitudes(time, values, start, stop, frequency=TONE_HZ):
     return ends, amplitudes
 
 
+def settled_window(time, output, settled, frequency=TONE_HZ):
+    """Amplitude over the settled window, and how far its two halves differ in dB."""
+    settled_start, settled_stop = settled
+    half = (settled_stop - settled_start) / 2
+    final = tone_amplitude(time, output, settled_stop, settled_stop - settled_start, frequency)
+    early = tone_amplitude(time, output, settled_start + half, half, frequency)
+    late = tone_amplitude(time, output, settled_stop, half, frequency)
+    return final, abs(db(early) - db(late))
+
+
+def last_outside(time, output, start, stop, final, frequency=TONE_HZ):
+    """End of the last whole cycle from start whose amplitude lies outside 1 dB of final, or None."""
+    ends, amplitudes = cycle_amplitudes(time, output, start, stop, frequency)
+    with np.errstate(divide="ignore"):
+        deviation = np.abs(20 * np.log10(amplitudes / final))
+    outside = np.flatnonzero(deviation > WAKE_BAND_DB)
+    return float(ends[outside[-1]]) if outside.size else None
+
+
 def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-9,
             frequency=TONE_HZ, minimum_gain_db=MINIMUM_WAKE_GAIN_DB):
     """Time from enable crossing vdd/2 to the end of the last cycle outside 1 dB of settled.
@@ -352,12 +371,8 @@ def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-
         raise MeasurementError("enable rises inside the settled window")
     covers(time, quiet_from, settled_stop, "wake")
 
-    half = (settled_stop - settled_start) / 2
-    final = tone_amplitude(time, output, settled_stop, settled_stop - settled_start, frequency)
-    early = tone_amplitude(time, output, settled_start + half, half, frequency)
-    late = tone_amplitude(time, output, settled_stop, half, frequency)
+    final, drift = settled_window(time, output, settled, frequency)
     gain = gain_db(final)
-    drift = abs(db(early) - db(late))
     if gain < minimum_gain_db or drift > MAXIMUM_SETTLED_DRIFT_DB:
         return float(settled_stop - enabled), gain, False
 
@@ -367,13 +382,10 @@ def wake_up(time, enable, output, vdd, settled=(0.6e-6, 0.8e-6), quiet_from=20e-
         raise MeasurementError(
             f"the output before enable rises is only {isolation:.3g} dB below settled")
 
-    ends, amplitudes = cycle_amplitudes(time, output, quiet_from, settled_stop, frequency)
-    with np.errstate(divide="ignore"):
-        deviation = np.abs(20 * np.log10(amplitudes / final))
-    outside = np.flatnonzero(deviation > WAKE_BAND_DB)
-    if outside.size == 0:
+    end = last_outside(time, output, quiet_from, settled_stop, final, frequency)
+    if end is None:
         raise MeasurementError("no cycle lies outside the band, so enable had no effect")
-    return float(ends[outside[-1]] - enabled), gain, True
+    return end - enabled, gain, True
 
 
 def settling(time, control, output, vdd, start, settled, rising, previous, frequency=TONE_HZ):
@@ -394,11 +406,8 @@ def settling(time, control, output, vdd, start, settled, rising, previous, frequ
         raise MeasurementError("the gain pin changes inside the settled window")
     covers(time, start, settled_stop, "settling")
 
-    half = (settled_stop - settled_start) / 2
-    final = tone_amplitude(time, output, settled_stop, settled_stop - settled_start, frequency)
-    early = tone_amplitude(time, output, settled_start + half, half, frequency)
-    late = tone_amplitude(time, output, settled_stop, half, frequency)
-    if abs(db(early) - db(late)) > MAXIMUM_SETTLED_DRIFT_DB:
+    final, drift = settled_window(time, output, settled, frequency)
+    if drift > MAXIMUM_SETTLED_DRIFT_DB:
         return float(settled_stop - edge), final, None, False
     if previous is None:
         step = None
@@ -407,13 +416,8 @@ def settling(time, control, output, vdd, start, settled, rising, previous, frequ
     else:
         step = step_between(previous, final)
 
-    ends, amplitudes = cycle_amplitudes(time, output, edge, settled_stop, frequency)
-    with np.errstate(divide="ignore"):
-        deviation = np.abs(20 * np.log10(amplitudes / final))
-    outside = np.flatnonzero(deviation > WAKE_BAND_DB)
-    if outside.size == 0:
-        return 0.0, final, step, True
-    return float(ends[outside[-1]] - edge), final, step, True
+    end = last_outside(time, output, edge, settled_stop, final, frequency)
+    return (0.0 if end is None else end - edge), final, step, True
 
 
 def step_between(high, low, limits=STEP_RANGE_DB):

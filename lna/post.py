@@ -179,7 +179,7 @@ def switch(folder):
     (_, wake_window), (up_start, up_window), (down_start, down_window) = SWITCH_SEGMENTS
     waking, low_gain, woke = measure.wake_up(time, enable, output, vdd, wake_window,
                                              minimum_gain_db=measure.MINIMUM_WAKE_GAIN_DB - measure.STEP_RANGE_DB[1])
-    woken = settled_amplitude(time, output, wake_window) if woke else None
+    woken = measure.settled_window(time, output, wake_window)[0] if woke else None
     up, high, step_up, up_settled = measure.settling(time, gain, output, vdd, up_start, up_window,
                                                      rising=True, previous=woken)
     down, _, step_down, down_settled = measure.settling(time, gain, output, vdd, down_start, down_window,
@@ -199,11 +199,6 @@ def switch(folder):
         ("gain_low_db", low_gain),
         ("iref_peak_v", float(reference.max())),
     ]
-
-
-def settled_amplitude(time, output, window):
-    start, stop = window
-    return measure.tone_amplitude(time, output, stop, stop - start)
 
 
 def linearity_low(folder):
