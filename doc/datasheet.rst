@@ -1035,8 +1035,9 @@ The macro is delivered with these views:
      - spice/lna.spice with spice/lna_clamp.spice and spice/lna_core.spice
      - hand-written
    * - small-signal model
-     - model/lna.va, compiled to build/model/lna.osdi
-     - ``make build``
+     - model/lna.va, compiled to build/model/lna.osdi, with each corner's card model.spice or
+       model_low.spice from build/signoff/lna/spec/model/CORNER
+     - ``make build``, and the model bench for the cards
    * - two-port
      - build/views/lna_CORNER_high_gain.s2p and lna_CORNER_low_gain.s2p for tt, ss_hot, ss_cold
        and ff_hot
@@ -1052,8 +1053,8 @@ Each file is the macro with its testbench around it: the 100 fF pads, Lg, Ls and
 spice/match.spice with their Q of 10, and the 1 nH supply lead. A package or board simulation
 takes the file of the selected mode as a two-port between its antenna-side network and the next
 stage, in place of the macro, its pads and its inductors. Where the package's own inductors
-replace the lumped ones, the view no longer applies, and the Verilog-A model with the package's
-inductors in place of the testbench's should be used instead.
+replace the lumped ones, the view no longer applies, and the Verilog-A model with its corner's
+card (see Model) and the package's inductors in place of the testbench's should be used instead.
 
 Model
 -----
@@ -1061,8 +1062,16 @@ Model
 model/lna.va is a linear Verilog-A model of the macro, compiled by OpenVAF (``make build`` writes
 build/model/lna.osdi). Its module lna_model has the ports rfin, lg, ls, ld, rfout, iref, vdd and
 vss, so a subcircuit named lna around it takes the place of the macro between the inductors. The
-gain pin is an instance parameter, low_gain, 0 for high gain and 1 for the low-gain mode. The
-model's equations are those of the small-signal circuit:
+gain pin is an instance parameter, low_gain, 0 for high gain and 1 for the low-gain mode.
+
+The parameter defaults in model/lna.va are placeholders and do not describe the macro. The model
+bench writes each corner's values as a .model card, model.spice for high gain and model_low.spice
+for low gain, in build/signoff/lna/spec/model/CORNER after ``make test``, and an instance must
+carry that card. Each file holds the card and a subcircuit lna with the macro's ports around the
+model in its mode, so a simulation includes the file of its corner and mode in place of
+spice/lna.spice.
+
+The model's equations are those of the small-signal circuit:
 
 * the clamp network above at 0 V,
 * Cblk and Rb from the mirror node to M1's gate,

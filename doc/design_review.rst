@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work against the specification alone, and the first circuit
 and the revised plan were reviewed a second time. Later rounds took the bias as built, the drawn
-macro and the gain step. Each finding below is a case worked through the
+macro, the gain step and the delivered views. Each finding below is a case worked through the
 plan that breaks it, with the fix taken into the design and the test or run that now covers it.
 No limit of the specification was eased.
 
@@ -346,3 +346,9 @@ was reviewed by hand calculation against the kit's cards and the as-built files.
        16 fingers a pF that Ccas gave the whole cascode, and vcasl takes the free unit above
        Cblk, since M3 only dumps into vdd.
      - high-gain S21 and NF against their budget at every corner, and DRC and LVS of lna
+   * - 36
+     - The datasheet offered model/lna.va as a view, but its defaults are placeholders that
+       overstate the gain and mismatch the input.
+     - misleading view
+     - The datasheet names each corner's card from the model bench.
+     - none, a change to the documents
