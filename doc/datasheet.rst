@@ -1067,9 +1067,8 @@ gain pin is an instance parameter, low_gain, 0 for high gain and 1 for the low-g
 The parameter defaults in model/lna.va are placeholders and do not describe the macro. The model
 bench writes each corner's values as a .model card, model.spice for high gain and model_low.spice
 for low gain, in build/signoff/lna/spec/model/CORNER after ``make test``, and an instance must
-carry that card. Each file holds the card and a subcircuit lna with the macro's ports around the
-model in its mode, so a simulation includes the file of its corner and mode in place of
-spice/lna.spice.
+carry that card. Each file holds the card and the subcircuit lna in its mode, so a simulation
+includes the file of its corner and mode in place of spice/lna.spice.
 
 The model's equations are those of the small-signal circuit:
 

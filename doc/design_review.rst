@@ -346,6 +346,19 @@ was reviewed by hand calculation against the kit's cards and the as-built files.
        16 fingers a pF that Ccas gave the whole cascode, and vcasl takes the free unit above
        Cblk, since M3 only dumps into vdd.
      - high-gain S21 and NF against their budget at every corner, and DRC and LVS of lna
+
+Sixth round: the delivered views
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
    * - 36
      - The datasheet offered model/lna.va as a view, but its defaults are placeholders that
        overstate the gain and mismatch the input.
